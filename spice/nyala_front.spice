@@ -1,0 +1,23 @@
+* ============================================================================
+* nyala_front.spice   nyala-front LNA macro assembly
+* ============================================================================
+
+.subckt nyala_front VDD33 VDD VSS INP INN OUTP OUTN IREF TRIM3 TRIM2 TRIM1 TRIM0 ITEST
+
+* ------------------------------------------------------------------ supply --
+xfilter  VDD33 VDD VSS VDDC IFR ITEST supply_filter
+
+* -------------------------------------------------------------------- bias --
+xdac     VDD VDD33 VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VB1 VBN IFR trim_dac
+xrep     VB1 VSS cg_replica
+
+* -------------------------------------------------------------------- core --
+xcore    VDDC VSS VB1 INP INN G1P G1N G2P G2N TP TN COP CON lna_core
+xxcap    INP INN G2P G2N TP TN G1P G1N lna_xcap
+
+* ---------------------------------------------------------- output and cm --
+xbuf     VDD VSS COP CON OUTP OUTN VCMFB VBN out_buffer
+xsense   VDD VSS OUTP OUTN VCM VREF cm_sense
+xota     VDD VSS VCM VREF VCMFB VBN cm_ota
+
+.ends nyala_front
