@@ -2,22 +2,32 @@
 * nyala_front.spice   nyala-front LNA macro assembly
 * ============================================================================
 
+* --------------------------------------------------------------- the macro --
 .subckt nyala_front VDD33 VDD VSS INP INN OUTP OUTN IREF TRIM3 TRIM2 TRIM1 TRIM0 ITEST
+xloop VDD33 VDD VSS INP INN OUTP OUTN IREF TRIM3 TRIM2 TRIM1 TRIM0 ITEST VCMFB VCMFB
++ nyala_front_open
+.ends nyala_front
 
-* ------------------------------------------------------------------ supply --
+* -------------------------------------------- common-mode loop left open --
+* The loop is opened only by the cmloop testbench, which puts its probe
+* between VCMFBO (OTA output) and VCMFBI (follower bias).
+.subckt nyala_front_open VDD33 VDD VSS INP INN OUTP OUTN IREF TRIM3 TRIM2 TRIM1
++ TRIM0 ITEST VCMFBO VCMFBI
+
+* supply
 xfilter  VDD33 VDD VSS VDDC IFR ITEST supply_filter
 
-* -------------------------------------------------------------------- bias --
+* bias and trim
 xdac     VDD VDD33 VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VB1 VBN IFR trim_dac
 xrep     VB1 VSS cg_replica
 
-* -------------------------------------------------------------------- core --
+* core
 xcore    VDDC VSS VB1 INP INN G1P G1N G2P G2N TP TN COP CON lna_core
 xxcap    INP INN G2P G2N TP TN G1P G1N lna_xcap
 
-* ---------------------------------------------------------- output and cm --
-xbuf     VDD VSS COP CON OUTP OUTN VCMFB VBN out_buffer
+* output and common mode
+xbuf     VDD VSS COP CON OUTP OUTN VCMFBI VBN out_buffer
 xsense   VDD VSS OUTP OUTN VCM VREF cm_sense
-xota     VDD VSS VCM VREF VCMFB VBN cm_ota
+xota     VDD VSS VCM VREF VCMFBO VBN cm_ota
 
-.ends nyala_front
+.ends nyala_front_open
