@@ -23,7 +23,7 @@ xrep     VB1 VSS cg_replica
 
 * core
 xcore    VDDC VSS VB1 INP INN G1P G1N G2P G2N TP TN COP CON lna_core
-xxcap    INP INN G2P G2N TP TN G1P G1N lna_xcap
+xxcap    INP INN G2P G2N TP TN G1P G1N VSS lna_xcap
 
 * output and common mode
 xbuf     VDD VSS COP CON OUTP OUTN VCMFBI VBN out_buffer

@@ -1,0 +1,18 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
+G {}
+V {}
+S {}
+E {}
+L 4 -100 -40 100 -40 {}
+L 4 100 -40 100 40 {}
+L 4 100 40 -100 40 {}
+L 4 -100 40 -100 -40 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=VB1 dir=inout}
+L 4 -120 -20 -100 -20 {}
+T {VB1} -95 -26 0 0 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=VSS dir=inout}
+L 4 -120 0 -100 0 {}
+T {VSS} -95 -6 0 0 0.2 0.2 {}
+T {@symname} -60 -60 0 0 0.25 0.25 {}
+T {@name} -60 44 0 0 0.25 0.25 {}

@@ -1,0 +1,100 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lna_core.sch} 0 -300 0 0 0.4 0.4 {}
+T {Gm-boosted common-gate core, both halves} 0 -260 0 0 0.3 0.3 {}
+C {iopin.sym} 0 -180 0 0 {name=p1 lab=VDDC}
+C {iopin.sym} 120 -180 0 0 {name=p2 lab=VSS}
+C {iopin.sym} 240 -180 0 0 {name=p3 lab=VB1}
+C {iopin.sym} 360 -180 0 0 {name=p4 lab=INP}
+C {iopin.sym} 480 -180 0 0 {name=p5 lab=INN}
+C {iopin.sym} 600 -180 0 0 {name=p6 lab=G1P}
+C {iopin.sym} 720 -180 0 0 {name=p7 lab=G1N}
+C {iopin.sym} 840 -180 0 0 {name=p8 lab=G2P}
+C {iopin.sym} 960 -180 0 0 {name=p9 lab=G2N}
+C {iopin.sym} 1080 -180 0 0 {name=p10 lab=TP}
+C {iopin.sym} 1200 -180 0 0 {name=p11 lab=TN}
+C {iopin.sym} 1320 -180 0 0 {name=p12 lab=COP}
+C {iopin.sym} 1440 -180 0 0 {name=p13 lab=CON}
+T {half P} 0 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1P w=2e-6 l=7.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VDDC}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=COP}
+T {R1P: 950 ohm, 0.36 V drop at 0.38 mA} 30 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1P l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l3 lab=COP}
+C {lab_pin.sym} -20 200 0 1 {name=l4 lab=G1P}
+C {lab_pin.sym} 20 230 0 0 {name=l5 lab=INP}
+C {lab_pin.sym} 20 200 0 0 {name=l6 lab=VSS}
+T {M1P: gm1 near 6 mS, Vgs low enough for VB1 under 1.2 V at ss_cold} 50 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M2P l=0.13u w=192u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l7 lab=INP}
+C {lab_pin.sym} -20 400 0 1 {name=l8 lab=G2P}
+C {lab_pin.sym} 20 430 0 0 {name=l9 lab=TP}
+C {lab_pin.sym} 20 400 0 0 {name=l10 lab=INP}
+T {M2P: moderate inversion, (1 + A) gm2 near half of Gin; bulk at source} 50 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RTP w=2e-6 l=4.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 570 0 0 {name=l11 lab=TP}
+C {lab_pin.sym} 0 630 0 0 {name=l12 lab=VSS}
+T {RTP: 600 ohm sets B near 6} 30 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -200 200 0 0 {name=RBP w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 170 0 0 {name=l13 lab=VB1}
+C {lab_pin.sym} -200 230 0 0 {name=l14 lab=G1P}
+T {RBP: 33 kohm, far above 1/wCAC at 54 MHz} -420 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -200 400 0 0 {name=RGP w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 370 0 0 {name=l15 lab=G2P}
+C {lab_pin.sym} -200 430 0 0 {name=l16 lab=VSS}
+T {RGP: 33 kohm, M2 gate held at ground} -420 440 0 0 0.2 0.2 {}
+T {half N} 900 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1N w=2e-6 l=7.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -30 0 0 {name=l21 lab=VDDC}
+C {lab_pin.sym} 900 30 0 0 {name=l22 lab=CON}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M1N l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 170 0 0 {name=l23 lab=CON}
+C {lab_pin.sym} 880 200 0 1 {name=l24 lab=G1N}
+C {lab_pin.sym} 920 230 0 0 {name=l25 lab=INN}
+C {lab_pin.sym} 920 200 0 0 {name=l26 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=M2N l=0.13u w=192u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 370 0 0 {name=l27 lab=INN}
+C {lab_pin.sym} 880 400 0 1 {name=l28 lab=G2N}
+C {lab_pin.sym} 920 430 0 0 {name=l29 lab=TN}
+C {lab_pin.sym} 920 400 0 0 {name=l30 lab=INN}
+C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RTN w=2e-6 l=4.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 570 0 0 {name=l31 lab=TN}
+C {lab_pin.sym} 900 630 0 0 {name=l32 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 700 200 0 0 {name=RBN w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 170 0 0 {name=l33 lab=VB1}
+C {lab_pin.sym} 700 230 0 0 {name=l34 lab=G1N}
+C {sg13g2_pr/rhigh.sym} 700 400 0 0 {name=RGN w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 370 0 0 {name=l35 lab=G2N}
+C {lab_pin.sym} 700 430 0 0 {name=l36 lab=VSS}
+T {half N mirrors half P device for device} 930 -20 0 0 0.2 0.2 {}
+T {estimated wire loads} 1400 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CWOP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 0 {name=l41 lab=COP}
+C {lab_pin.sym} 1400 30 0 0 {name=l42 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CWON model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1500 -30 0 0 {name=l43 lab=CON}
+C {lab_pin.sym} 1500 30 0 0 {name=l44 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1400 200 0 0 {name=CWXP model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1400 170 0 0 {name=l45 lab=INP}
+C {lab_pin.sym} 1400 230 0 0 {name=l46 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=CWXN model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1500 170 0 0 {name=l47 lab=INN}
+C {lab_pin.sym} 1500 230 0 0 {name=l48 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=CWTP model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 1400 370 0 0 {name=l49 lab=TP}
+C {lab_pin.sym} 1400 430 0 0 {name=l50 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1500 400 0 0 {name=CWTN model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 1500 370 0 0 {name=l51 lab=TN}
+C {lab_pin.sym} 1500 430 0 0 {name=l52 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1400 600 0 0 {name=CWGP model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1400 570 0 0 {name=l53 lab=G1P}
+C {lab_pin.sym} 1400 630 0 0 {name=l54 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1500 600 0 0 {name=CWGN model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1500 570 0 0 {name=l55 lab=G1N}
+C {lab_pin.sym} 1500 630 0 0 {name=l56 lab=VSS}
+T {10 to 15 fF for the routes to the pads, buffer caps and quad} 1400 660 0 0 0.2 0.2 {}
