@@ -1,0 +1,210 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {trim_dac.sch} 0 -260 0 0 0.4 0.4 {}
+T {4-bit bias current DAC and bias outputs} 0 -220 0 0 0.3 0.3 {}
+C {iopin.sym} 0 -140 0 0 {name=p1 lab=VDD}
+C {iopin.sym} 140 -140 0 0 {name=p2 lab=VDD33}
+C {iopin.sym} 280 -140 0 0 {name=p3 lab=VSS}
+C {iopin.sym} 420 -140 0 0 {name=p4 lab=IREF}
+C {iopin.sym} 560 -140 0 0 {name=p5 lab=TRIM3}
+C {iopin.sym} 700 -140 0 0 {name=p6 lab=TRIM2}
+C {iopin.sym} 840 -140 0 0 {name=p7 lab=TRIM1}
+C {iopin.sym} 980 -140 0 0 {name=p8 lab=TRIM0}
+C {iopin.sym} 1120 -140 0 0 {name=p9 lab=IBR}
+C {iopin.sym} 1260 -140 0 0 {name=p10 lab=VBN}
+C {iopin.sym} 1400 -140 0 0 {name=p11 lab=IFR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=4u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=A0}
+C {lab_pin.sym} -20 0 0 1 {name=l2 lab=IREF}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+T {M0: 16 units, long L for matching} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MB l=4u w=16u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=AB}
+C {lab_pin.sym} 340 0 0 1 {name=l6 lab=IREF}
+C {lab_pin.sym} 380 30 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 380 0 0 0 {name=l8 lab=VSS}
+T {MB: fixed base of 32 units} 400 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M1 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=A1}
+C {lab_pin.sym} 700 0 0 1 {name=l10 lab=IREF}
+C {lab_pin.sym} 740 30 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 740 0 0 0 {name=l12 lab=VSS}
+T {M1: leg of 1 unit} 760 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=M2 l=4u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 0 {name=l13 lab=A2}
+C {lab_pin.sym} 1060 0 0 1 {name=l14 lab=IREF}
+C {lab_pin.sym} 1100 30 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 1100 0 0 0 {name=l16 lab=VSS}
+T {M2: leg of 2 units} 1120 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=4u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -30 0 0 {name=l17 lab=A4}
+C {lab_pin.sym} 1420 0 0 1 {name=l18 lab=IREF}
+C {lab_pin.sym} 1460 30 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} 1460 0 0 0 {name=l20 lab=VSS}
+T {M4: leg of 4 units} 1480 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M8 l=4u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l21 lab=A8}
+C {lab_pin.sym} 1780 0 0 1 {name=l22 lab=IREF}
+C {lab_pin.sym} 1820 30 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 1820 0 0 0 {name=l24 lab=VSS}
+T {M8: leg of 8 units} 1840 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 0 0 0 {name=MI l=4u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 -30 0 0 {name=l25 lab=AI}
+C {lab_pin.sym} 2140 0 0 1 {name=l26 lab=IREF}
+C {lab_pin.sym} 2180 30 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 2180 0 0 0 {name=l28 lab=VSS}
+T {MI: 16 units, 10 uA for IFR} 2200 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=MF l=4u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 -30 0 0 {name=l29 lab=PF}
+C {lab_pin.sym} 2500 0 0 1 {name=l30 lab=IREF}
+C {lab_pin.sym} 2540 30 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 2540 0 0 0 {name=l32 lab=VSS}
+T {MF: 16 units feed the PMOS mirror} 2560 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MS0 l=0.13u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 190 0 0 {name=l33 lab=B0}
+C {lab_pin.sym} -20 220 0 1 {name=l34 lab=VDD}
+C {lab_pin.sym} 20 250 0 0 {name=l35 lab=A0}
+C {lab_pin.sym} 20 220 0 0 {name=l36 lab=VSS}
+T {MS0: always on, as the leg switches} 40 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 220 0 0 {name=MSB l=0.13u w=16u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 190 0 0 {name=l37 lab=BB}
+C {lab_pin.sym} 340 220 0 1 {name=l38 lab=VDD}
+C {lab_pin.sym} 380 250 0 0 {name=l39 lab=AB}
+C {lab_pin.sym} 380 220 0 0 {name=l40 lab=VSS}
+T {MSB: always on, as the leg switches} 400 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 220 0 0 {name=MS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 190 0 0 {name=l41 lab=B1}
+C {lab_pin.sym} 700 220 0 1 {name=l42 lab=TRIM0}
+C {lab_pin.sym} 740 250 0 0 {name=l43 lab=A1}
+C {lab_pin.sym} 740 220 0 0 {name=l44 lab=VSS}
+T {MS1: switch, 0.5 um per unit} 760 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 220 0 0 {name=MS2 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 190 0 0 {name=l45 lab=B2}
+C {lab_pin.sym} 1060 220 0 1 {name=l46 lab=TRIM1}
+C {lab_pin.sym} 1100 250 0 0 {name=l47 lab=A2}
+C {lab_pin.sym} 1100 220 0 0 {name=l48 lab=VSS}
+T {MS2: switch, 0.5 um per unit} 1120 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 220 0 0 {name=MS4 l=0.13u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 190 0 0 {name=l49 lab=B4}
+C {lab_pin.sym} 1420 220 0 1 {name=l50 lab=TRIM2}
+C {lab_pin.sym} 1460 250 0 0 {name=l51 lab=A4}
+C {lab_pin.sym} 1460 220 0 0 {name=l52 lab=VSS}
+T {MS4: switch, 0.5 um per unit} 1480 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 220 0 0 {name=MS8 l=0.13u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 190 0 0 {name=l53 lab=B8}
+C {lab_pin.sym} 1780 220 0 1 {name=l54 lab=TRIM3}
+C {lab_pin.sym} 1820 250 0 0 {name=l55 lab=A8}
+C {lab_pin.sym} 1820 220 0 0 {name=l56 lab=VSS}
+T {MS8: switch, 0.5 um per unit} 1840 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 220 0 0 {name=MSI l=0.13u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 190 0 0 {name=l57 lab=BI}
+C {lab_pin.sym} 2140 220 0 1 {name=l58 lab=VDD}
+C {lab_pin.sym} 2180 250 0 0 {name=l59 lab=AI}
+C {lab_pin.sym} 2180 220 0 0 {name=l60 lab=VSS}
+T {MSI: always on, as the leg switches} 2200 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 220 0 0 {name=MPF l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 250 0 0 {name=l61 lab=PF}
+C {lab_pin.sym} 2500 220 0 1 {name=l62 lab=PF}
+C {lab_pin.sym} 2540 190 0 0 {name=l63 lab=VDD}
+C {lab_pin.sym} 2540 220 0 0 {name=l64 lab=VDD}
+T {MPF: mirror diode, 10 uA} 2560 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MC0 l=0.5u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 410 0 0 {name=l65 lab=IREF}
+C {lab_pin.sym} -20 440 0 1 {name=l66 lab=VCASC}
+C {lab_pin.sym} 20 470 0 0 {name=l67 lab=B0}
+C {lab_pin.sym} 20 440 0 0 {name=l68 lab=VSS}
+T {MC0: cascode, 1 um per unit} 40 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 440 0 0 {name=MCB l=0.5u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 410 0 0 {name=l69 lab=SUM}
+C {lab_pin.sym} 340 440 0 1 {name=l70 lab=VCASC}
+C {lab_pin.sym} 380 470 0 0 {name=l71 lab=BB}
+C {lab_pin.sym} 380 440 0 0 {name=l72 lab=VSS}
+T {MCB: cascode, 1 um per unit} 400 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 440 0 0 {name=MC1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 410 0 0 {name=l73 lab=SUM}
+C {lab_pin.sym} 700 440 0 1 {name=l74 lab=VCASC}
+C {lab_pin.sym} 740 470 0 0 {name=l75 lab=B1}
+C {lab_pin.sym} 740 440 0 0 {name=l76 lab=VSS}
+T {MC1: cascode, 1 um per unit} 760 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 440 0 0 {name=MC2 l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 410 0 0 {name=l77 lab=SUM}
+C {lab_pin.sym} 1060 440 0 1 {name=l78 lab=VCASC}
+C {lab_pin.sym} 1100 470 0 0 {name=l79 lab=B2}
+C {lab_pin.sym} 1100 440 0 0 {name=l80 lab=VSS}
+T {MC2: cascode, 1 um per unit} 1120 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 440 0 0 {name=MC4 l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 410 0 0 {name=l81 lab=SUM}
+C {lab_pin.sym} 1420 440 0 1 {name=l82 lab=VCASC}
+C {lab_pin.sym} 1460 470 0 0 {name=l83 lab=B4}
+C {lab_pin.sym} 1460 440 0 0 {name=l84 lab=VSS}
+T {MC4: cascode, 1 um per unit} 1480 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 440 0 0 {name=MC8 l=0.5u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 410 0 0 {name=l85 lab=SUM}
+C {lab_pin.sym} 1780 440 0 1 {name=l86 lab=VCASC}
+C {lab_pin.sym} 1820 470 0 0 {name=l87 lab=B8}
+C {lab_pin.sym} 1820 440 0 0 {name=l88 lab=VSS}
+T {MC8: cascode, 1 um per unit} 1840 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 440 0 0 {name=MCI l=0.5u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 410 0 0 {name=l89 lab=CI}
+C {lab_pin.sym} 2140 440 0 1 {name=l90 lab=VCASC}
+C {lab_pin.sym} 2180 470 0 0 {name=l91 lab=BI}
+C {lab_pin.sym} 2180 440 0 0 {name=l92 lab=VSS}
+T {MCI: cascode, 1 um per unit} 2200 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 440 0 0 {name=MPV l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 470 0 0 {name=l93 lab=VBN}
+C {lab_pin.sym} 2500 440 0 1 {name=l94 lab=PF}
+C {lab_pin.sym} 2540 410 0 0 {name=l95 lab=VDD}
+C {lab_pin.sym} 2540 440 0 0 {name=l96 lab=VDD}
+T {MPV: 10 uA into the VBN diode} 2560 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MPC l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 690 0 0 {name=l97 lab=VCASC}
+C {lab_pin.sym} -20 660 0 1 {name=l98 lab=PF}
+C {lab_pin.sym} 20 630 0 0 {name=l99 lab=VDD}
+C {lab_pin.sym} 20 660 0 0 {name=l100 lab=VDD}
+T {MPC: 2.5 uA for the cascode bias} 40 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 660 0 0 {name=MNC l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 630 0 0 {name=l101 lab=VCASC}
+C {lab_pin.sym} 340 660 0 1 {name=l102 lab=VCASC}
+C {lab_pin.sym} 380 690 0 0 {name=l103 lab=RC}
+C {lab_pin.sym} 380 660 0 0 {name=l104 lab=VSS}
+T {MNC: cascode density} 400 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 720 660 0 0 {name=RC w=0.5e-6 l=12e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 630 0 0 {name=l105 lab=RC}
+C {lab_pin.sym} 720 690 0 0 {name=l106 lab=VSS}
+T {RC: unit drains near 0.12 V at tt} 760 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 660 0 0 {name=MH l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 630 0 0 {name=l107 lab=PD}
+C {lab_pin.sym} 1060 660 0 1 {name=l108 lab=VDD}
+C {lab_pin.sym} 1100 690 0 0 {name=l109 lab=SUM}
+C {lab_pin.sym} 1100 660 0 0 {name=l110 lab=VSS}
+T {MH: wide, keeps SUM above 0.3 V} 1120 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 660 0 0 {name=MP1 l=3u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 690 0 0 {name=l111 lab=PD}
+C {lab_pin.sym} 1420 660 0 1 {name=l112 lab=PD}
+C {lab_pin.sym} 1460 630 0 0 {name=l113 lab=VDD33}
+C {lab_pin.sym} 1460 660 0 0 {name=l114 lab=VDD33}
+T {MP1: long L, IBR flat over its range} 1480 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 660 0 0 {name=MP2 l=3u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 690 0 0 {name=l115 lab=IBR}
+C {lab_pin.sym} 1780 660 0 1 {name=l116 lab=PD}
+C {lab_pin.sym} 1820 630 0 0 {name=l117 lab=VDD33}
+C {lab_pin.sym} 1820 660 0 0 {name=l118 lab=VDD33}
+T {MP2: copies IDAC 1:1} 1840 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 660 0 0 {name=MHI l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 630 0 0 {name=l119 lab=IFR}
+C {lab_pin.sym} 2140 660 0 1 {name=l120 lab=VDD}
+C {lab_pin.sym} 2180 690 0 0 {name=l121 lab=CI}
+C {lab_pin.sym} 2180 660 0 0 {name=l122 lab=VSS}
+T {MHI: IFR sits near 2.2 V} 2200 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 660 0 0 {name=MNV l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 630 0 0 {name=l123 lab=VBN}
+C {lab_pin.sym} 2500 660 0 1 {name=l124 lab=VBN}
+C {lab_pin.sym} 2540 690 0 0 {name=l125 lab=VSS}
+C {lab_pin.sym} 2540 660 0 0 {name=l126 lab=VSS}
+T {MNV: unit copied by the consumers} 2560 600 0 0 0.2 0.2 {}
+T {The cascode bias has no path of its own at power-up. MF and its PMOS mirror carry no cascode, so they start it.} 0 920 0 0 0.2 0.2 {}
