@@ -1,0 +1,76 @@
+* ac.sp  nyala_front gain and input match over the band
+* CPU time at tt: 0.14 s, measured with behavioural stand-ins of the leaf cells
+.include $ROOT/spice/nyala_front.spice
+
+* ------------------------------------------------------------------ supplies --
+Vvdd33   vdd33  0      {vdd33}
+Vvdd     vdd    0      {vdd}
+Vitest   vdd33  itest  0
+
+* ---------------------------------------------------------------- reference --
+xmref    nref   nref   vdd    vdd    sg13_lv_pmos w=20u l=2u ng=4
+xmiref   iref   nref   vdd    vdd    sg13_lv_pmos w=20u l=2u ng=4
+Iref     nref   0      10u
+
+* ---------------------------------------------------------------- trim code --
+Vtrim3   t3     0      {vdd}
+Vtrim2   t2     0      0
+Vtrim1   t1     0      0
+Vtrim0   t0     0      0
+Rtrim3   t3     trim3  1k
+Rtrim2   t2     trim2  1k
+Rtrim1   t1     trim1  1k
+Rtrim0   t0     trim0  1k
+
+* ------------------------------------------------------------------- source --
+* Floating, because the input pins bias themselves.
+Vs       sp     sn     dc 0 ac 1
+Rsp      sp     inp    50
+Rsn      sn     inn    50
+Cpadp    inp    0      100f
+Cpadn    inn    0      100f
+
+* --------------------------------------------------------------- mixer load --
+xrlp     outp   0      0      rppd w=2e-6 l=7.46e-6 b=0 m=1
+xrln     outn   0      0      rppd w=2e-6 l=7.46e-6 b=0 m=1
+xclp     outp   0      cap_cmim w=11.5e-6 l=11.5e-6 m=1
+xcln     outn   0      cap_cmim w=11.5e-6 l=11.5e-6 m=1
+
+* ---------------------------------------------------------------------- dut --
+xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_front
+
+.control
+save inp inn outp outn
+ac dec 50 10meg 3g
+
+* gain over Vs/2 and S11 against 100 ohm
+let gain = db((v(outp)-v(outn))/0.5)
+let s11 = db(2*(v(inp)-v(inn))-1)
+
+* window edges fall between sweep points, so they are read separately
+meas ac gain_inside min gain from=54e6 to=1.5e9
+meas ac gain_54m find gain at=54e6
+meas ac gain_1g5 find gain at=1.5e9
+meas ac s11_inside max s11 from=54e6 to=1.5e9
+meas ac s11_54m find s11 at=54e6
+meas ac s11_1g5 find s11 at=1.5e9
+meas ac gain_1g_db find gain at=1e9
+
+let gain_min_db = gain_inside
+if gain_54m < gain_min_db
+  let gain_min_db = gain_54m
+end
+if gain_1g5 < gain_min_db
+  let gain_min_db = gain_1g5
+end
+let s11_max_db = s11_inside
+if s11_54m > s11_max_db
+  let s11_max_db = s11_54m
+end
+if s11_1g5 > s11_max_db
+  let s11_max_db = s11_1g5
+end
+echo "gain_min_db = $&gain_min_db"
+echo "s11_max_db = $&s11_max_db"
+.endc
+.end

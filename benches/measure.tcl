@@ -1,0 +1,211 @@
+# ============================================================================
+# measure.tcl  tone, compression and settling measurements
+# ============================================================================
+
+namespace eval measure {}
+
+# ------------------------------------------------------------------ inputs --
+
+# Reads a wrdata table written with wr_singlescale and wr_vecnames and
+# returns a dict of the wanted columns. Every row must be complete and
+# numeric, and the first column (time) must never fall.
+proc measure::read_table {path wanted} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set indices {}
+    foreach name $wanted {
+        set index [lsearch -exact $header $name]
+        if {$index < 0} {
+            error "$path has no column $name"
+        }
+        lappend indices $index
+    }
+
+    set columns [dict create]
+    foreach name $wanted {
+        dict set columns $name {}
+    }
+    set count 0
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $header]} {
+            error "$path: row [expr {$count + 2}] has [llength $fields] fields, not [llength $header]"
+        }
+        foreach name $wanted index $indices {
+            set value [lindex $fields $index]
+            if {![string is double -strict $value]} {
+                error "$path: '$value' in column $name is not a number"
+            }
+            dict lappend columns $name $value
+        }
+        incr count
+    }
+    if {$count < 2} {
+        error "$path holds fewer than two rows"
+    }
+
+    set time [dict get $columns [lindex $wanted 0]]
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $time $i] < [lindex $time [expr {$i - 1}]]} {
+            error "$path: [lindex $wanted 0] falls at row [expr {$i + 2}]"
+        }
+    }
+    return $columns
+}
+
+# Reads "key value" lines and returns them as a dict with numeric values.
+proc measure::read_plan {path keys} {
+    if {![file readable $path]} {
+        error "no plan file $path"
+    }
+    set channel [open $path r]
+    set plan [dict create]
+    foreach line [split [read $channel] "\n"] {
+        if {[llength $line] == 2} {
+            dict set plan [lindex $line 0] [lindex $line 1]
+        }
+    }
+    close $channel
+    foreach key $keys {
+        if {![dict exists $plan $key]} {
+            error "$path has no $key"
+        }
+        if {![string is double -strict [dict get $plan $key]]} {
+            error "$path: $key is not a number"
+        }
+    }
+    return $plan
+}
+
+# ------------------------------------------------------------- fundamental --
+
+# Linear interpolation of a sampled signal at one instant.
+proc measure::sample_at {times values at} {
+    set last [expr {[llength $times] - 1}]
+    set low 0
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $at} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}
+
+# Peak amplitude of the component at frequency over the window from start,
+# which is cut to a whole number of periods. The samples need not be evenly
+# spaced, so the Fourier integrals are taken by the trapezoid rule.
+proc measure::fundamental {times values frequency start stop} {
+    set periods [expr {int(floor(($stop - $start) * $frequency + 1e-6))}]
+    if {$periods < 1} {
+        error "window from $start to $stop holds no whole period"
+    }
+    set stop [expr {$start + $periods / double($frequency)}]
+    if {$start < [lindex $times 0] || $stop > [lindex $times end] * (1 + 1e-9)} {
+        error "window from $start to $stop lies outside the record"
+    }
+    set stop [expr {min($stop, [lindex $times end])}]
+
+    set points [list [list $start [measure::sample_at $times $values $start]]]
+    foreach t $times v $values {
+        if {$t > $start && $t < $stop} {
+            lappend points [list $t $v]
+        }
+    }
+    lappend points [list $stop [measure::sample_at $times $values $stop]]
+
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set cosine 0.0
+    set sine 0.0
+    lassign [lindex $points 0] tp vp
+    foreach point [lrange $points 1 end] {
+        lassign $point t v
+        set h [expr {$t - $tp}]
+        set cosine [expr {$cosine + 0.5 * $h * ($vp * cos($omega * $tp) + $v * cos($omega * $t))}]
+        set sine [expr {$sine + 0.5 * $h * ($vp * sin($omega * $tp) + $v * sin($omega * $t))}]
+        set tp $t
+        set vp $v
+    }
+    set length [expr {$stop - $start}]
+    return [expr {2.0 / $length * hypot($cosine, $sine)}]
+}
+
+# ------------------------------------------------------------ compression --
+
+# Input power where the gain has fallen 1 dB below the first step's gain,
+# interpolated linearly between the steps around the first such fall.
+proc measure::compression_point {powers gains} {
+    if {[llength $powers] != [llength $gains] || [llength $powers] < 2} {
+        error "compression needs two or more steps with a gain each"
+    }
+    set target [expr {[lindex $gains 0] - 1.0}]
+    for {set k 1} {$k < [llength $gains]} {incr k} {
+        set gain [lindex $gains $k]
+        if {$gain < $target} {
+            set p0 [lindex $powers [expr {$k - 1}]]
+            set g0 [lindex $gains [expr {$k - 1}]]
+            set p1 [lindex $powers $k]
+            return [expr {$p0 + ($p1 - $p0) * ($g0 - $target) / ($g0 - $gain)}]
+        }
+    }
+    error "gain never fell 1 dB below its first step"
+}
+
+# --------------------------------------------------------------- settling --
+
+# Last time after which the signal stays within tolerance of its final
+# value, taken at the band edge crossing between samples.
+proc measure::settle_time {times values tolerance} {
+    set final [lindex $values end]
+    for {set i [expr {[llength $values] - 1}]} {$i >= 0} {incr i -1} {
+        set error [expr {abs([lindex $values $i] - $final)}]
+        if {$error > $tolerance} {
+            break
+        }
+    }
+    if {$i < 0} {
+        return [lindex $times 0]
+    }
+    set t0 [lindex $times $i]
+    set t1 [lindex $times [expr {$i + 1}]]
+    set e0 [expr {abs([lindex $values $i] - $final)}]
+    set e1 [expr {abs([lindex $values [expr {$i + 1}]] - $final)}]
+    return [expr {$t0 + ($t1 - $t0) * ($e0 - $tolerance) / ($e0 - $e1)}]
+}
+
+# ---------------------------------------------------------------- figures --
+
+# Runs body, which returns a list of name and value pairs, and prints them
+# only when every one was measured. Any error ends the script non-zero.
+proc measure::report {body} {
+    if {[catch {uplevel 1 $body} figures]} {
+        puts stderr "measurement failed: $figures"
+        exit 1
+    }
+    foreach {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+proc measure::run_folder {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || ![file isdirectory $::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR does not name a run folder"
+    }
+    return $::env(SIGNOFF_DIR)
+}

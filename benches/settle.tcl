@@ -1,0 +1,24 @@
+# ============================================================================
+# settle.tcl   start-up settling of the core rail and output
+# ============================================================================
+
+source [file join [file dirname [info script]] measure.tcl]
+
+measure::report {
+    set folder [measure::run_folder]
+    set data [measure::read_table [file join $folder startup.dat] {time vddc vcm}]
+    set times [dict get $data time]
+
+    set settle [lindex $times 0]
+    foreach name {vddc vcm} {
+        set settle [expr {max($settle, [measure::settle_time $times [dict get $data $name] 0.01])}]
+    }
+
+    # The final value is the last sample, which means little if the record
+    # ends while a signal is still moving.
+    set end [lindex $times end]
+    if {$settle > 0.8 * $end} {
+        error "still moving after [format %.3g [expr {$settle * 1e6}]] us of a [format %.3g [expr {$end * 1e6}]] us record"
+    }
+    list settle_us [expr {$settle * 1e6}]
+}
