@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
+G {}
+V {}
+S {}
+E {}
+L 4 -100 -80 100 -80 {}
+L 4 100 -80 100 80 {}
+L 4 100 80 -100 80 {}
+L 4 -100 80 -100 -80 {}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=VDD dir=inout}
+L 4 -120 -60 -100 -60 {}
+T {VDD} -95 -66 0 0 0.2 0.2 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=VSS dir=inout}
+L 4 -120 -40 -100 -40 {}
+T {VSS} -95 -46 0 0 0.2 0.2 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=OUTP dir=inout}
+L 4 -120 -20 -100 -20 {}
+T {OUTP} -95 -26 0 0 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=OUTN dir=inout}
+L 4 -120 0 -100 0 {}
+T {OUTN} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=VCM dir=inout}
+L 4 -120 20 -100 20 {}
+T {VCM} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=VREF dir=inout}
+L 4 -120 40 -100 40 {}
+T {VREF} -95 34 0 0 0.2 0.2 {}
+T {@symname} -40 90 0 0 0.25 0.25 {}
+T {@name} -40 -110 0 0 0.25 0.25 {}

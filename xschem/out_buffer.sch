@@ -1,0 +1,103 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {out_buffer.sch} 0 -800 0 0 0.4 0.4 {}
+T {AC-coupled PMOS source followers into the mixer} 0 -760 0 0 0.3 0.3 {}
+C {iopin.sym} 0 -600 0 0 {name=p1 lab=VDD}
+C {iopin.sym} 140 -600 0 0 {name=p2 lab=VSS}
+C {iopin.sym} 280 -600 0 0 {name=p3 lab=COP}
+C {iopin.sym} 420 -600 0 0 {name=p4 lab=CON}
+C {iopin.sym} 560 -600 0 0 {name=p5 lab=OUTP}
+C {iopin.sym} 700 -600 0 0 {name=p6 lab=OUTN}
+C {iopin.sym} 840 -600 0 0 {name=p7 lab=VCMFB}
+C {iopin.sym} 980 -600 0 0 {name=p8 lab=VBN}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=COP}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=GP}
+T {C1: 2 pF, top plate on the core output} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=CON}
+C {lab_pin.sym} 400 30 0 0 {name=l4 lab=GN}
+T {C2: matches C1} 440 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 200 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 170 0 0 {name=l5 lab=GP}
+C {lab_pin.sym} 0 230 0 0 {name=l6 lab=VSS}
+T {C3: C1 bottom plate and gate wire} 40 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 400 170 0 0 {name=l7 lab=GN}
+C {lab_pin.sym} 400 230 0 0 {name=l8 lab=VSS}
+T {C4: C2 bottom plate and gate wire} 440 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=R1 w=0.5e-6 l=42e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 370 0 0 {name=l9 lab=VLS}
+C {lab_pin.sym} 0 430 0 0 {name=l10 lab=GP}
+T {R1: 125 kohm, high-pass near 0.6 MHz with C1} 40 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 400 0 0 {name=R2 w=0.5e-6 l=42e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 370 0 0 {name=l11 lab=VLS}
+C {lab_pin.sym} 400 430 0 0 {name=l12 lab=GN}
+T {R2: matches R1} 440 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M8 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 370 0 0 {name=l13 lab=VDD}
+C {lab_pin.sym} 780 400 0 1 {name=l14 lab=VCMFB}
+C {lab_pin.sym} 820 430 0 0 {name=l15 lab=VLS}
+C {lab_pin.sym} 820 400 0 0 {name=l16 lab=VSS}
+T {M8: level shift, its Vgs tracks the followers' Vsg} 840 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 670 0 0 {name=l17 lab=VLS}
+C {lab_pin.sym} 780 700 0 1 {name=l18 lab=VBN}
+C {lab_pin.sym} 820 730 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} 820 700 0 0 {name=l20 lab=VSS}
+T {M9: VBN unit, 10 uA} 840 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M1 l=0.13u w=56u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 670 0 0 {name=l21 lab=OUTP}
+C {lab_pin.sym} 20 730 0 0 {name=l22 lab=VSS}
+C {lab_pin.sym} -20 700 0 1 {name=l23 lab=GP}
+C {lab_pin.sym} 20 700 0 0 {name=l24 lab=OUTP}
+T {M1: bulk at source against body effect, Cgd near 20 fF} 40 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=M2 l=0.13u w=56u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 670 0 0 {name=l25 lab=OUTN}
+C {lab_pin.sym} 420 730 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} 380 700 0 1 {name=l27 lab=GN}
+C {lab_pin.sym} 420 700 0 0 {name=l28 lab=OUTN}
+T {M2: matches M1} 440 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M3 l=0.4u w=320u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l29 lab=VDD}
+C {lab_pin.sym} 20 1030 0 0 {name=l30 lab=OUTP}
+C {lab_pin.sym} -20 1000 0 1 {name=l31 lab=PB}
+C {lab_pin.sym} 20 1000 0 0 {name=l32 lab=VDD}
+T {M3: 80 fingers of M5, 1.6 mA} 40 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=M4 l=0.4u w=320u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} 420 1030 0 0 {name=l34 lab=OUTN}
+C {lab_pin.sym} 380 1000 0 1 {name=l35 lab=PB}
+C {lab_pin.sym} 420 1000 0 0 {name=l36 lab=VDD}
+T {M4: matches M3} 440 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=M5 l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 0 {name=l37 lab=VDD}
+C {lab_pin.sym} 820 1030 0 0 {name=l38 lab=PB}
+C {lab_pin.sym} 780 1000 0 1 {name=l39 lab=PB}
+C {lab_pin.sym} 820 1000 0 0 {name=l40 lab=VDD}
+T {M5: one finger of M3} 840 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1270 0 0 {name=l41 lab=PB}
+C {lab_pin.sym} 780 1300 0 1 {name=l42 lab=VBN}
+C {lab_pin.sym} 820 1330 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 820 1300 0 0 {name=l44 lab=VSS}
+T {M6: VBN unit, 10 uA} 840 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1270 0 0 {name=l45 lab=PB}
+C {lab_pin.sym} 1180 1300 0 1 {name=l46 lab=VBN}
+C {lab_pin.sym} 1220 1330 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 1220 1300 0 0 {name=l48 lab=VSS}
+T {M7: second unit, 20 uA into M5} 1240 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=C6 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 0 {name=l49 lab=OUTP}
+C {lab_pin.sym} 0 1330 0 0 {name=l50 lab=VSS}
+T {C6: M1 n-well and output wire} 40 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 1300 0 0 {name=C7 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 400 1270 0 0 {name=l51 lab=OUTN}
+C {lab_pin.sym} 400 1330 0 0 {name=l52 lab=VSS}
+T {C7: M2 n-well and output wire} 440 1230 0 0 0.2 0.2 {}
+T {PMOS followers put the gate below the output, so the bias stays low enough for the OTA} 0 -500 0 0 0.2 0.2 {}
