@@ -92,6 +92,10 @@ C {lab_pin.sym} 1180 1300 0 1 {name=l46 lab=VBN}
 C {lab_pin.sym} 1220 1330 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1220 1300 0 0 {name=l48 lab=VSS}
 T {M7: second unit, 20 uA into M5} 1240 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1000 0 0 {name=C8 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 970 0 0 {name=l60 lab=VDD}
+C {lab_pin.sym} 1600 1030 0 0 {name=l61 lab=PB}
+T {C8: 7.4 pF holds the M3 and M4 gates to VDD against their Cgd above 1 MHz} 1640 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=C6 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l49 lab=OUTP}
 C {lab_pin.sym} 0 1330 0 0 {name=l50 lab=VSS}
