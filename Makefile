@@ -5,10 +5,13 @@
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG     := signoff/nyala_front.toml
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+ROW_BENCHES := ac noise p1db psrr power whole cmloop startup
+TCL_TESTS  := $(wildcard tests/*.test)
 
-.PHONY: all netlists
+.PHONY: all netlists sim test unit signoff pending
 all: netlists
 
 # ---------------------------------------------------------------- netlists --
@@ -22,3 +25,35 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
+
+# --------------------------------------------------------- typical results --
+
+# Every row bench once at tt, mismatch included, then one table of the rows.
+sim: netlists
+	@rm -f build/results_tt.md
+	@for bench in $(ROW_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+	@{ echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
+	   echo "|---|---|---|---|---|---|---|---|"; \
+	   for bench in $(ROW_BENCHES); do \
+	     tail -n +3 build/signoff/nyala_front.sim.$$bench/spec/table.md || exit 1; \
+	   done; } > build/results_tt.md
+	@echo; echo "Rows at tt, schematic netlists (build/results_tt.md):"; cat build/results_tt.md
+
+# ------------------------------------------------------------------- tests --
+
+unit:
+	@for test in $(TCL_TESTS); do tclsh $$test || exit 1; done
+
+# The open items are printed whatever the verdict, then the verdict decides.
+signoff: netlists
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) -s pending; \
+	exit $$status
+
+pending:
+	@echo; echo "Open items (signoff/pending):"; cat signoff/pending
+
+test: netlists unit signoff
