@@ -23,7 +23,7 @@ XDAC vdd vdd33 0 iref vdd 0 0 0 ibr vbn ifr trim_dac
 * ----------------------------------------------------------------- filter --
 VITEST vdd33 itest 0
 XFILT  vdd33 vdd 0 vddc ifr itest supply_filter
-RCORE  vddc 0 2.4k
+RCORE  vddc 0 1.55k
 
 .option method=gear reltol=1e-4
 
@@ -35,7 +35,7 @@ op
 let vddc = v(vddc)
 let offset = 1000*(v(vddc) - v(vdd))
 let itest = 1e6*i(vitest)
-let ratio = (v(vddc)/2400)/i(vitest)
+let ratio = (v(vddc)/1550)/i(vitest)
 set vddcfinal = "$&vddc"
 echo "vddc_v = $&vddc"
 echo "vddc_minus_vdd_mv = $&offset"
