@@ -1,5 +1,5 @@
 * ac.sp  nyala_front gain and input match over the band
-* CPU time at tt: 0.14 s, measured with behavioural stand-ins of the leaf cells
+* CPU time at tt: 1.31 s on the schematic netlists (signoff sim, one ngspice thread)
 .include $ROOT/spice/nyala_front.spice
 
 * ------------------------------------------------------------------ supplies --

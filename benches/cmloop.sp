@@ -1,5 +1,5 @@
 * cmloop.sp  nyala_front common-mode loop gain and phase margin
-* CPU time at tt: 0.14 s, measured with behavioural stand-ins of the leaf cells
+* CPU time at tt: 1.51 s on the schematic netlists (signoff sim, one ngspice thread)
 .include $ROOT/spice/nyala_front.spice
 
 * ------------------------------------------------------------------ supplies --

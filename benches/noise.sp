@@ -1,5 +1,5 @@
 * noise.sp  nyala_front noise figure at 1 GHz
-* CPU time at tt: 0.14 s, measured with behavioural stand-ins of the leaf cells
+* CPU time at tt: 1.70 s on the schematic netlists (signoff sim, one ngspice thread)
 .include $ROOT/spice/nyala_front.spice
 
 * ------------------------------------------------------------------ supplies --

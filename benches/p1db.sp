@@ -1,5 +1,5 @@
 * p1db.sp  nyala_front input 1 dB compression at 1 GHz
-* CPU time at tt: 0.9 s, measured with behavioural stand-ins of the leaf cells
+* CPU time at tt: 20.01 s on the schematic netlists (signoff sim, one ngspice thread)
 .include $ROOT/spice/nyala_front.spice
 
 * -------------------------------------------------------------- tone steps --

@@ -1,5 +1,5 @@
 * power.sp  nyala_front idle power from both rails
-* CPU time at tt: 0.20 s, measured with behavioural stand-ins of the leaf cells
+* CPU time at tt: 2.64 s on the schematic netlists (signoff sim, one ngspice thread)
 .include $ROOT/spice/nyala_front.spice
 
 * ------------------------------------------------------------------ supplies --

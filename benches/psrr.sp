@@ -1,5 +1,5 @@
 * psrr.sp  nyala_front rejection from each rail to the output
-* CPU time at tt: 0.20 s, measured with behavioural stand-ins of the leaf cells
+* CPU time at tt: 1.42 s on the schematic netlists (signoff sim, one ngspice thread)
 .include $ROOT/spice/nyala_front.spice
 
 * ------------------------------------------------------------------ supplies --

@@ -1,5 +1,5 @@
 * startup.sp  nyala_front start-up from both rails ramping
-* CPU time at tt: 0.20 s, measured with behavioural stand-ins of the leaf cells
+* CPU time at tt: 2.32 s on the schematic netlists (signoff sim, one ngspice thread)
 .include $ROOT/spice/nyala_front.spice
 
 * ------------------------------------------------------------------ supplies --

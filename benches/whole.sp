@@ -1,5 +1,5 @@
 * whole.sp  nyala_front gain of a small 1 GHz tone in transient
-* CPU time at tt: 0.32 s, measured with behavioural stand-ins of the leaf cells
+* CPU time at tt: 6.10 s on the schematic netlists (signoff sim, one ngspice thread)
 .include $ROOT/spice/nyala_front.spice
 
 * -------------------------------------------------------------------- tone --

@@ -51,3 +51,7 @@ C {lab_pin.sym} 1100 -30 0 0 {name=l23 lab=VCMFB}
 C {lab_pin.sym} 1100 30 0 0 {name=l24 lab=VSS}
 T {C2: second half, kit area limit} 1140 -70 0 0 0.2 0.2 {}
 T {VCM drives the output side, so a high output common mode lowers VCMFB} 0 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 0 {name=lw1 lab=VCMFB}
+C {lab_pin.sym} 1600 30 0 0 {name=lw2 lab=VSS}
+T {CW1: VCMFB route to the buffer} 1640 -20 0 0 0.2 0.2 {}

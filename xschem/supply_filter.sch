@@ -177,3 +177,7 @@ C {lab_pin.sym} 1080 850 0 0 {name=l97 lab=VDDC}
 C {lab_pin.sym} 1080 910 0 0 {name=l98 lab=VSS}
 T {CD4: 25 pF on VDDC} 1120 820 0 0 0.2 0.2 {}
 T {MK keeps VDD33 off the pass drains, whose Cgd and output conductance would otherwise set the rejection near 45 dB.} 0 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 600 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2400 570 0 0 {name=lw1 lab=VDDC}
+C {lab_pin.sym} 2400 630 0 0 {name=lw2 lab=VSS}
+T {CW1: VDDC route to the core} 2440 580 0 0 0.2 0.2 {}
