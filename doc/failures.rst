@@ -37,7 +37,13 @@ noise testbench.
    1          Ic 0.25 mA, M2 24 um (core alone)                 6.9 dB    not run
    2          Ic 0.38 mA, M2 192 um, CC 1.9 pF (core alone)     4.15 dB   4.80 dB
    3          attempt 2 with the real buffer and bias blocks    4.89 dB   5.64 dB
+   4          attempt 3 with 60 ohm rppd source degeneration    4.66 dB   5.46 dB
+              on the buffer current sources
    =========  ================================================  ========  ==========
+
+Attempt 4 was dropped. The 96 mV across the degeneration took the current sources close to
+triode, so HD3 of the buffer fell from -42 to -33 dBc, P1dB at ss_cold fell to -22.06 dBm and
+the worst VDD rejection to 36.8 dB.
 
 The buffer's PMOS current sources add 14 % of the output noise, and the booster and RT half.
 A higher core current lowers the noise but moves the input match and the room below the core
