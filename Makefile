@@ -22,3 +22,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
+
+# ---------------------------------------------------------------- frontier --
+
+# A sweep of some minutes, kept out of CI.
+.PHONY: frontier
+frontier: netlists
+	tclsh tools/frontier.tcl
