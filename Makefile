@@ -57,3 +57,10 @@ pending:
 	@echo; echo "Open items (signoff/pending):"; cat signoff/pending
 
 test: netlists unit signoff
+
+# ---------------------------------------------------------------- frontier --
+
+# A sweep of some minutes, kept out of CI.
+.PHONY: frontier
+frontier: netlists
+	tclsh tools/frontier.tcl
