@@ -26,7 +26,7 @@ The table below lists every finding with its coverage at the state of this relea
      - blocks nf, s11
      - Ic, gm2, RT and R1 sized from the match and noise together
      - ``make frontier`` (doc/frontier.rst), ac and noise testbenches at every corner; S11 is
-       -15.5 dB at tt and -13.1 dB worst (ff_cold)
+       -15.3 dB at tt and -13.1 dB worst (ff_cold)
    * - R2
      - NF budget not derived, bleeders and load noise exceed it
      - blocks nf
@@ -37,7 +37,7 @@ The table below lists every finding with its coverage at the state of this relea
      - NF at ss_hot not budgeted (about 0.6 dB above tt)
      - costs nf margin
      - NF budgeted at ss_hot
-     - noise testbench at ss_hot in every ``signoff run`` (5.64 dB against 4.89 dB at tt)
+     - noise testbench at ss_hot in every ``signoff run`` (5.64 dB against 4.85 dB at tt)
    * - R4
      - Compression ignores the boosted gate swing and the current limit
      - blocks p1db, iip3

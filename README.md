@@ -64,18 +64,18 @@ netlists, untrimmed at code 8, in the run of 2026-12-23.
 
 | Row | Limit | tt | Unit |
 |---|---|---|---|
-| gain, least from 54 MHz to 1.5 GHz | at least 11 | 15.31 | dB |
-| S11, greatest from 54 MHz to 1.5 GHz | at most -10 | -15.53 | dB |
-| noise figure at 1 GHz | at most 5 | 4.89 | dB |
-| input 1 dB compression at 1 GHz | at least -22 | -17.71 | dBm |
-| rejection from VDD33, worst of 16 samples | at least 40 | 71.5 | dB |
+| gain, least from 54 MHz to 1.5 GHz | at least 11 | 15.45 | dB |
+| S11, greatest from 54 MHz to 1.5 GHz | at most -10 | -15.33 | dB |
+| noise figure at 1 GHz | at most 5 | 4.85 | dB |
+| input 1 dB compression at 1 GHz | at least -22 | -17.22 | dBm |
+| rejection from VDD33, worst of 16 samples | at least 40 | 71.3 | dB |
 | rejection from VDD, worst of 16 samples | at least 40 | 42.6 | dB |
-| power from both rails | at most 20 | 7.37 | mW |
-| whole circuit, gain of a 1 GHz tone | at least 11 | 17.85 | dB |
+| power from both rails | at most 20 | 7.43 | mW |
+| whole circuit, gain of a 1 GHz tone | at least 11 | 17.99 | dB |
 | common-mode loop phase margin | at least 45 | 65.2 | deg |
-| start-up settling | at most 100 | 38.0 | us |
-| stretch: noise figure at tt | at most 3.5 | 4.89 (missed) | dB |
-| stretch: S11 at tt | at most -12 | -15.53 | dB |
+| start-up settling | at most 100 | 38.7 | us |
+| stretch: noise figure at tt | at most 3.5 | 4.85 (missed) | dB |
+| stretch: S11 at tt | at most -12 | -15.33 | dB |
 
 The rows that are not met at every corner, and every part not built yet, are listed in
 signoff/pending. Two rows miss at the slow corners (noise figure at ss_hot and input
