@@ -47,7 +47,12 @@ the worst VDD rejection to 36.8 dB.
 
 The buffer's PMOS current sources add 14 % of the output noise, and the booster and RT half.
 A higher core current lowers the noise but moves the input match and the room below the core
-output, which sets the compression at ss_cold. The trade is swept by ``make frontier``.
+output, which sets the compression at ss_cold. The trade is swept by ``make frontier``
+(doc/frontier.rst, 40 points over the trim code, RT and R1). No point of the sweep meets both
+rows: the lowest noise figure at ss_hot is 5.32 dB, at a P1dB of -25.15 dBm at ss_cold, and the
+best point that keeps P1dB is 5.50 dB (code 15, RT 600 ohm, R1 750 ohm). The design point (code
+8, RT 600 ohm, R1 950 ohm) gives 5.64 dB and -21.52 dBm, within 0.14 dB of that point, so it
+was kept. Meeting the nf row needs a change of topology or of the buffer's current sources.
 
 1.4 Compression at ss_cold
 --------------------------
