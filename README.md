@@ -78,10 +78,12 @@ netlists, untrimmed at code 8, in the run of 2026-12-23.
 | stretch: S11 at tt | at most -12 | -15.33 | dB |
 
 The rows that are not met at every corner, and every part not built yet, are listed in
-signoff/pending. Two rows miss at the slow corners (noise figure at ss_hot and input
-compression at ss_cold, the conflict that the design plan names as its principal risk), and
-doc/failures.rst records the attempts. The model, the trim search, the logic, the layout and
-the planted faults are not built yet.
+signoff/pending. The noise figure misses at ss_hot (5.64 dB against 5 dB), while the input
+compression at ss_cold holds with 0.5 dB to spare (-21.5 dBm). This is the conflict that the
+design plan names as its principal risk, and doc/failures.rst and doc/frontier.rst record the
+attempts and the sweep. The model, the trim search, the logic, the layout and the planted faults
+are not built yet. The block testbenches (op, dac, filter, buffer, cmblock) carry no row, so
+`signoff run` leaves them out and they are run with `signoff sim`.
 
 ## 4. Use
 
