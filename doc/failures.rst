@@ -1,6 +1,6 @@
-=======================
+===========================
 nyala-front design failures
-=======================
+===========================
 
 Each entry gives what failed, its cause and its fix. Figures come from schematic simulations.
 
