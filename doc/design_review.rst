@@ -2,10 +2,10 @@
 nyala-front design review
 =========================
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the
-specification and the plan alone (findings R1 to R12), and a second reading of the plan added
-case S1. Each row gives the failing case, its severity, the fix and the test or run that covers
-it now. "Not yet covered" names the part of the work that will cover it.
+Findings R1 to R12 come from the review of the plan's first revision, which worked by reading
+and hand calculation against the specification and the plan alone, and case S1 from a second
+reading of the plan. Neither simulated anything. Each row gives the failing case, its severity,
+the fix and the test or run that covers it now. "Not yet covered" names the part of the work that will cover it.
 
 1. Findings
 ===========
