@@ -94,3 +94,17 @@ The table below lists every finding with its coverage at the state of this relea
      - a3 from the low-power end of the sweep, where gain change is proportional to input
        power, and a failure when adjacent levels disagree
      - not yet covered (model); the rule is listed in signoff/pending
+
+2. Changes to the plan awaiting review
+======================================
+
+The first cut departs from the plan in the points below. None of them has been through a review
+of its own yet.
+
+- The common-mode loop reaches the follower gates through an NMOS level shifter ahead of the
+  rhigh resistors, because no fixed divider fits the PMOS follower's gate range at every corner
+  (doc/failures.rst, section 2.1).
+- The supply filter's pass devices and the ITEST copy sit under hv NMOS cascodes with a filtered
+  gate at 0.85 of VDD33, for rejection from VDD33 (doc/failures.rst, section 3.2).
+- The core runs at about 0.37 mA per half and the replica is 1/16 of a half, above the 0.2 to
+  0.3 mA region of the plan, because the noise figure fell with current (doc/frontier.rst).
