@@ -42,19 +42,19 @@ xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_fron
 .control
 save outp outn vdd33 vdd
 
-* A perfectly matched sample would give no output at all, so the output is
-* floored at 1 pV (240 dB) to keep db() defined.
+* Without mismatch the differential output is numerical residue (near
+* 280 dB here), so only the mismatch samples give a meaningful figure.
 
 * 3.3 V rail
 ac dec 20 1meg 500meg
-let rejection = -db((mag(v(outp)-v(outn)) + 1e-12)/mag(v(vdd33)))
+let rejection = -db(mag(v(outp)-v(outn))/mag(v(vdd33)))
 meas ac psrr_vdd33_db min rejection from=1e6 to=500e6
 
 * 1.2 V rail, which also feeds the reference mirror
 alter @vvdd33[acmag] = 0
 alter @vvdd[acmag] = 1
 ac dec 20 1meg 500meg
-let rejection = -db((mag(v(outp)-v(outn)) + 1e-12)/mag(v(vdd)))
+let rejection = -db(mag(v(outp)-v(outn))/mag(v(vdd)))
 meas ac psrr_vdd_db min rejection from=1e6 to=500e6
 .endc
 .end

@@ -157,7 +157,9 @@ recorded source voltage, so the error showed at once. Fix in the testbench.
 --------------------------------------------
 
 db() of an exactly zero differential output stopped the psrr testbench on a symmetric circuit.
-Fix: the output is floored at 1 pV (240 dB), which only a sample with no mismatch can reach.
+A 1 pV floor (240 dB) was tried first and removed, because it printed a figure where none was
+measured. The rows run on mismatch samples only, where the output is never zero. Without
+mismatch the testbench reads the numerical residue (near 280 dB at tt), as its comment says.
 
 4.3 Noise contribution names with spaces
 ----------------------------------------

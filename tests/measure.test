@@ -221,18 +221,36 @@ test whole-2 {no plan file} -body {
 
 # ----------------------------------------------------------------- startup --
 
+# Start-up records of 150 us in 0.1 us steps, rails as first-order settling.
+proc write_startup {name vddc vcm} {
+    set folder [fresh_folder $name]
+    set rows {}
+    for {set i 0} {$i <= 1500} {incr i} {
+        set t [expr {$i * 0.1e-6}]
+        lappend rows [list $t [expr $vddc] [expr $vcm]]
+    }
+    write_table [file join $folder startup.dat] {time vddc vcm} $rows
+    return $folder
+}
+
 test startup-1 {core rail settles last} -body {
-    lassign [run_script settle.tcl [file join $cases startup_vddc_last]] status output
+    set folder [write_startup startup_vddc_last \
+        {1.2 * (1 - exp(-$t / 10e-6))} {0.5 * (1 - exp(-$t / 5e-6))}]
+    lassign [run_script settle.tcl $folder] status output
     list $status [near [figure $output settle_us] [expr {10 * log(120)}] 0.01]
 } -result {0 1}
 
 test startup-2 {output common mode settles last, from above} -body {
-    lassign [run_script settle.tcl [file join $cases startup_vcm_last]] status output
+    set folder [write_startup startup_vcm_last \
+        {1.2 * (1 - exp(-$t / 3e-6))} {0.5 + 0.3 * exp(-$t / 12e-6)}]
+    lassign [run_script settle.tcl $folder] status output
     list $status [near [figure $output settle_us] [expr {12 * log(30)}] 0.01]
 } -result {0 1}
 
 test startup-3 {a rail still moving at the end of the record} -body {
-    lassign [run_script settle.tcl [file join $cases startup_moving]] status output
+    set folder [write_startup startup_moving \
+        {1.2 * (1 - exp(-$t / 60e-6))} {0.5 * (1 - exp(-$t / 5e-6))}]
+    lassign [run_script settle.tcl $folder] status output
     list [expr {$status != 0}] [figures $output]
 } -result {1 0}
 

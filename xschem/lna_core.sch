@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l7 lab=INP}
 C {lab_pin.sym} -20 400 0 1 {name=l8 lab=G2P}
 C {lab_pin.sym} 20 430 0 0 {name=l9 lab=TP}
 C {lab_pin.sym} 20 400 0 0 {name=l10 lab=INP}
-T {M2P: moderate inversion, (1 + A) gm2 near half of Gin; bulk at source} 50 380 0 0 0.2 0.2 {}
+T {M2P: moderate inversion, 6.3 mS at 0.37 mA; bulk at source} 50 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RTP w=2e-6 l=4.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l11 lab=TP}
 C {lab_pin.sym} 0 630 0 0 {name=l12 lab=VSS}
