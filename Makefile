@@ -10,9 +10,11 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 ROW_BENCHES := ac noise p1db psrr power whole cmloop startup
 TCL_TESTS  := $(wildcard tests/*.test)
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS    := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all netlists sim test unit signoff pending
-all: netlists
+.PHONY: all netlists layout sim test unit signoff pending
+all: netlists layout
 
 # ---------------------------------------------------------------- netlists --
 
@@ -25,6 +27,17 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
+
+# ------------------------------------------------------------------ layout --
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Each script draws one cell in build/layout and writes its GDS there.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >$*.log 2>&1
+	@test -s $@ || { echo "no layout in $@ (build/layout/$*.log)"; exit 1; }
 
 # --------------------------------------------------------- typical results --
 
@@ -47,7 +60,7 @@ unit:
 	@for test in $(TCL_TESTS); do tclsh $$test || exit 1; done
 
 # The open items are printed whatever the verdict, then the verdict decides.
-signoff: netlists
+signoff: netlists layout
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) -s pending; \
@@ -56,7 +69,7 @@ signoff: netlists
 pending:
 	@echo; echo "Open items (signoff/pending):"; cat signoff/pending
 
-test: netlists unit signoff
+test: netlists layout unit signoff
 
 # ---------------------------------------------------------------- frontier --
 

@@ -38,13 +38,13 @@ XDAC vdd vdd33 0 iref trim3 trim2 trim1 trim0 ibr vbn ifr trim_dac
 op
 let pin = v(iref)
 let vb = v(vbn)
-let ifr = -i(vifr)*1e6
+let ifr = i(vifr)*1e6
 echo "iref_pin_v = $&pin"
 echo "vbn_v = $&vb"
 echo "ifr_ua = $&ifr"
 
-* IREF-derived power, with the IFR sink counted on the 3.3 V rail as in the macro
-let power = 1e6*(-v(vdd)*i(vdd) - v(vdd33)*i(vdd33) - v(vdd33)*i(vifr))
+* IREF-derived power; IFR is sourced from the 3.3 V rail inside the cell
+let power = 1e6*(-v(vdd)*i(vdd) - v(vdd33)*i(vdd33))
 echo "bias_power_uw = $&power"
 
 * code sweep

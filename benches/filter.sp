@@ -17,8 +17,12 @@ XREFO  iref ref vdd vdd sg13_lv_pmos w=4u l=2u ng=2 m=1
 
 * ------------------------------------------------------------------- bias --
 * code 8, IBR into a fixed replica pin voltage
+VT3  trim3 0 {vdd}
+VT2  trim2 0 0
+VT1  trim1 0 0
+VT0  trim0 0 0
 VIBR ibr 0 1.0
-XDAC vdd vdd33 0 iref vdd 0 0 0 ibr vbn ifr trim_dac
+XDAC vdd vdd33 0 iref trim3 trim2 trim1 trim0 ibr vbn ifr trim_dac
 
 * ----------------------------------------------------------------- filter --
 VITEST vdd33 itest 0
@@ -28,7 +32,7 @@ RCORE  vddc 0 1.55k
 .option method=gear reltol=1e-4
 
 .control
-save v(vddc) v(vdd) v(xfilt.rg) v(xfilt.pg) i(vitest)
+save v(vddc) v(vdd) v(ifr) v(xfilt.pg) i(vitest)
 
 * tracking at DC
 op
@@ -42,10 +46,31 @@ echo "vddc_minus_vdd_mv = $&offset"
 echo "itest_ua = $&itest"
 echo "icore_over_itest = $&ratio"
 
+* IREF at both ends of its range, each with the code that trims it
+alter isink dc = 8.5u
+alter vt3 dc = $&v(vdd)
+alter vt2 dc = $&v(vdd)
+alter vt1 dc = $&v(vdd)
+alter vt0 dc = $&v(vdd)
+op
+let offset = 1000*(v(vddc) - v(vdd))
+echo "vddc_minus_vdd_iref_low_mv = $&offset"
+* 15 % high needs 40/1.15 = 34.8 units, so code 3 trims it and not code 0
+alter isink dc = 11.5u
+alter vt3 dc = 0
+alter vt2 dc = 0
+op
+let offset = 1000*(v(vddc) - v(vdd))
+echo "vddc_minus_vdd_iref_high_mv = $&offset"
+alter isink dc = 10u
+alter vt3 dc = $&v(vdd)
+alter vt1 dc = 0
+alter vt0 dc = 0
+
 * replica gate to pass gate, driven from VDD
 alter @vdd[acmag] = 1
 ac dec 40 100 10meg
-let filt = db(v(xfilt.pg)/v(xfilt.rg))
+let filt = db(v(xfilt.pg)/v(ifr))
 meas ac corner_hz when filt=-3.0103
 let corner_khz = corner_hz/1000
 echo "rc_corner_khz = $&corner_khz"

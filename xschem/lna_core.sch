@@ -40,14 +40,14 @@ C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RTP w=2e-6 l=4.35e-6 model=rppd body=VSS 
 C {lab_pin.sym} 0 570 0 0 {name=l11 lab=TP}
 C {lab_pin.sym} 0 630 0 0 {name=l12 lab=VSS}
 T {RTP: 600 ohm sets B near 6} 30 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -200 200 0 0 {name=RBP w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -200 200 0 0 {name=RBP w=1e-6 l=21e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 170 0 0 {name=l13 lab=VB1}
 C {lab_pin.sym} -200 230 0 0 {name=l14 lab=G1P}
-T {RBP: 33 kohm, far above 1/wCAC at 54 MHz} -420 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -200 400 0 0 {name=RGP w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {RBP: 30 kohm, far above 1/wCAC at 54 MHz; 1 um wide to match RBN} -420 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -200 400 0 0 {name=RGP w=1e-6 l=21e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 370 0 0 {name=l15 lab=G2P}
 C {lab_pin.sym} -200 430 0 0 {name=l16 lab=VSS}
-T {RGP: 33 kohm, M2 gate held at ground} -420 440 0 0 0.2 0.2 {}
+T {RGP: 30 kohm, M2 gate held at ground; 1 um wide to match RGN} -420 440 0 0 0.2 0.2 {}
 T {half N} 900 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1N w=2e-6 l=7.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l21 lab=VDDC}
@@ -65,10 +65,10 @@ C {lab_pin.sym} 920 400 0 0 {name=l30 lab=INN}
 C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RTN w=2e-6 l=4.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 570 0 0 {name=l31 lab=TN}
 C {lab_pin.sym} 900 630 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 700 200 0 0 {name=RBN w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 700 200 0 0 {name=RBN w=1e-6 l=21e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 170 0 0 {name=l33 lab=VB1}
 C {lab_pin.sym} 700 230 0 0 {name=l34 lab=G1N}
-C {sg13g2_pr/rhigh.sym} 700 400 0 0 {name=RGN w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 700 400 0 0 {name=RGN w=1e-6 l=21e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 370 0 0 {name=l35 lab=G2N}
 C {lab_pin.sym} 700 430 0 0 {name=l36 lab=VSS}
 T {half N mirrors half P device for device} 930 -20 0 0 0.2 0.2 {}

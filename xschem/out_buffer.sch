@@ -30,11 +30,11 @@ C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=C4 model=cparasitic C=10f spicepre
 C {lab_pin.sym} 400 170 0 0 {name=l7 lab=GN}
 C {lab_pin.sym} 400 230 0 0 {name=l8 lab=VSS}
 T {C4: C2 bottom plate and gate wire} 440 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=R1 w=0.5e-6 l=42e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=R1 w=1e-6 l=88e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l9 lab=VLS}
 C {lab_pin.sym} 0 430 0 0 {name=l10 lab=GP}
-T {R1: 125 kohm, high-pass near 0.6 MHz with C1} 40 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 400 0 0 {name=R2 w=0.5e-6 l=42e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {R1: 125 kohm, high-pass near 0.6 MHz with C1; 1 um wide for matching} 40 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 400 0 0 {name=R2 w=1e-6 l=88e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 370 0 0 {name=l11 lab=VLS}
 C {lab_pin.sym} 400 430 0 0 {name=l12 lab=GN}
 T {R2: matches R1} 440 330 0 0 0.2 0.2 {}
@@ -50,13 +50,13 @@ C {lab_pin.sym} 780 700 0 1 {name=l18 lab=VBN}
 C {lab_pin.sym} 820 730 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 820 700 0 0 {name=l20 lab=VSS}
 T {M9: VBN unit, 10 uA} 840 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M1 l=0.13u w=56u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M1 l=0.13u w=168u ng=84 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l21 lab=OUTP}
 C {lab_pin.sym} 20 730 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} -20 700 0 1 {name=l23 lab=GP}
 C {lab_pin.sym} 20 700 0 0 {name=l24 lab=OUTP}
-T {M1: bulk at source against body effect, Cgd near 20 fF} 40 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=M2 l=0.13u w=56u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M1: bulk at source; 168 um for matching, so supply ripple stays common mode} 40 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=M2 l=0.13u w=168u ng=84 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 670 0 0 {name=l25 lab=OUTN}
 C {lab_pin.sym} 420 730 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 380 700 0 1 {name=l27 lab=GN}

@@ -12,26 +12,14 @@ C {iopin.sym} 280 -140 0 0 {name=p3 lab=VSS}
 C {iopin.sym} 420 -140 0 0 {name=p4 lab=VDDC}
 C {iopin.sym} 560 -140 0 0 {name=p5 lab=IFR}
 C {iopin.sym} 700 -140 0 0 {name=p6 lab=ITEST}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MQ1 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=IFR}
-C {lab_pin.sym} -20 0 0 1 {name=l2 lab=IFR}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD33}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD33}
-T {MQ1: wide, low overdrive} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 0 0 0 {name=MQ2 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 30 0 0 {name=l5 lab=RG}
-C {lab_pin.sym} 340 0 0 1 {name=l6 lab=IFR}
-C {lab_pin.sym} 380 -30 0 0 {name=l7 lab=VDD33}
-C {lab_pin.sym} 380 0 0 0 {name=l8 lab=VDD33}
-T {MQ2: room down to RG at ss_cold} 400 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MR l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=RG}
-C {lab_pin.sym} 700 0 0 1 {name=l10 lab=RG}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MR l=2u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=IFR}
+C {lab_pin.sym} 700 0 0 1 {name=l10 lab=IFR}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=VSS}
-T {MR: pass density at 10 uA for the 0.76 mA core} 760 -60 0 0 0.2 0.2 {}
+T {MR: pass density at the 12.7 uA of IFR, 0.76 mA core} 760 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1080 0 0 0 {name=RF w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1080 -30 0 0 {name=l13 lab=RG}
+C {lab_pin.sym} 1080 -30 0 0 {name=l13 lab=IFR}
 C {lab_pin.sym} 1080 30 0 0 {name=l14 lab=PG}
 T {RF: corner 29 kHz at tt} 1120 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1440 0 0 0 {name=RK1 w=0.5e-6 l=60e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}

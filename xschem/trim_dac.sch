@@ -53,12 +53,6 @@ C {lab_pin.sym} 1780 0 0 1 {name=l22 lab=IREF}
 C {lab_pin.sym} 1820 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1820 0 0 0 {name=l24 lab=VSS}
 T {M8: leg of 8 units} 1840 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 0 0 0 {name=MI l=4u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 -30 0 0 {name=l25 lab=AI}
-C {lab_pin.sym} 2140 0 0 1 {name=l26 lab=IREF}
-C {lab_pin.sym} 2180 30 0 0 {name=l27 lab=VSS}
-C {lab_pin.sym} 2180 0 0 0 {name=l28 lab=VSS}
-T {MI: 16 units, 10 uA for IFR} 2200 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=MF l=4u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 -30 0 0 {name=l29 lab=PF}
 C {lab_pin.sym} 2500 0 0 1 {name=l30 lab=IREF}
@@ -101,12 +95,6 @@ C {lab_pin.sym} 1780 220 0 1 {name=l54 lab=TRIM3}
 C {lab_pin.sym} 1820 250 0 0 {name=l55 lab=A8}
 C {lab_pin.sym} 1820 220 0 0 {name=l56 lab=VSS}
 T {MS8: switch, 0.5 um per unit} 1840 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 220 0 0 {name=MSI l=0.13u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 190 0 0 {name=l57 lab=BI}
-C {lab_pin.sym} 2140 220 0 1 {name=l58 lab=VDD}
-C {lab_pin.sym} 2180 250 0 0 {name=l59 lab=AI}
-C {lab_pin.sym} 2180 220 0 0 {name=l60 lab=VSS}
-T {MSI: always on, as the leg switches} 2200 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 220 0 0 {name=MPF l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 250 0 0 {name=l61 lab=PF}
 C {lab_pin.sym} 2500 220 0 1 {name=l62 lab=PF}
@@ -149,12 +137,6 @@ C {lab_pin.sym} 1780 440 0 1 {name=l86 lab=VCASC}
 C {lab_pin.sym} 1820 470 0 0 {name=l87 lab=B8}
 C {lab_pin.sym} 1820 440 0 0 {name=l88 lab=VSS}
 T {MC8: cascode, 1 um per unit} 1840 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 440 0 0 {name=MCI l=0.5u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 410 0 0 {name=l89 lab=CI}
-C {lab_pin.sym} 2140 440 0 1 {name=l90 lab=VCASC}
-C {lab_pin.sym} 2180 470 0 0 {name=l91 lab=BI}
-C {lab_pin.sym} 2180 440 0 0 {name=l92 lab=VSS}
-T {MCI: cascode, 1 um per unit} 2200 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 440 0 0 {name=MPV l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 470 0 0 {name=l93 lab=VBN}
 C {lab_pin.sym} 2500 440 0 1 {name=l94 lab=PF}
@@ -195,12 +177,12 @@ C {lab_pin.sym} 1780 660 0 1 {name=l116 lab=PD}
 C {lab_pin.sym} 1820 630 0 0 {name=l117 lab=VDD33}
 C {lab_pin.sym} 1820 660 0 0 {name=l118 lab=VDD33}
 T {MP2: copies IDAC 1:1} 1840 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2160 660 0 0 {name=MHI l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 630 0 0 {name=l119 lab=IFR}
-C {lab_pin.sym} 2140 660 0 1 {name=l120 lab=VDD}
-C {lab_pin.sym} 2180 690 0 0 {name=l121 lab=CI}
-C {lab_pin.sym} 2180 660 0 0 {name=l122 lab=VSS}
-T {MHI: IFR sits near 2.2 V} 2200 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 660 0 0 {name=MP3 l=3u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 690 0 0 {name=l119 lab=IFR}
+C {lab_pin.sym} 2140 660 0 1 {name=l120 lab=PD}
+C {lab_pin.sym} 2180 630 0 0 {name=l121 lab=VDD33}
+C {lab_pin.sym} 2180 660 0 0 {name=l122 lab=VDD33}
+T {MP3: one MP1 finger, half of IDAC for the filter replica} 2200 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 660 0 0 {name=MNV l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 630 0 0 {name=l123 lab=VBN}
 C {lab_pin.sym} 2500 660 0 1 {name=l124 lab=VBN}
