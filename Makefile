@@ -13,7 +13,7 @@ TCL_TESTS  := $(wildcard tests/*.test)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS    := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all netlists layout sim test unit signoff pending
+.PHONY: all netlists symbols layout sim test unit signoff pending
 all: netlists layout
 
 # ---------------------------------------------------------------- netlists --
@@ -27,6 +27,12 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
+
+# Symbols are generated and committed, so a netlist never waits for them.
+symbols:
+	@for cell in $(CELLS); do \
+	  tclsh tools/boxsym.tcl xschem/$$cell.sch > xschem/$$cell.sym || exit 1; \
+	done
 
 # ------------------------------------------------------------------ layout --
 
@@ -77,3 +83,8 @@ test: netlists layout unit signoff
 .PHONY: frontier
 frontier: netlists
 	tclsh tools/frontier.tcl
+
+# A single tone held for 2 us at ss_cold against the staircase, some minutes.
+.PHONY: p1db-hold
+p1db-hold: netlists layout
+	tclsh tools/p1db_hold.tcl ss_cold p1db_in_dbm

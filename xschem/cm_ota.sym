@@ -26,5 +26,6 @@ T {VCMFB} -95 14 0 0 0.2 0.2 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=VBN dir=inout}
 L 4 -120 40 -100 40 {}
 T {VBN} -95 34 0 0 0.2 0.2 {}
-T {@symname} -40 90 0 0 0.25 0.25 {}
-T {@name} -40 -110 0 0 0.25 0.25 {}
+T {@symname} -60 -100 0 0 0.25 0.25 {}
+T {@name} -60 84 0 0 0.25 0.25 {}
+T {generated from cm_ota.sch by tools/boxsym.tcl (make symbols)} -100 110 0 0 0.15 0.15 {layer=13}

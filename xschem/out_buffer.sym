@@ -32,5 +32,6 @@ T {VCMFB} -95 34 0 0 0.2 0.2 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=VBN dir=inout}
 L 4 -120 60 -100 60 {}
 T {VBN} -95 54 0 0 0.2 0.2 {}
-T {@symname} -40 110 0 0 0.25 0.25 {}
-T {@name} -40 -130 0 0 0.25 0.25 {}
+T {@symname} -60 -120 0 0 0.25 0.25 {}
+T {@name} -60 104 0 0 0.25 0.25 {}
+T {generated from out_buffer.sch by tools/boxsym.tcl (make symbols)} -100 130 0 0 0.15 0.15 {layer=13}
