@@ -46,26 +46,26 @@ echo "vddc_minus_vdd_mv = $&offset"
 echo "itest_ua = $&itest"
 echo "icore_over_itest = $&ratio"
 
-* IREF at both ends of its range, each with the code that trims it
+* IREF at both ends of its range, each with the code that trims it: 30
+* units of code 8 need 35.3 at 8.5 uA (code 13) and 26.1 at 11.5 uA (code 4)
 alter isink dc = 8.5u
 alter vt3 dc = $&v(vdd)
 alter vt2 dc = $&v(vdd)
-alter vt1 dc = $&v(vdd)
+alter vt1 dc = 0
 alter vt0 dc = $&v(vdd)
 op
 let offset = 1000*(v(vddc) - v(vdd))
 echo "vddc_minus_vdd_iref_low_mv = $&offset"
-* 15 % high needs 40/1.15 = 34.8 units, so code 3 trims it and not code 0
 alter isink dc = 11.5u
 alter vt3 dc = 0
-alter vt2 dc = 0
+alter vt2 dc = $&v(vdd)
+alter vt0 dc = 0
 op
 let offset = 1000*(v(vddc) - v(vdd))
 echo "vddc_minus_vdd_iref_high_mv = $&offset"
 alter isink dc = 10u
 alter vt3 dc = $&v(vdd)
-alter vt1 dc = 0
-alter vt0 dc = 0
+alter vt2 dc = 0
 
 * replica gate to pass gate, driven from VDD
 alter @vdd[acmag] = 1

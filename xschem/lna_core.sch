@@ -72,29 +72,4 @@ C {sg13g2_pr/rhigh.sym} 700 400 0 0 {name=RGN w=1e-6 l=21e-6 model=rhigh body=VS
 C {lab_pin.sym} 700 370 0 0 {name=l35 lab=G2N}
 C {lab_pin.sym} 700 430 0 0 {name=l36 lab=VSS}
 T {half N mirrors half P device for device} 930 -20 0 0 0.2 0.2 {}
-T {estimated wire loads} 1400 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CWOP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 0 {name=l41 lab=COP}
-C {lab_pin.sym} 1400 30 0 0 {name=l42 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CWON model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 0 {name=l43 lab=CON}
-C {lab_pin.sym} 1500 30 0 0 {name=l44 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 200 0 0 {name=CWXP model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1400 170 0 0 {name=l45 lab=INP}
-C {lab_pin.sym} 1400 230 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=CWXN model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1500 170 0 0 {name=l47 lab=INN}
-C {lab_pin.sym} 1500 230 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=CWTP model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1400 370 0 0 {name=l49 lab=TP}
-C {lab_pin.sym} 1400 430 0 0 {name=l50 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 400 0 0 {name=CWTN model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1500 370 0 0 {name=l51 lab=TN}
-C {lab_pin.sym} 1500 430 0 0 {name=l52 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 600 0 0 {name=CWGP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 570 0 0 {name=l53 lab=G1P}
-C {lab_pin.sym} 1400 630 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 600 0 0 {name=CWGN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 570 0 0 {name=l55 lab=G1N}
-C {lab_pin.sym} 1500 630 0 0 {name=l56 lab=VSS}
-T {10 to 15 fF for the routes to the pads, buffer caps and quad} 1400 660 0 0 0.2 0.2 {}
+T {wire loads: none here, extraction of the drawn cell (layout/lna_core.tcl) gives them} 1400 -80 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 lab=INP}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CCN model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=G2P}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=INN}
-T {CC: 1.9 pF against about 0.2 pF of Cgs2, so A near 0.9} 240 -20 0 0 0.2 0.2 {}
+T {CC: 1.95 pF against about 0.2 pF of Cgs2, so A near 0.9} 240 -20 0 0 0.2 0.2 {}
 T {Top plate on the M2 gate: the bottom-plate parasitic lands on the pad node.} 240 10 0 0 0.2 0.2 {}
 T {active boost CAC} 0 120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CACP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -31,18 +31,5 @@ C {lab_pin.sym} 0 230 0 0 {name=l6 lab=G1N}
 C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CACN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l7 lab=TN}
 C {lab_pin.sym} 200 230 0 0 {name=l8 lab=G1P}
-T {CAC: 0.6 pF, 20 times Cgs1 plus wiring; 8 MHz high-pass with RB} 240 180 0 0 0.2 0.2 {}
-T {bottom-plate estimates} 600 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CBP1 model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l11 lab=INP}
-C {lab_pin.sym} 600 30 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=CBP2 model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 0 {name=l13 lab=INN}
-C {lab_pin.sym} 700 30 0 0 {name=l14 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=CBP3 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 600 170 0 0 {name=l15 lab=G1N}
-C {lab_pin.sym} 600 230 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 200 0 0 {name=CBP4 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 700 170 0 0 {name=l17 lab=G1P}
-C {lab_pin.sym} 700 230 0 0 {name=l18 lab=VSS}
-T {Metal5 bottom plate to substrate, about 0.02 fF/um2} 600 260 0 0 0.2 0.2 {}
+T {CAC: 0.6 pF against about 0.1 pF at the M1 gate, so 0.85 of T reaches it; 8 MHz high-pass with RB} 240 180 0 0 0.2 0.2 {}
+T {Bottom-plate parasitics come from the extracted layout.} 600 -80 0 0 0.2 0.2 {}

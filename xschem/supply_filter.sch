@@ -12,7 +12,7 @@ C {iopin.sym} 280 -140 0 0 {name=p3 lab=VSS}
 C {iopin.sym} 420 -140 0 0 {name=p4 lab=VDDC}
 C {iopin.sym} 560 -140 0 0 {name=p5 lab=IFR}
 C {iopin.sym} 700 -140 0 0 {name=p6 lab=ITEST}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MR l=2u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MR l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=IFR}
 C {lab_pin.sym} 700 0 0 1 {name=l10 lab=IFR}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=VDD}

@@ -17,18 +17,18 @@ C {iopin.sym} 980 -140 0 0 {name=p8 lab=TRIM0}
 C {iopin.sym} 1120 -140 0 0 {name=p9 lab=IBR}
 C {iopin.sym} 1260 -140 0 0 {name=p10 lab=VBN}
 C {iopin.sym} 1400 -140 0 0 {name=p11 lab=IFR}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=4u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=4u w=6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=A0}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=IREF}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {M0: 16 units, long L for matching} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MB l=4u w=16u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M0: 12 units, long L for matching; 0.83 uA a unit} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MB l=4u w=11u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=AB}
 C {lab_pin.sym} 340 0 0 1 {name=l6 lab=IREF}
 C {lab_pin.sym} 380 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 380 0 0 0 {name=l8 lab=VSS}
-T {MB: fixed base of 32 units} 400 -60 0 0 0.2 0.2 {}
+T {MB: base of 22 units, so a code step is 1/30 of code 8} 400 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M1 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=A1}
 C {lab_pin.sym} 700 0 0 1 {name=l10 lab=IREF}
@@ -53,19 +53,19 @@ C {lab_pin.sym} 1780 0 0 1 {name=l22 lab=IREF}
 C {lab_pin.sym} 1820 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1820 0 0 0 {name=l24 lab=VSS}
 T {M8: leg of 8 units} 1840 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=MF l=4u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=MF l=4u w=6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 -30 0 0 {name=l29 lab=PF}
 C {lab_pin.sym} 2500 0 0 1 {name=l30 lab=IREF}
 C {lab_pin.sym} 2540 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 2540 0 0 0 {name=l32 lab=VSS}
-T {MF: 16 units feed the PMOS mirror} 2560 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MS0 l=0.13u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MF: 12 units, 10 uA into the PMOS mirror} 2560 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MS0 l=0.13u w=6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l33 lab=B0}
 C {lab_pin.sym} -20 220 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 20 250 0 0 {name=l35 lab=A0}
 C {lab_pin.sym} 20 220 0 0 {name=l36 lab=VSS}
 T {MS0: always on, as the leg switches} 40 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 220 0 0 {name=MSB l=0.13u w=16u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 220 0 0 {name=MSB l=0.13u w=11u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 190 0 0 {name=l37 lab=BB}
 C {lab_pin.sym} 340 220 0 1 {name=l38 lab=VDD}
 C {lab_pin.sym} 380 250 0 0 {name=l39 lab=AB}
@@ -101,13 +101,13 @@ C {lab_pin.sym} 2500 220 0 1 {name=l62 lab=PF}
 C {lab_pin.sym} 2540 190 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 2540 220 0 0 {name=l64 lab=VDD}
 T {MPF: mirror diode, 10 uA} 2560 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MC0 l=0.5u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MC0 l=0.5u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l65 lab=IREF}
 C {lab_pin.sym} -20 440 0 1 {name=l66 lab=VCASC}
 C {lab_pin.sym} 20 470 0 0 {name=l67 lab=B0}
 C {lab_pin.sym} 20 440 0 0 {name=l68 lab=VSS}
 T {MC0: cascode, 1 um per unit} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 440 0 0 {name=MCB l=0.5u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 440 0 0 {name=MCB l=0.5u w=22u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 410 0 0 {name=l69 lab=SUM}
 C {lab_pin.sym} 340 440 0 1 {name=l70 lab=VCASC}
 C {lab_pin.sym} 380 470 0 0 {name=l71 lab=BB}
