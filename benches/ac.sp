@@ -1,5 +1,5 @@
 * ac.sp  nyala_front gain and input match over the band
-* CPU time at tt: 1.31 s on the schematic netlists (signoff sim, one ngspice thread)
+* CPU time at tt: 9.9 s with trim search and code 8 run, lna_core, lna_xcap and cm_sense extracted (one ngspice thread)
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 
@@ -14,6 +14,8 @@ Vs       sp     sn     dc 0 ac 1
 xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_front
 
 .control
+.include $ROOT/benches/trim_search.ctl
+
 save inp inn outp outn
 ac dec 50 10meg 3g
 
@@ -29,22 +31,27 @@ meas ac s11_inside max s11 from=54e6 to=1.5e9
 meas ac s11_54m find s11 at=54e6
 meas ac s11_1g5 find s11 at=1.5e9
 meas ac gain_1g_db find gain at=1e9
-
-let gain_min_db = gain_inside
-if gain_54m < gain_min_db
-  let gain_min_db = gain_54m
-end
-if gain_1g5 < gain_min_db
-  let gain_min_db = gain_1g5
-end
-let s11_max_db = s11_inside
-if s11_54m > s11_max_db
-  let s11_max_db = s11_54m
-end
-if s11_1g5 > s11_max_db
-  let s11_max_db = s11_1g5
-end
+let gain_min_db = min(min(gain_inside, gain_54m), gain_1g5)
+let s11_max_db = max(max(s11_inside, s11_54m), s11_1g5)
 echo "gain_min_db = $&gain_min_db"
 echo "s11_max_db = $&s11_max_db"
+
+* untrimmed, code 8
+set trim_set = 8
+.include $ROOT/benches/trim_set.ctl
+ac dec 50 10meg 3g
+let gain = db((v(outp)-v(outn))/0.5)
+let s11 = db(2*(v(inp)-v(inn))-1)
+meas ac gain_inside_code8 min gain from=54e6 to=1.5e9
+meas ac gain_54m_code8 find gain at=54e6
+meas ac gain_1g5_code8 find gain at=1.5e9
+meas ac s11_inside_code8 max s11 from=54e6 to=1.5e9
+meas ac s11_54m_code8 find s11 at=54e6
+meas ac s11_1g5_code8 find s11 at=1.5e9
+meas ac gain_1g_code8_db find gain at=1e9
+let gain_min_code8_db = min(min(gain_inside_code8, gain_54m_code8), gain_1g5_code8)
+let s11_max_code8_db = max(max(s11_inside_code8, s11_54m_code8), s11_1g5_code8)
+echo "gain_min_code8_db = $&gain_min_code8_db"
+echo "s11_max_code8_db = $&s11_max_code8_db"
 .endc
 .end

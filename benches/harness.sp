@@ -15,7 +15,8 @@ Vitest   vdd33  itest  0
 
 * --------------------------------------------------------------- trim drive --
 * Each TRIM pin is driven as a register output would be: two kit inverters on
-* the VDD net, then 1 kohm of routing. Decks set the code on vcode3..vcode0.
+* the VDD net, then 1 kohm of routing. Decks set the code on vcode3..vcode0
+* with trim_set.ctl, and trim_search.ctl picks it against the target.
 .subckt trim_driver in out vdd vss
 xmp1     mid    in     vdd    vdd    sg13_lv_pmos w=1.12u l=0.13u ng=1
 xmn1     mid    in     vss    vss    sg13_lv_nmos w=0.74u l=0.13u ng=1
@@ -32,6 +33,8 @@ xtrim3   code3  trim3  vdd    0      trim_driver
 xtrim2   code2  trim2  vdd    0      trim_driver
 xtrim1   code1  trim1  vdd    0      trim_driver
 xtrim0   code0  trim0  vdd    0      trim_driver
+
+.include $ROOT/benches/trim_target.sp
 
 * ------------------------------------------------------------------- source --
 * 100 ohm differential and floating, because the input pins bias themselves.

@@ -167,6 +167,36 @@ proc measure::compression_point {powers gains} {
     error "gain never fell 1 dB below its first step"
 }
 
+# Input power of 1 dB compression between two held levels, each given as
+# power and compression. The pair must rise, and the point may lie at most
+# half a dB outside it, because the levels sit 0.5 dB either side of the
+# staircase's estimate.
+proc measure::held_compression_point {low high} {
+    foreach point [list $low $high] {
+        if {[llength $point] != 2} {
+            error "a held level needs a power and a compression"
+        }
+        foreach value $point {
+            if {![string is double -strict $value]} {
+                error "held level '$point' is not numeric"
+            }
+        }
+    }
+    lassign $low p0 c0
+    lassign $high p1 c1
+    if {$p1 <= $p0} {
+        error "the upper held level is not above the lower one"
+    }
+    if {$c1 <= $c0} {
+        error "compression does not rise between the held levels"
+    }
+    set point [expr {$p0 + ($p1 - $p0) * (1.0 - $c0) / ($c1 - $c0)}]
+    if {$point < $p0 - 0.5 || $point > $p1 + 0.5} {
+        error "the held levels at $p0 and $p1 dBm do not bracket 1 dB of compression"
+    }
+    return $point
+}
+
 # --------------------------------------------------------------- settling --
 
 # Last time after which the signal stays within tolerance of its final
@@ -187,6 +217,58 @@ proc measure::settle_time {times values tolerance} {
     set e0 [expr {abs([lindex $values $i] - $final)}]
     set e1 [expr {abs([lindex $values [expr {$i + 1}]] - $final)}]
     return [expr {$t0 + ($t1 - $t0) * ($e0 - $tolerance) / ($e0 - $e1)}]
+}
+
+# ------------------------------------------------------------------- decks --
+
+# Text of a bench deck with every $ROOT include spliced in and $ROOT replaced
+# by root, so that includes inside a control block reach ngspice too.
+proc measure::expand_deck {path root} {
+    if {![file readable $path]} {
+        error "no deck file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set text {}
+    foreach line $lines {
+        if {[regexp {^\.include\s+\$ROOT/(\S+)\s*$} $line -> name]} {
+            append text [measure::expand_deck [file join $root $name] $root]
+        } else {
+            append text [string map [list {$ROOT} $root] $line] "\n"
+        }
+    }
+    return $text
+}
+
+# Writes a runnable deck from a bench deck: its title line, the header and
+# cells files, the deck's body, then parameters that override its own.
+proc measure::compose_deck {path root target header cells overrides} {
+    set body [measure::expand_deck $path $root]
+    set title [lindex [split $body "\n"] 0]
+    set body [string range $body [expr {[string length $title] + 1}] end]
+    if {![regexp -indices -line {^\.end\s*$} $body end]} {
+        error "$path has no .end line"
+    }
+    set params {}
+    foreach {name value} $overrides {
+        append params ".param $name = $value\n"
+    }
+    set channel [open $target w]
+    puts $channel $title
+    puts $channel ".include $header"
+    puts $channel ".include $cells"
+    puts -nonewline $channel "[string range $body 0 [expr {[lindex $end 0] - 1}]]$params.end\n"
+    close $channel
+}
+
+# Value of a "name = number" line in a run's output.
+proc measure::printed {output name} {
+    if {![regexp -line "^$name = (\\S+)\\s*$" $output -> value]
+        || ![string is double -strict $value]} {
+        error "the run printed no $name"
+    }
+    return $value
 }
 
 # ---------------------------------------------------------------- figures --

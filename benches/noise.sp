@@ -1,5 +1,5 @@
 * noise.sp  nyala_front noise figure at 1 GHz
-* CPU time at tt: 1.70 s on the schematic netlists (signoff sim, one ngspice thread)
+* CPU time at tt: 11.4 s with trim search and code 8 run, lna_core, lna_xcap and cm_sense extracted (one ngspice thread)
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 
@@ -17,20 +17,39 @@ xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_fron
 .option sparse
 
 .control
+.include $ROOT/benches/trim_search.ctl
+
 * voltage gain from Vs to the differential output
+* Plots are numbered in the order that they are made, so after the trim
+* search their names are kept rather than written out.
 ac lin 1 1e9 1e9
 let h = mag(v(outp)-v(outn))
+set gain_plot = $curplot
 
 * device noise alone, with every generator kept for the noise table
 noise v(outp,outn) vs lin 1 1e9 1e9 1
-setplot ac1
-let sout = noise1.onoise_spectrum*noise1.onoise_spectrum
+set noise_plot = $curplot
+setplot $gain_plot
+let sout = {$noise_plot}.onoise_spectrum*{$noise_plot}.onoise_spectrum
 let nf_1g_db = 10*log10(1 + sout/(4*1.380649e-23*290*100*h*h))
 echo "nf_1g_db = $&nf_1g_db"
 
-setplot noise1
+setplot $noise_plot
 set wr_singlescale
 set wr_vecnames
 wrdata noise_terms.dat all
+
+* untrimmed, code 8
+set trim_set = 8
+.include $ROOT/benches/trim_set.ctl
+ac lin 1 1e9 1e9
+let h = mag(v(outp)-v(outn))
+set gain_plot = $curplot
+noise v(outp,outn) vs lin 1 1e9 1e9 1
+set noise_plot = $curplot
+setplot $gain_plot
+let sout = {$noise_plot}.onoise_spectrum*{$noise_plot}.onoise_spectrum
+let nf_1g_code8_db = 10*log10(1 + sout/(4*1.380649e-23*290*100*h*h))
+echo "nf_1g_code8_db = $&nf_1g_code8_db"
 .endc
 .end

@@ -1,5 +1,6 @@
 * op.sp  nyala_front core operating point and boost ratio
-* CPU time at tt: about 1 s on the schematic netlists (signoff sim, one ngspice thread)
+* CPU time at tt: 2.3 s with trim search and code 8 run, on the schematic netlists (signoff sim --schematic, one ngspice thread)
+* The device probes name schematic instances, so the bench runs with --schematic.
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 
@@ -14,6 +15,8 @@ Vs       sp     sn     dc 0 ac 1
 xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_front
 
 .control
+.include $ROOT/benches/trim_search.ctl
+
 op
 let core_vddc_v  = v(xdut.xloop.vddc)
 let core_x_v     = v(inp)
@@ -44,5 +47,16 @@ echo "out_cm_v = $&out_cm_v"
 ac lin 1 100meg 100meg
 let boost = mag((v(xdut.xloop.tp)-v(xdut.xloop.tn))/(v(inp)-v(inn)))
 echo "t_over_x_100m = $&boost"
+
+* untrimmed, code 8
+set trim_set = 8
+.include $ROOT/benches/trim_set.ctl
+op
+let core_x_code8_v   = v(inp)
+let core_out_code8_v = v(xdut.xloop.cop)
+let vdd33_code8_ma   = -1e3*i(vvdd33)
+echo "core_x_code8_v = $&core_x_code8_v"
+echo "core_out_code8_v = $&core_out_code8_v"
+echo "vdd33_code8_ma = $&vdd33_code8_ma"
 .endc
 .end

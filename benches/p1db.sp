@@ -1,5 +1,5 @@
 * p1db.sp  nyala_front input 1 dB compression at 1 GHz
-* CPU time at tt: 20.01 s on the schematic netlists (signoff sim, one ngspice thread)
+* CPU time at tt: 116 s with trim search and code 8 run, lna_core, lna_xcap and cm_sense extracted (one ngspice thread)
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 
@@ -28,15 +28,27 @@ xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_fron
 .option method=gear reltol=1e-4
 
 .control
+.include $ROOT/benches/trim_search.ctl
+
 save outp outn sp sn
 let tstop = steps*tstep
-tran 10p $&tstop 0 10p
+set tstop = "$&tstop"
+tran 25p $tstop 0 25p
 
 let vod = v(outp)-v(outn)
 let vs = v(sp)-v(sn)
 set wr_singlescale
 set wr_vecnames
 wrdata p1db.dat vod vs
+
+* untrimmed, code 8
+set trim_set = 8
+.include $ROOT/benches/trim_set.ctl
+tran 25p $tstop 0 25p
+let vod = v(outp)-v(outn)
+let vs = v(sp)-v(sn)
+wrdata p1db_code8.dat vod vs
+
 echo "frequency $&fin" > p1db_plan.txt
 echo "step $&tstep" >> p1db_plan.txt
 echo "settle $&settle" >> p1db_plan.txt

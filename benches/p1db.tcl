@@ -4,10 +4,10 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-measure::report {
-    set folder [measure::run_folder]
-    set plan [measure::read_plan [file join $folder p1db_plan.txt] {frequency step settle steps}]
-    set data [measure::read_table [file join $folder p1db.dat] {time vod vs}]
+# Gain of each step and the compression point of one record, as a list of
+# the small-signal gain and the input power at 1 dB compression.
+proc measure::stepped_compression {path plan label} {
+    set data [measure::read_table $path {time vod vs}]
     dict with plan {}
     set times [dict get $data time]
 
@@ -19,17 +19,25 @@ measure::report {
         set output [measure::fundamental $times [dict get $data vod] $frequency $start $stop]
         set source [measure::fundamental $times [dict get $data vs] $frequency $start $stop]
         if {$source <= 0 || $output <= 0} {
-            error "step $k has no tone"
+            error "$label step $k has no tone"
         }
 
         # available power of a 100 ohm source, and gain over Vs/2
         set power [expr {10 * log10($source * $source / 800.0 / 1e-3)}]
         set gain [expr {20 * log10($output / ($source / 2))}]
-        puts [format "step %2d  %7.2f dBm  %7.3f dB" $k $power $gain]
+        puts [format "%-9s step %2d  %7.2f dBm  %7.3f dB" $label $k $power $gain]
         lappend powers $power
         lappend gains $gain
     }
+    list [lindex $gains 0] [measure::compression_point $powers $gains]
+}
 
-    list gain_small_db [lindex $gains 0] \
-         p1db_in_dbm [measure::compression_point $powers $gains]
+measure::report {
+    set folder [measure::run_folder]
+    set plan [measure::read_plan [file join $folder p1db_plan.txt] {frequency step settle steps}]
+    lassign [measure::stepped_compression [file join $folder p1db.dat] $plan trimmed] gain p1db
+    lassign [measure::stepped_compression [file join $folder p1db_code8.dat] $plan code8] gain8 p1db8
+
+    list gain_small_db $gain p1db_in_dbm $p1db \
+         gain_small_code8_db $gain8 p1db_in_code8_dbm $p1db8
 }

@@ -1,5 +1,5 @@
 * psrr.sp  nyala_front rejection from each rail to the output
-* CPU time at tt: 1.42 s on the schematic netlists (signoff sim, one ngspice thread)
+* CPU time at tt: 11.3 s a mismatch sample with trim search and code 8 run, lna_core, lna_xcap and cm_sense extracted (one ngspice thread)
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 
@@ -14,6 +14,15 @@ Vs       sp     sn     0
 xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_front
 
 .control
+.include $ROOT/benches/trim_search.ctl
+
+* output offset and common mode after trim
+op
+let out_offset_mv = 1e3*(v(outp)-v(outn))
+let out_cm_v = 0.5*(v(outp)+v(outn))
+echo "out_offset_mv = $&out_offset_mv"
+echo "out_cm_v = $&out_cm_v"
+
 save outp outn vdd33 vdd
 
 * Without mismatch the differential output is numerical residue (near
@@ -30,5 +39,19 @@ alter @vvdd[acmag] = 1
 ac dec 20 1meg 500meg
 let rejection = -db(mag(v(outp)-v(outn))/mag(v(vdd)))
 meas ac psrr_vdd_db min rejection from=1e6 to=500e6
+
+* untrimmed, code 8
+set trim_set = 8
+.include $ROOT/benches/trim_set.ctl
+alter @vvdd33[acmag] = 1
+alter @vvdd[acmag] = 0
+ac dec 20 1meg 500meg
+let rejection = -db(mag(v(outp)-v(outn))/mag(v(vdd33)))
+meas ac psrr_vdd33_code8_db min rejection from=1e6 to=500e6
+alter @vvdd33[acmag] = 0
+alter @vvdd[acmag] = 1
+ac dec 20 1meg 500meg
+let rejection = -db(mag(v(outp)-v(outn))/mag(v(vdd)))
+meas ac psrr_vdd_code8_db min rejection from=1e6 to=500e6
 .endc
 .end

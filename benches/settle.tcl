@@ -4,9 +4,10 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-measure::report {
-    set folder [measure::run_folder]
-    set data [measure::read_table [file join $folder startup.dat] {time vddc vcm}]
+# Time in us after which both the core rail and the output common mode of
+# one record stay within 10 mV of their final values.
+proc measure::startup_settle {path} {
+    set data [measure::read_table $path {time vddc vcm}]
     set times [dict get $data time]
 
     set settle [lindex $times 0]
@@ -18,7 +19,13 @@ measure::report {
     # ends while a signal is still moving.
     set end [lindex $times end]
     if {$settle > 0.8 * $end} {
-        error "still moving after [format %.3g [expr {$settle * 1e6}]] us of a [format %.3g [expr {$end * 1e6}]] us record"
+        error "$path still moving after [format %.3g [expr {$settle * 1e6}]] us of a [format %.3g [expr {$end * 1e6}]] us record"
     }
-    list settle_us [expr {$settle * 1e6}]
+    expr {$settle * 1e6}
+}
+
+measure::report {
+    set folder [measure::run_folder]
+    list settle_us [measure::startup_settle [file join $folder startup.dat]] \
+         settle_code8_us [measure::startup_settle [file join $folder startup_code8.dat]]
 }

@@ -1,5 +1,5 @@
 * startup.sp  nyala_front start-up from both rails ramping
-* CPU time at tt: 2.32 s on the schematic netlists (signoff sim, one ngspice thread)
+* CPU time at tt: 22.9 s with trim search and code 8 run, lna_core, lna_xcap and cm_sense extracted (one ngspice thread)
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 
@@ -19,6 +19,8 @@ xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_fron
 .option method=gear reltol=1e-4
 
 .control
+.include $ROOT/benches/trim_search.ctl
+
 save outp outn xdut.xloop.vddc
 tran 10n 150u 0 100n
 
@@ -27,5 +29,13 @@ let vcm = (v(outp)+v(outn))/2
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat vddc vcm
+
+* untrimmed, code 8
+set trim_set = 8
+.include $ROOT/benches/trim_set.ctl
+tran 10n 150u 0 100n
+let vddc = v(xdut.xloop.vddc)
+let vcm = (v(outp)+v(outn))/2
+wrdata startup_code8.dat vddc vcm
 .endc
 .end

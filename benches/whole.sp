@@ -1,5 +1,5 @@
 * whole.sp  nyala_front gain of a small 1 GHz tone in transient
-* CPU time at tt: 6.10 s on the schematic netlists (signoff sim, one ngspice thread)
+* CPU time at tt: 56.4 s with trim search and code 8 run, lna_core, lna_xcap and cm_sense extracted (one ngspice thread)
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 
@@ -25,6 +25,8 @@ xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_fron
 .option method=gear reltol=1e-4
 
 .control
+.include $ROOT/benches/trim_search.ctl
+
 save outp outn sp sn
 tran 10p $&tstop 0 10p
 
@@ -33,6 +35,15 @@ let vs = v(sp)-v(sn)
 set wr_singlescale
 set wr_vecnames
 wrdata whole.dat vod vs
+
+* untrimmed, code 8
+set trim_set = 8
+.include $ROOT/benches/trim_set.ctl
+tran 10p $&tstop 0 10p
+let vod = v(outp)-v(outn)
+let vs = v(sp)-v(sn)
+wrdata whole_code8.dat vod vs
+
 let start = tstop-window
 echo "frequency $&fin" > whole_plan.txt
 echo "start $&start" >> whole_plan.txt

@@ -4,17 +4,23 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-measure::report {
-    set folder [measure::run_folder]
-    set plan [measure::read_plan [file join $folder whole_plan.txt] {frequency start stop}]
-    set data [measure::read_table [file join $folder whole.dat] {time vod vs}]
+# Gain in dB of the tone over Vs/2 in the plan's window of one record.
+proc measure::tone_gain {path plan} {
+    set data [measure::read_table $path {time vod vs}]
     dict with plan {}
     set times [dict get $data time]
 
     set output [measure::fundamental $times [dict get $data vod] $frequency $start $stop]
     set source [measure::fundamental $times [dict get $data vs] $frequency $start $stop]
     if {$source <= 0 || $output <= 0} {
-        error "no tone in the window"
+        error "no tone in the window of $path"
     }
-    list tone_gain_db [expr {20 * log10($output / ($source / 2))}]
+    expr {20 * log10($output / ($source / 2))}
+}
+
+measure::report {
+    set folder [measure::run_folder]
+    set plan [measure::read_plan [file join $folder whole_plan.txt] {frequency start stop}]
+    list tone_gain_db [measure::tone_gain [file join $folder whole.dat] $plan] \
+         tone_gain_code8_db [measure::tone_gain [file join $folder whole_code8.dat] $plan]
 }

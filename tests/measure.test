@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root benches measure.tcl]
+source [file join $root tools crossings.tcl]
 
 # run folders of the script tests
 configure -tmpdir [file join $root build tests]
@@ -66,7 +67,7 @@ proc write_table {path header rows} {
 
 # Stepped 1 GHz tones into a cubic amplifier, vod = g*a - k*a^3 with a = vs/2,
 # sampled every 10 ps, 1 dB a step from -30 dBm available power.
-proc write_steps {folder gain cubic} {
+proc write_steps {path gain cubic} {
     set pi [expr {acos(-1)}]
     set rows {}
     for {set i 0} {$i <= 8000} {incr i} {
@@ -77,10 +78,32 @@ proc write_steps {folder gain cubic} {
         set a [expr {$vs / 2}]
         lappend rows [list $t [expr {0.3 + $gain * $a - $cubic * $a * $a * $a}] $vs]
     }
-    write_table [file join $folder p1db.dat] {time vod vs} $rows
+    write_table $path {time vod vs} $rows
+}
+
+proc write_step_plan {folder} {
     set channel [open [file join $folder p1db_plan.txt] w]
     puts $channel "frequency 1E+09\nstep 5E-09\nsettle 2E-09\nsteps 16"
     close $channel
+}
+
+# Trimmed and code 8 records of one run folder, each a gain and a cubic term.
+proc write_p1db_run {folder gain cubic gain8 cubic8} {
+    write_steps [file join $folder p1db.dat] $gain $cubic
+    write_steps [file join $folder p1db_code8.dat] $gain8 $cubic8
+    write_step_plan $folder
+}
+
+# Cubic term that puts the 1 dB fall of gain g at an available power in
+# dBm, against the first step at -30 dBm (a^2 is 0.2*10^(P/10) at the peak).
+proc cubic_for {gain power} {
+    set ratio [expr {pow(10, -0.05)}]
+    set a2 [expr {0.2 * pow(10, $power / 10.0)}]
+    expr {$gain * (1 - $ratio) / (0.75 * ($a2 - 0.0002 * $ratio))}
+}
+
+proc small_gain_db {gain cubic} {
+    expr {20 * log10($gain - 0.75 * $cubic * 0.0002)}
 }
 
 # --------------------------------------------------------------- fundamental --
@@ -150,16 +173,18 @@ test settle-2 {falling signal with an undershoot} -body {
 
 # -------------------------------------------------------------------- p1db --
 
-test p1db-1 {cubic amplifier, 1 dB fall placed at -20 dBm} -body {
+test p1db-1 {cubic amplifiers, trimmed at -20 dBm and code 8 at -18 dBm} -body {
     set folder [fresh_folder p1db]
-    set ratio [expr {pow(10, -0.05)}]
-    set cubic [expr {4 * (1 - $ratio) / (0.75 * (0.002 - 0.0002 * $ratio))}]
-    write_steps $folder 4.0 $cubic
+    set cubic [cubic_for 4.0 -20]
+    set cubic8 [cubic_for 5.0 -18]
+    write_p1db_run $folder 4.0 $cubic 5.0 $cubic8
     lassign [run_script p1db.tcl $folder] status output
     list $status \
         [near [figure $output p1db_in_dbm] -20.0 0.01] \
-        [near [figure $output gain_small_db] [expr {20 * log10(4 - 0.75 * $cubic * 0.0002)}] 0.001]
-} -result {0 1 1}
+        [near [figure $output gain_small_db] [small_gain_db 4.0 $cubic] 0.001] \
+        [near [figure $output p1db_in_code8_dbm] -18.0 0.01] \
+        [near [figure $output gain_small_code8_db] [small_gain_db 5.0 $cubic8] 0.001]
+} -result {0 1 1 1 1}
 
 test p1db-2 {no data file} -body {
     set folder [fresh_folder p1db_missing]
@@ -170,17 +195,20 @@ test p1db-2 {no data file} -body {
 
 test p1db-3 {plan without a settling time} -body {
     set folder [fresh_folder p1db_plan]
-    write_steps $folder 4.0 100.0
+    write_p1db_run $folder 4.0 100.0 4.0 100.0
     file copy -force [file join $cases plan_no_settle.txt] [file join $folder p1db_plan.txt]
     lassign [run_script p1db.tcl $folder] status output
     list [expr {$status != 0}] [figures $output]
 } -result {1 0}
 
-foreach {name file} {4 garbled.dat 5 short_row.dat 6 no_column.dat} {
-    test p1db-$name "damaged data file $file" -body {
+foreach {name file record} {
+    4 garbled.dat p1db.dat 5 short_row.dat p1db.dat 6 no_column.dat p1db.dat
+    8 garbled.dat p1db_code8.dat 9 short_row.dat p1db_code8.dat
+} {
+    test p1db-$name "damaged $record ($file)" -body {
         set folder [fresh_folder p1db_$name]
-        write_steps $folder 4.0 100.0
-        file copy -force [file join $cases $file] [file join $folder p1db.dat]
+        write_p1db_run $folder 4.0 100.0 4.0 100.0
+        file copy -force [file join $cases $file] [file join $folder $record]
         lassign [run_script p1db.tcl $folder] status output
         list [expr {$status != 0}] [figures $output]
     } -result {1 0}
@@ -188,29 +216,59 @@ foreach {name file} {4 garbled.dat 5 short_row.dat 6 no_column.dat} {
 
 test p1db-7 {a linear amplifier has no compression point} -body {
     set folder [fresh_folder p1db_linear]
-    write_steps $folder 4.0 0.0
+    write_p1db_run $folder 4.0 [cubic_for 4.0 -20] 4.0 0.0
+    lassign [run_script p1db.tcl $folder] status output
+    list [expr {$status != 0}] [figures $output]
+} -result {1 0}
+
+test p1db-10 {records the other way round, code 8 compressing first} -body {
+    set folder [fresh_folder p1db_swapped]
+    write_p1db_run $folder 5.0 [cubic_for 5.0 -18] 4.0 [cubic_for 4.0 -20]
+    lassign [run_script p1db.tcl $folder] status output
+    list $status \
+        [near [figure $output p1db_in_dbm] -18.0 0.01] \
+        [near [figure $output p1db_in_code8_dbm] -20.0 0.01]
+} -result {0 1 1}
+
+test p1db-11 {no code 8 record} -body {
+    set folder [fresh_folder p1db_no_code8]
+    write_p1db_run $folder 4.0 100.0 4.0 100.0
+    file delete [file join $folder p1db_code8.dat]
     lassign [run_script p1db.tcl $folder] status output
     list [expr {$status != 0}] [figures $output]
 } -result {1 0}
 
 # ------------------------------------------------------------------- whole --
 
-test whole-1 {gain of 5 over vs/2 with offset and second harmonic} -body {
-    set folder [fresh_folder whole]
+# A 1 GHz tone of 10 mV peak through a gain over vs/2, with an offset and a
+# second harmonic, every 10 ps for 50 ns.
+proc write_tone {path gain} {
     set pi [expr {acos(-1)}]
     set rows {}
     for {set i 0} {$i <= 5000} {incr i} {
         set t [expr {$i * 10e-12}]
         set vs [expr {0.01 * sin(2 * $pi * 1e9 * $t)}]
-        lappend rows [list $t [expr {0.1 + 2.5 * $vs + 0.002 * cos(4 * $pi * 1e9 * $t)}] $vs]
+        lappend rows [list $t [expr {0.1 + $gain / 2.0 * $vs + 0.002 * cos(4 * $pi * 1e9 * $t)}] $vs]
     }
-    write_table [file join $folder whole.dat] {time vod vs} $rows
+    write_table $path {time vod vs} $rows
+}
+
+proc write_tone_plan {folder} {
     set channel [open [file join $folder whole_plan.txt] w]
     puts $channel "frequency 1E+09\nstart 2E-08\nstop 5E-08"
     close $channel
+}
+
+test whole-1 {gain of 5 trimmed and 3 at code 8} -body {
+    set folder [fresh_folder whole]
+    write_tone [file join $folder whole.dat] 5.0
+    write_tone [file join $folder whole_code8.dat] 3.0
+    write_tone_plan $folder
     lassign [run_script whole.tcl $folder] status output
-    list $status [near [figure $output tone_gain_db] [expr {20 * log10(5)}] 1e-3]
-} -result {0 1}
+    list $status \
+        [near [figure $output tone_gain_db] [expr {20 * log10(5)}] 1e-3] \
+        [near [figure $output tone_gain_code8_db] [expr {20 * log10(3)}] 1e-3]
+} -result {0 1 1}
 
 test whole-2 {no plan file} -body {
     set folder [fresh_folder whole_missing]
@@ -219,43 +277,84 @@ test whole-2 {no plan file} -body {
     list [expr {$status != 0}] [figures $output]
 } -result {1 0}
 
+test whole-3 {no code 8 record} -body {
+    set folder [fresh_folder whole_no_code8]
+    write_tone [file join $folder whole.dat] 5.0
+    write_tone_plan $folder
+    lassign [run_script whole.tcl $folder] status output
+    list [expr {$status != 0}] [figures $output]
+} -result {1 0}
+
+test whole-4 {garbled code 8 record} -body {
+    set folder [fresh_folder whole_garbled_code8]
+    write_tone [file join $folder whole.dat] 5.0
+    file copy [file join $cases garbled.dat] [file join $folder whole_code8.dat]
+    write_tone_plan $folder
+    lassign [run_script whole.tcl $folder] status output
+    list [expr {$status != 0}] [figures $output]
+} -result {1 0}
+
 # ----------------------------------------------------------------- startup --
 
 # Start-up records of 150 us in 0.1 us steps, rails as first-order settling.
-proc write_startup {name vddc vcm} {
-    set folder [fresh_folder $name]
+proc write_startup {path vddc vcm} {
     set rows {}
     for {set i 0} {$i <= 1500} {incr i} {
         set t [expr {$i * 0.1e-6}]
         lappend rows [list $t [expr $vddc] [expr $vcm]]
     }
-    write_table [file join $folder startup.dat] {time vddc vcm} $rows
-    return $folder
+    write_table $path {time vddc vcm} $rows
 }
 
-test startup-1 {core rail settles last} -body {
-    set folder [write_startup startup_vddc_last \
-        {1.2 * (1 - exp(-$t / 10e-6))} {0.5 * (1 - exp(-$t / 5e-6))}]
-    lassign [run_script settle.tcl $folder] status output
-    list $status [near [figure $output settle_us] [expr {10 * log(120)}] 0.01]
-} -result {0 1}
+set rail_last  {{1.2 * (1 - exp(-$t / 10e-6))} {0.5 * (1 - exp(-$t / 5e-6))}}
+set cm_last    {{1.2 * (1 - exp(-$t / 3e-6))} {0.5 + 0.3 * exp(-$t / 12e-6)}}
+set rail_slow  {{1.2 * (1 - exp(-$t / 60e-6))} {0.5 * (1 - exp(-$t / 5e-6))}}
 
-test startup-2 {output common mode settles last, from above} -body {
-    set folder [write_startup startup_vcm_last \
-        {1.2 * (1 - exp(-$t / 3e-6))} {0.5 + 0.3 * exp(-$t / 12e-6)}]
+test startup-1 {core rail last when trimmed, output common mode last at code 8} -body {
+    set folder [fresh_folder startup_rail_first]
+    write_startup [file join $folder startup.dat] {*}$rail_last
+    write_startup [file join $folder startup_code8.dat] {*}$cm_last
     lassign [run_script settle.tcl $folder] status output
-    list $status [near [figure $output settle_us] [expr {12 * log(30)}] 0.01]
-} -result {0 1}
+    list $status \
+        [near [figure $output settle_us] [expr {10 * log(120)}] 0.01] \
+        [near [figure $output settle_code8_us] [expr {12 * log(30)}] 0.01]
+} -result {0 1 1}
+
+test startup-2 {output common mode last when trimmed, from above} -body {
+    set folder [fresh_folder startup_cm_first]
+    write_startup [file join $folder startup.dat] {*}$cm_last
+    write_startup [file join $folder startup_code8.dat] {*}$rail_last
+    lassign [run_script settle.tcl $folder] status output
+    list $status \
+        [near [figure $output settle_us] [expr {12 * log(30)}] 0.01] \
+        [near [figure $output settle_code8_us] [expr {10 * log(120)}] 0.01]
+} -result {0 1 1}
 
 test startup-3 {a rail still moving at the end of the record} -body {
-    set folder [write_startup startup_moving \
-        {1.2 * (1 - exp(-$t / 60e-6))} {0.5 * (1 - exp(-$t / 5e-6))}]
+    set folder [fresh_folder startup_moving]
+    write_startup [file join $folder startup.dat] {*}$rail_slow
+    write_startup [file join $folder startup_code8.dat] {*}$rail_last
     lassign [run_script settle.tcl $folder] status output
     list [expr {$status != 0}] [figures $output]
 } -result {1 0}
 
 test startup-4 {no record} -body {
     lassign [run_script settle.tcl [fresh_folder startup_missing]] status output
+    list [expr {$status != 0}] [figures $output]
+} -result {1 0}
+
+test startup-5 {code 8 record still moving} -body {
+    set folder [fresh_folder startup_moving_code8]
+    write_startup [file join $folder startup.dat] {*}$rail_last
+    write_startup [file join $folder startup_code8.dat] {*}$rail_slow
+    lassign [run_script settle.tcl $folder] status output
+    list [expr {$status != 0}] [figures $output]
+} -result {1 0}
+
+test startup-6 {no code 8 record} -body {
+    set folder [fresh_folder startup_no_code8]
+    write_startup [file join $folder startup.dat] {*}$rail_last
+    lassign [run_script settle.tcl $folder] status output
     list [expr {$status != 0}] [figures $output]
 } -result {1 0}
 
@@ -274,6 +373,202 @@ test noise-2 {header and values that disagree} -body {
     lassign [run_script noise.tcl $folder] status output
     list [expr {$status != 0}] [string match "*share*" $output]
 } -result {1 0}
+
+# ------------------------------------------------------------- trim search --
+
+# Runs the row testbenches' trim search on the stepped ITEST of trim_ramp.cir
+# at a corner temperature. Returns the printed code, the temperature after
+# the search, whether ngspice printed an error, and ITEST in uA afterwards.
+proc run_search {name temperature base step target {force ""}} {
+    set folder [fresh_folder $name]
+    set deck [file join $folder search.sp]
+    set channel [open $deck w]
+    puts $channel "* trim search test"
+    puts $channel ".include [file join $::cases trim_ramp.cir]"
+    puts $channel ".param base=$base step=$step"
+    if {$target ne ""} {
+        puts $channel ".csparam itest_target = $target"
+    }
+    puts $channel ".temp $temperature"
+    puts $channel ".control"
+    if {$force ne ""} {
+        puts $channel "set trim_force = $force"
+    }
+    puts $channel {.include $ROOT/benches/trim_search.ctl}
+    puts $channel "op"
+    puts $channel {let temp_after = @rsp[temp]}
+    puts $channel {echo "temp_after = $&temp_after"}
+    puts $channel {let itest_after = 1e6*i(vitest)}
+    puts $channel {echo "itest_after = $&itest_after"}
+    puts $channel ".endc\n.end"
+    close $channel
+
+    set ::env(ROOT) $::root
+    catch {exec ngspice -b $deck 2>@1} output
+    unset ::env(ROOT)
+    set itest [figure $output itest_after]
+    if {[string is double -strict $itest]} {
+        set itest [format %.3f $itest]
+    }
+    list [figure $output trim_code] [figure $output temp_after] [regexp -line {^\s*Error} $output] $itest
+}
+
+# Every reading is 0.884 of its 27 C value at 85 C, and 1.134 at -40 C.
+test trim-1 {searched at 27 C, where code 8 is nearest, then held at 85 C} -body {
+    run_search trim_hot 85 32 1 40.4e-6
+} -result {8 85 0 35.360}
+
+test trim-2 {rising readings, nearer the upper code} -body {
+    lindex [run_search trim_rising_upper 85 32 1 40.6e-6] 0
+} -result 9
+
+test trim-3 {rising readings, a tie keeps the lower code} -body {
+    lindex [run_search trim_rising_tie 85 32 1 40.5e-6] 0
+} -result 8
+
+test trim-4 {falling readings, nearer either code} -body {
+    list [lindex [run_search trim_falling_upper 85 48 -1 40.4e-6] 0] \
+         [lindex [run_search trim_falling_lower 85 48 -1 40.6e-6] 0]
+} -result {8 7}
+
+test trim-5 {falling readings, a tie keeps the lower code} -body {
+    lindex [run_search trim_falling_tie 85 48 -1 40.5e-6] 0
+} -result 7
+
+test trim-6 {targets beyond the range take the end codes} -body {
+    list [lindex [run_search trim_above 85 32 1 100e-6] 0] \
+         [lindex [run_search trim_below 85 32 1 1e-6] 0]
+} -result {15 0}
+
+test trim-7 {cold corner, searched at 27 C and held at -40 C} -body {
+    run_search trim_cold -40 32 1 43.4e-6
+} -result {11 -40 0 48.762}
+
+test trim-8 {no target gives an error and no code} -body {
+    set result [run_search trim_no_target 85 32 1 ""]
+    list [lindex $result 0] [lindex $result 2]
+} -result {none 1}
+
+test trim-9 {a forced code is held without a search} -body {
+    run_search trim_forced 85 32 1 40.4e-6 5
+} -result {5 85 0 32.708}
+
+# --------------------------------------------------------------- crossings --
+
+test crossings-1 {corners among other tables, defaults and parameters} -body {
+    set corners [crossings::read_corners [file join $cases crossings_corners.toml]]
+    list [lmap corner $corners {dict get $corner name}] \
+         [lmap corner $corners {dict get $corner res}] \
+         [crossings::iref_text [lindex $corners 0]] [crossings::iref_text [lindex $corners 1]] \
+         [crossings::vdd33_text [lindex $corners 1]] \
+         [lmap corner $corners {crossings::runs_of $corner}]
+} -result {{ss_bcs_hot iref_low} {bcs typ} 10 8.5 3.3 {{{{} {ac noise p1db psrr trim dac filter buffer cmblock}} {--schematic op}} {{{} {ac noise p1db psrr trim}} {--schematic op}}}}
+
+test crossings-2 {a corner line without a value is refused} -body {
+    crossings::read_corners [file join $cases crossings_garbled.toml]
+} -returnCodes error -match glob -result {*cannot read 'vdd 1.14'*}
+
+test crossings-3 {values of one run and of mismatch samples in either order} -body {
+    set values [crossings::read_values [file join $cases crossings_values.csv]]
+    list [crossings::value_cell [dict get $values gain]] \
+         [crossings::value_cell [dict get $values trim_icore]] \
+         [crossings::value_cell [dict get $values out_offset]] \
+         [crossings::value_cell [lreverse [dict get $values out_offset]]] \
+         [crossings::value_cell {}]
+} -result {15.26 {0.0625 to 3.816 (3 samples)} {-6.25 to 4.5 (2 samples)} {-6.25 to 4.5 (2 samples)} none}
+
+test crossings-4 {a value that is not a number is refused} -body {
+    crossings::read_values [file join $cases crossings_values_garbled.csv]
+} -returnCodes error -match glob -result {*'nan%' is not a number*}
+
+test crossings-5 {row lines and the table, stretch and limits} -body {
+    set rows [crossings::read_table [file join $cases crossings_table.md] \
+        [crossings::read_rows [crossings::read_text [file join $cases crossings_output.txt]]]]
+    lmap row $rows {
+        list [dict get $row name] [crossings::limit_cell [dict get $row limit]] \
+             [crossings::status_cell $row] [crossings::failed $row]
+    }
+} -result {{gain {at least 11} {met on the schematic} 0} {trim_icore {at most 2.5} {missed on the schematic} 1} {s11_typ_stretch {at most -12} {missed on the schematic (stretch)} 0} {ac_code none recorded 0} {dac_ibr none {not measured} 1}}
+
+test crossings-6 {a description that holds a bar} -body {
+    set rows [crossings::read_table [file join $cases crossings_table.md] \
+        [crossings::read_rows [crossings::read_text [file join $cases crossings_output.txt]]]]
+    dict get [lindex $rows 0] about
+} -result {differential voltage gain | least from 54 MHz to 1.5 GHz}
+
+test crossings-7 {a table with fewer rows than signoff printed is refused} -body {
+    set output [crossings::read_text [file join $cases crossings_output.txt]]
+    append output "row extra, met on the schematic: 1 (at least 0) at iref_low\n"
+    crossings::read_table [file join $cases crossings_table.md] [crossings::read_rows $output]
+} -returnCodes error -match glob -result {*5 rows where signoff printed 6*}
+
+test crossings-8 {extracted and schematic cells, a stray comment left out} -body {
+    crossings::read_netlists [list [file join $cases crossings_cells.spice]]
+} -result {lna_core {supply_filter trim_dac}}
+
+test crossings-9 {a run without cell headers is refused} -body {
+    crossings::read_netlists [list [file join $cases crossings_values.csv]]
+} -returnCodes error -match glob -result {no cell headers*}
+
+# ------------------------------------------------------------- held tones --
+
+test held-1 {straight compression line through 1 dB at -21 dBm} -body {
+    near [measure::held_compression_point {-21.5 0.85} {-20.5 1.15}] -21.0 1e-9
+} -result 1
+
+test held-2 {unequal slopes place the point by interpolation} -body {
+    near [measure::held_compression_point {-21.316 0.881} {-20.316 1.223}] -20.968 0.001
+} -result 1
+
+test held-3 {levels given the wrong way round are refused} -body {
+    measure::held_compression_point {-20.5 1.15} {-21.5 0.85}
+} -returnCodes error -result {the upper held level is not above the lower one}
+
+test held-4 {compression that falls between the levels is refused} -body {
+    measure::held_compression_point {-21.5 1.15} {-20.5 0.85}
+} -returnCodes error -result {compression does not rise between the held levels}
+
+test held-5 {levels far below the compression point are refused} -body {
+    measure::held_compression_point {-30 0.1} {-29 0.12}
+} -returnCodes error -match glob -result {*do not bracket 1 dB of compression}
+
+test held-6 {a garbled level is refused} -body {
+    measure::held_compression_point {-21.5 x} {-20.5 1.15}
+} -returnCodes error -match glob -result {*is not numeric}
+
+# ------------------------------------------------------------------ decks --
+
+test deck-1 {includes spliced, files after the title, overrides before the end} -body {
+    set target [file join [temporaryDirectory] deck_1.sp]
+    measure::compose_deck [file join $cases deck_main.sp] $cases $target \
+        /corner/header.spice /corner/cells.spice {level -21.5}
+    set channel [open $target r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] \
+        [expr {[lsearch -exact $lines op] > [lsearch -exact $lines .control]}] \
+        [expr {[lsearch -exact $lines "echo \"folder $cases\""] >= 0}] \
+        [lrange $lines end-1 end]
+} -result [list {* deck_main.sp  a bench deck with a control include} \
+               {.include /corner/header.spice} {.include /corner/cells.spice} 1 1 \
+               {{.param level = -21.5} .end}]
+
+test deck-2 {a deck without an end line is refused} -body {
+    measure::compose_deck [file join $cases deck_no_end.sp] $cases \
+        [file join [temporaryDirectory] deck_2.sp] h.spice c.spice {}
+} -returnCodes error -match glob -result {*has no .end line}
+
+test deck-3 {a missing include is refused} -body {
+    measure::compose_deck [file join $cases deck_main.sp] [temporaryDirectory] \
+        [file join [temporaryDirectory] deck_3.sp] h.spice c.spice {}
+} -returnCodes error -match glob -result {no deck file *deck_part.ctl}
+
+test printed-1 {a printed figure, a missing one and a garbled one} -body {
+    set output "trim_code = 15\ngain = 1.5x\n"
+    list [measure::printed $output trim_code] \
+        [catch {measure::printed $output p1db_in_dbm}] \
+        [catch {measure::printed $output gain}]
+} -result {15 1 1}
 
 # ---------------------------------------------------------------- results --
 

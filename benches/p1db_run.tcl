@@ -1,0 +1,83 @@
+# ============================================================================
+# p1db_run.tcl  input 1 dB compression, staircase then held tones
+# ============================================================================
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# Runs one deck of the run folder and returns what it printed. A non-zero
+# exit or any error line fails the bench.
+proc simulate {folder deck} {
+    set log [file rootname $deck].log
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1"} result]
+    set channel [open [file join $folder $log] r]
+    set output [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice stopped on $deck: $result"
+    }
+    foreach line [split $output "\n"] {
+        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small} $line]} {
+            error "$deck: $line"
+        }
+    }
+    return $output
+}
+
+# Power and gain of the tone in one window of a record.
+proc window_gain {data frequency start stop} {
+    set times [dict get $data time]
+    set output [measure::fundamental $times [dict get $data vod] $frequency $start $stop]
+    set source [measure::fundamental $times [dict get $data vs] $frequency $start $stop]
+    if {$source <= 0 || $output <= 0} {
+        error "no tone in the window from $start to $stop"
+    }
+    list [expr {10 * log10($source * $source / 800.0 / 1e-3)}] \
+         [expr {20 * log10($output / ($source / 2))}]
+}
+
+measure::report {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || ![file readable $::env($name)]} {
+            error "$name does not name the corner's file"
+        }
+    }
+    set folder [measure::run_folder]
+    set files [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+
+    # staircase, trimmed and at code 8
+    measure::compose_deck [file join $root benches p1db.sp] $root \
+        [file join $folder staircase.sp] {*}$files {}
+    set output [simulate $folder staircase.sp]
+    set code [measure::printed $output trim_code]
+    set stair [exec [info nameofexecutable] [file join $root benches p1db.tcl] 2>@1]
+    foreach line [split $stair "\n"] {
+        if {![regexp {^\w+ = } $line]} {
+            puts $line
+        }
+    }
+    set fast [measure::printed $stair p1db_in_dbm]
+
+    # held tones 0.5 dB either side of the trimmed staircase estimate
+    measure::compose_deck [file join $root benches p1db_held.sp] $root \
+        [file join $folder held.sp] {*}$files \
+        [list code $code low [format %.3f [expr {$fast - 0.5}]]]
+    simulate $folder held.sp
+    set plan [measure::read_plan [file join $folder p1db_held_plan.txt] \
+                  {frequency reference_start reference_stop low_stop high_stop window}]
+    dict with plan {}
+    set data [measure::read_table [file join $folder p1db_held.dat] {time vod vs}]
+    set small [lindex [window_gain $data $frequency $reference_start $reference_stop] 1]
+    set points {}
+    foreach stop [list $low_stop $high_stop] {
+        lassign [window_gain $data $frequency [expr {$stop - $window}] $stop] power held
+        puts [format "held      %7.2f dBm  %6.3f dB compression" $power [expr {$small - $held}]]
+        lappend points [list $power [expr {$small - $held}]]
+    }
+
+    list gain_small_db $small p1db_in_dbm [measure::held_compression_point {*}$points] \
+         trim_code $code p1db_staircase_dbm $fast \
+         gain_small_code8_db [measure::printed $stair gain_small_code8_db] \
+         p1db_in_code8_dbm [measure::printed $stair p1db_in_code8_dbm]
+}

@@ -1,0 +1,2 @@
+* deck_no_end.sp  a deck without its end line
+R1 a 0 1k

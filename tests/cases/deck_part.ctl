@@ -1,0 +1,2 @@
+* deck_part.ctl  control lines spliced into the deck
+op
