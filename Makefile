@@ -8,7 +8,7 @@ CONFIG     := signoff/nyala_front.toml
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
-ROW_BENCHES := ac noise p1db psrr power whole cmloop startup
+ROW_BENCHES := ac noise p1db psrr power whole cmloop startup trim
 TCL_TESTS  := $(wildcard tests/*.test)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS    := $(basename $(notdir $(wildcard layout/*.tcl)))
@@ -48,7 +48,7 @@ build/layout/%.gds: layout/%.tcl
 # --------------------------------------------------------- typical results --
 
 # Every row bench once at tt, mismatch included, then one table of the rows.
-sim: netlists
+sim: netlists layout
 	@rm -f build/results_tt.md
 	@for bench in $(ROW_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -84,7 +84,19 @@ test: netlists layout unit signoff
 frontier: netlists
 	tclsh tools/frontier.tcl
 
-# A single tone held for 2 us at ss_cold against the staircase, some minutes.
-.PHONY: p1db-hold
-p1db-hold: netlists layout
-	tclsh tools/p1db_hold.tcl ss_cold p1db_in_dbm
+# --------------------------------------------------------------- crossings --
+
+# Each block's shortest benches at the crossings of the ranges, kept out of
+# CI. The run writes doc/crossings.rst, failures included.
+.PHONY: crossings
+crossings: netlists layout
+	tclsh tools/crossings.tcl
+
+# ---------------------------------------------------------------- pictures --
+
+# The committed layout pictures in doc/img, one for each drawn cell.
+.PHONY: pictures
+pictures: layout
+	@for cell in $(LAYOUTS); do \
+	  PDK_ROOT=$(PDK_ROOT) klayout -zz -r tools/layout_png.py -rd cell=$$cell || exit 1; \
+	done
