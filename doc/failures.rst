@@ -53,6 +53,10 @@ rows: the lowest noise figure at ss_hot is 5.32 dB, at a P1dB of -25.15 dBm at s
 best point that keeps P1dB is 5.50 dB (code 15, RT 600 ohm, R1 750 ohm). The design point (code
 8, RT 600 ohm, R1 950 ohm) gives 5.64 dB and -21.52 dBm, within 0.14 dB of that point, so it
 was kept. Meeting the nf row needs a change of topology or of the buffer's current sources.
+The later changes for supply rejection and compression moved the figure without being aimed at
+it: wider followers, the trim (which gives the hot ss die its full current), the raised VDDC and
+the extracted core together give 5.29 dB at ss_hot trimmed and 5.58 dB at code 8 (noise
+testbench in ``make signoff`` of 2026-12-23).
 
 1.4 Compression at ss_cold
 --------------------------
@@ -61,6 +65,19 @@ With the supply filter's replica sized for 0.5 mA, VDDC sat 44 mV below VDD at t
 0.76 mA, and P1dB at ss_cold was -22.5 dBm. Cause: the replica ran at a lower current density
 than the pass devices. Fix: replica width from 9 um to 6 um, so VDDC is within 10 mV of VDD at
 every corner and P1dB at ss_cold is -21.5 dBm. The margin is 0.5 dB.
+
+1.5 Compression at ss_cold after trim
+-------------------------------------
+
+Once every testbench trimmed itself, the ss corners ran at the typical current. At code 8 the
+ss die carries 12 % less core current than the target at 27 C, and the trim raises it to code
+15. With VDDC at VDD the compression point at ss_cold fell from -20.2 dBm at code 8 to -22.3 dBm
+trimmed (p1db testbench, lna_core, lna_xcap and cm_sense extracted), below the specification's
+-22 dBm. Cause: the larger current drops more across R1, so M1 leaves saturation at a smaller
+drive. Fix: the filter replica was narrowed from 7 to 5 um, which sets VDDC 31 to 38 mV above
+VDD over the corners, and the compression point at ss_cold is -21.09 dBm on held tones. R1 sits
+in the drawn core and was left alone. The noise figure at ss_hot improved from 5.65 dB at code
+8 to 5.29 dB trimmed, because the hot die now carries the full current.
 
 2. Output side
 ==============
@@ -114,6 +131,26 @@ and the common-mode output was -13 dB from VDD. Fix: a 7.4 pF cap_cmim from thos
 which gives 41.8 dB at the worst corner and sample. A 1 um current-source length was tried and
 dropped, because the larger drain capacitance gave 41.0 dB and HD3 fell to -33 dBc.
 
+2.8 Rejection from VDD set by the followers' mismatch
+------------------------------------------------------
+
+The bias resistor pairs that feed gates through coupling caps (RB, RG and the follower-gate
+pair) were given four times their area at the same value, 1 by 21 um and 1 by 88 um. The worst
+psrr_vdd sample rose only from 41.8 to 42.9 dB (ss_hot, 16 samples, psrr testbench). Cause: the
+rejection was flat from 1 to 500 MHz, because the output common mode carried about -21 dB of
+the VDD ripple through the output conductance of the buffer current sources (M3 and M4 at 0.32 V
+of Vsd at ss_hot, 0.66 mS against 7.6 mS of follower gm). Mismatch of the followers (gds 10 %,
+gm 2.4 % apart on the worst sample) and of the current sources, whose Vsd differed by the 5.5 mV
+output offset, turned that common mode into a differential output. Runs of the same sample
+showed that a VREF divider fed from VDDC gains 0.2 dB, and that 0.8 and 1.2 um current sources
+at the same W/L gain nothing, because they stay near the edge of saturation. Fix: followers of
+168 um (three times the area), which gives 46.7 dB worst over the same 16 samples at the four
+corners. The testbench harness added devices, so later runs draw other samples, and the worst
+of those is 47.2 dB after trim with the drawn cells extracted. The cost is 95 fF on each
+core output from the buffer and 0.45 dB of gain at 1.5 GHz at tt. The noise figure fell by
+0.16 dB at every corner. Current sources of 0.6 um at the same W/L gave 5.30 dB of noise figure
+at ss_hot but 40.4 dB of rejection, so they were not kept.
+
 3. Bias and supply
 ==================
 
@@ -144,6 +181,29 @@ With the cascode on the pass device only, the copy's drain saw another voltage a
 spread by nearly one code step. Fix: a cascode of the same density on the copy, and the ratio
 is 11.00 at every corner.
 
+3.5 Filter replica fed from a fixed current
+-------------------------------------------
+
+The filter replica took 10 uA from a fixed leg of trim_dac while the core followed the trimmed
+code, so a die trimmed away from code 8 would run VDDC off VDD. Fix: a third hv PMOS on the trim
+mirror's gate (one finger of five, 12.7 uA at code 8) feeds the replica directly, and the
+replica width went from 6 to 7 um for the new density. VDDC less VDD is -0.8 mV at tt with
+IREF 10 uA at code 8, -0.5 mV with 8.5 uA at code 15 and -0.5 mV with 11.5 uA at code 3 (filter
+testbench at tt), and within 3.2 mV at every locked corner.
+
+3.6 Trim range exhausted at the ss corners
+------------------------------------------
+
+The trim row of the project's configuration missed at ss_hot, 3.01 % on one of 16 samples, with
+6 of 64 samples outside 2.5 % over the locked corners. Every miss was at code 15. Cause: at the
+ss corners and their supplies the code 8 core current is 7 to 16 % below the target, and 32
+base units with legs of 1 to 8 reach only 17.5 % above code 8. The replica M1R sits at 0.53 V of
+Vds against 0.38 V in the core, so it does not follow the core's process shift fully. Fix: the
+reference diode went from 16 to 12 units and the base from 32 to 22, so code 8 still gives 25
+uA, a code step is 3.3 % and code 15 reaches 23 % above code 8. The worst error over the 64
+samples is 2.23 % (trim testbench). The codes used at ss still reach 15 on some samples, so the
+margin is small.
+
 4. Testbenches
 ==============
 
@@ -167,3 +227,17 @@ mismatch the testbench reads the numerical residue (near 280 dB at tt), as its c
 Some kit noise-source names hold spaces ("body 1/f noise"), which broke the per-device table.
 Fix: names rebuilt from the onoise prefixes, with a check of the name count against the value
 count.
+
+4.4 Compression read on a fast staircase
+----------------------------------------
+
+A 1 GHz tone held for 2 us at ss_cold (code 8, the first extracted run) compressed 0.04 to 0.07
+dB more than the 8 ns staircase at the same drive, which put the compression point 0.15 dB lower
+(-20.97 against -20.82 dBm). Levels of 128 ns closed half of the gap, and a staircase with levels
+long enough for the bias networks to settle took over 20 minutes a corner, mostly in the deeply
+compressed steps. Fix: the p1db testbench keeps the fast staircase to find the point, then holds
+a tone 0.5 dB below it for 2 us and 1 dB higher for 0.5 us, and interpolates between the two.
+The held point lies 0.79 dB below the staircase at tt and 0.03 dB below it at ss_cold, so the
+slow bias shift matters most where the compression is set by the current and not by headroom.
+A 25 ps time step in place of 10 ps moved the staircase figure by 0.03 dB and is used for both
+records.

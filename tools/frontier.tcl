@@ -2,6 +2,8 @@
 # frontier.tcl  core noise and compression sweep over Ic and RT
 # ============================================================================
 
+source [file join [file dirname [info script]] table.tcl]
+
 namespace eval frontier {
 
     # ------------------------------------------------------------- grid --
@@ -117,20 +119,12 @@ proc frontier::table_lines {rows} {
     foreach width $widths {
         lappend rule [string repeat = $width]
     }
-    set lines [list [join $rule "  "] [pad $header $widths] [join $rule "  "]]
+    set lines [list [join $rule "  "] [table::pad $header $widths] [join $rule "  "]]
     foreach cells $body {
-        lappend lines [pad $cells $widths]
+        lappend lines [table::pad $cells $widths]
     }
     lappend lines [join $rule "  "]
     return $lines
-}
-
-proc frontier::pad {cells widths} {
-    set padded {}
-    foreach text $cells width $widths {
-        lappend padded [format %-${width}s $text]
-    }
-    return [string trimright [join $padded "  "]]
 }
 
 proc frontier::write_table {path rows} {
@@ -208,27 +202,19 @@ proc frontier::set_length {text pattern length count} {
     return [join $lines \n]
 }
 
-# A pulse source keeps its shape with the two levels set, so a later code
-# step in the deck still goes the other way.
+# The bench holds the code in place of its own trim search.
 proc frontier::set_code {text code} {
     set lines {}
     set changed 0
     foreach line [split $text \n] {
-        if {[regexp {^(Vtrim([0-3])\s+\S+\s+\S+\s+)(.*)$} $line -> head bit value]} {
-            set high [expr {($code >> $bit) & 1}]
-            set level [expr {$high ? "{vdd}" : "0"}]
-            set other [expr {$high ? "0" : "{vdd}"}]
-            if {[regexp -nocase {^pulse\(\s*\S+\s+\S+\s+(.*)$} $value -> rest]} {
-                set line "${head}pulse($level $other $rest"
-            } else {
-                set line "$head$level"
-            }
+        if {[regexp {^\.include\s+\S*/trim_search\.ctl\s*$} $line]} {
+            lappend lines "set trim_force = $code"
             incr changed
         }
         lappend lines $line
     }
-    if {$changed != 4} {
-        error "$changed trim sources found instead of 4"
+    if {$changed != 1} {
+        error "$changed trim searches found instead of 1"
     }
     return [join $lines \n]
 }
@@ -264,6 +250,13 @@ proc frontier::prepare_point {folder code rt r1} {
 
     # configuration
     set text [read_text $config]
+
+    # The sweep reads the staircase alone, so its deck stands in for the
+    # p1db command, which would run the held tones as well.
+    set staircase "deck = \"benches/p1db.sp\"\npost = \"tclsh benches/p1db.tcl\""
+    if {[regsub {command = "tclsh benches/p1db_run.tcl"\ncell = \[[^]]*\]} $text $staircase text] != 1} {
+        error "the p1db command is not in $config exactly once"
+    }
     set paths {}
     foreach name {lna_core cg_replica} {
         lappend paths "\"build/xschem/$name.spice\"" "\"$folder/$name.spice\""
@@ -365,7 +358,7 @@ proc frontier::main {} {
                     }
                     lappend done "$bench $corner"
                     set command [list signoff sim $copy $bench --corner $corner \
-                        --samples 0 -j 1 --out $folder/${bench}_$corner]
+                        --samples 0 --schematic -j 1 --out $folder/${bench}_$corner]
                     lappend jobs [list $name $bench $corner] $command \
                         $folder/${bench}_$corner.log
                 }

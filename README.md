@@ -31,13 +31,13 @@ The blocks and their connections are shown below.
 
 | Cell | Function | Source |
 |---|---|---|
-| lna_core | M1, M2, R1, RT and the gate bias resistors of both halves | xschem/lna_core.sch |
-| lna_xcap | the four cross-coupled boost capacitors (CC, CAC) | xschem/lna_xcap.sch |
-| cg_replica | 1/16 diode replica of one core half, makes VB1 | xschem/cg_replica.sch |
-| trim_dac | IREF input, 32 base units plus binary legs, hv output mirror, VBN and IFR | xschem/trim_dac.sch |
+| lna_core | M1, M2, R1, RT and the gate bias resistors of both halves | xschem/lna_core.sch, layout/lna_core.tcl |
+| lna_xcap | the four cross-coupled boost capacitors (CC, CAC) | xschem/lna_xcap.sch, layout/lna_xcap.tcl |
+| cg_replica | 1/16 diode replica of one core half (current ratio 14.9), makes VB1 | xschem/cg_replica.sch |
+| trim_dac | IREF input, 22 base units plus binary legs, hv output mirrors, VBN and IFR | xschem/trim_dac.sch |
 | supply_filter | hv NMOS capacitance multiplier from VDD33, replica-set gate, ITEST sense copy | xschem/supply_filter.sch |
 | out_buffer | AC-coupled PMOS followers with their current sources and bias shifter | xschem/out_buffer.sch |
-| cm_sense | rppd averaging divider on OUTP/OUTN and reference divider on VDD | xschem/cm_sense.sch |
+| cm_sense | rppd averaging divider on OUTP/OUTN and reference divider on VDD | xschem/cm_sense.sch, layout/cm_sense.tcl |
 | cm_ota | five-transistor OTA driving VCMFB | xschem/cm_ota.sch |
 | nyala_front | hand-written assembly | spice/nyala_front.spice |
 
@@ -51,53 +51,61 @@ The macro has the ports below.
 | VDD | supply | 1.14 to 1.26 V | other blocks, sets VDDC |
 | VSS | ground | 0 V | ground and substrate |
 | INP, INN | input | self-biased near 0.47 V | 100-ohm differential RF input, DC coupled |
-| OUTP, OUTN | output | 0.86 V common mode | mixer input, 1 kohm and 200 fF per side |
-| IREF | input | 10 uA pushed in, pin at 0.40 V (tt) | reference current |
-| TRIM3..TRIM0 | input | 0 / VDD | trim code, 8 untrimmed |
+| OUTP, OUTN | output | 0.85 V common mode (tt) | mixer input, 1 kohm and 200 fF per side |
+| IREF | input | 10 uA +-15 % pushed in, pin at 0.44 V (tt) | reference current |
+| TRIM3..TRIM0 | input | 0 / VDD | trim code, 8 untrimmed, a step of 3.3 % of the code 8 current |
 | ITEST | output | held at VDD33 | sense copy of the core rail current |
 
-## 3. Results at the typical corner
+## 3. Results
 
-The table below is made by `make sim` (every row testbench once at tt through
-`signoff sim`, psrr with its 16 mismatch samples). Every figure comes from the schematic
-netlists, untrimmed at code 8, in the run of 2026-12-23.
+The table below gives every row of the specification at tt and at its worst locked corner,
+trimmed and at code 8. It comes from `make signoff` of 2026-12-23, with lna_core, lna_xcap and
+cm_sense extracted from their layouts and the other cells from their schematics. `make sim`
+prints the same rows at tt alone. The code 8 compression point is read on the staircase and the
+trimmed one on held tones (doc/design.rst, section 4).
 
-| Row | Limit | tt | Unit |
-|---|---|---|---|
-| gain, least from 54 MHz to 1.5 GHz | at least 11 | 15.45 | dB |
-| S11, greatest from 54 MHz to 1.5 GHz | at most -10 | -15.33 | dB |
-| noise figure at 1 GHz | at most 5 | 4.85 | dB |
-| input 1 dB compression at 1 GHz | at least -22 | -17.22 | dBm |
-| rejection from VDD33, worst of 16 samples | at least 40 | 71.3 | dB |
-| rejection from VDD, worst of 16 samples | at least 40 | 42.6 | dB |
-| power from both rails | at most 20 | 7.43 | mW |
-| whole circuit, gain of a 1 GHz tone | at least 11 | 17.99 | dB |
-| common-mode loop phase margin | at least 45 | 65.2 | deg |
-| start-up settling | at most 100 | 38.7 | us |
-| stretch: noise figure at tt | at most 3.5 | 4.85 (missed) | dB |
-| stretch: S11 at tt | at most -12 | -15.33 | dB |
+| Row | Limit | tt | Worst, trimmed | Worst, code 8 | Unit |
+|---|---|---|---|---|---|
+| gain, least from 54 MHz to 1.5 GHz | at least 11 | 14.30 | 14.12 (ss_hot) | 13.68 (ss_hot) | dB |
+| S11, greatest from 54 MHz to 1.5 GHz | at most -10 | -15.25 | -12.19 (ss_cold) | -12.89 (ff_cold) | dB |
+| noise figure at 1 GHz | at most 5 | 4.77 | 5.29 (ss_hot, missed) | 5.58 (ss_hot) | dB |
+| input 1 dB compression at 1 GHz | at least -22 | -16.48 | -21.09 (ss_cold) | -19.38 (ss_cold) | dBm |
+| rejection from VDD33, worst of 16 samples | at least 40 | 77.7 | 76.6 (ss_hot) | 77.3 (ff_cold) | dB |
+| rejection from VDD, worst of 16 samples | at least 40 | 47.2 | 47.2 (tt) | 47.2 (tt) | dB |
+| power from both rails | at most 20 | 7.67 | | | mW |
+| whole circuit, gain of a 1 GHz tone | at least 11 | 17.21 | 17.09 (ff_cold) | 16.89 (ss_hot) | dB |
+| common-mode loop phase margin | at least 45 | 63.1 | 54.6 (ss_cold) | 54.6 (ss_cold) | deg |
+| start-up settling | at most 100 | 38.1 | 54.6 (ss_cold) | 55.0 (ss_cold) | us |
+| core current from target after trim, 16 samples (own row) | at most 2.5 | 1.91 | 2.23 (ss_hot) | | % |
+| stretch: noise figure at tt | at most 3.5 | 4.77 (missed) | | | dB |
+| stretch: S11 at tt | at most -12 | -15.25 | | | dB |
 
-The rows that are not met at every corner, and every part not built yet, are listed in
-signoff/pending. The noise figure misses at ss_hot (5.64 dB against 5 dB), while the input
-compression at ss_cold holds with 0.5 dB to spare (-21.5 dBm). This is the conflict that the
-design plan names as its principal risk, and doc/failures.rst and doc/frontier.rst record the
-attempts and the sweep. The model, the trim search, the logic, the layout and the planted faults
-are not built yet. The block testbenches (op, dac, filter, buffer, cmblock) carry no row, so
-`signoff run` leaves them out and they are run with `signoff sim`.
+The noise figure misses the specification at ss_hot and at the hot crossings, and stays in
+signoff/pending with its best figure and the attempts of doc/failures.rst. The rows that are not
+met at every corner, and every part not built yet, are listed in signoff/pending. The model, the
+production trim script, the logic and the datasheet are not built yet. The drawn cells each have
+a configuration of their own (signoff/lna_core.toml, lna_xcap.toml, cm_sense.toml), which checks
+DRC, LVS and extraction and holds one row on the cell alone. The block testbenches (op, dac,
+filter, buffer, cmblock) carry no row, so `signoff run` leaves them out and they are run with
+`signoff sim`.
 
 ## 4. Use
 
-Two commands set up and run everything on a machine of this project's kind (Debian with the
-EDA tools and the IHP SG13G2 kit under PDK_ROOT):
+Two commands set up and run everything on a machine of this project's kind (Debian with
+ngspice, xschem, Magic, Netgen and KLayout, and the IHP SG13G2 kit under PDK_ROOT):
 
 ```
-make sim        # the main job: netlists from source, then the results table at tt
+make sim        # the main job: netlists and layouts from source, then the rows at tt
 .ci/run         # installs what it uses and runs the tests (make test)
 ```
 
-`make test` builds every netlist from source, runs the Tcl unit tests, runs `signoff run` on
-every configuration in signoff/ and prints signoff/pending. `make frontier` (outside CI) sweeps
-the core current and RT and writes doc/frontier.rst.
+`make test` builds every netlist and layout from source, runs the Tcl unit tests, runs `signoff
+run` on every configuration in signoff/ and prints signoff/pending. It takes about 15 minutes
+on 8 cores. Three more targets stay outside CI. `make crossings` runs each block's testbenches
+at the crossings of the specification's ranges, writes doc/crossings.rst and exits non-zero when
+a row misses there. `make pictures` writes the layout pictures in doc/img from the GDS. `make
+frontier` sweeps the trim code, RT and R1 on the schematic netlists and writes doc/frontier.rst,
+whose committed table is still that of the first cut.
 
 The project needs `signoff`, the project's sign-off tool, installed on the machine. It judges
 every row of the specification at every corner. Only a run whose last line is SIGNOFF PASS is
@@ -108,4 +116,6 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 - doc/design.rst: operating point, per-term noise table and block figures.
 - doc/design_review.rst: the review findings and the run that covers each one.
 - doc/failures.rst: design failures met, with cause and fix.
-- doc/frontier.rst: the noise and compression frontier sweep.
+- doc/frontier.rst: the noise and compression frontier sweep (first cut, schematics).
+- doc/crossings.rst: the figures at the crossings of the ranges (generated by `make crossings`).
+- doc/img: pictures of the drawn cells (generated by `make pictures`).
