@@ -59,10 +59,12 @@ measure::report {
     }
     set fast [measure::printed $stair p1db_in_dbm]
 
-    # held tones 0.5 dB either side of the trimmed staircase estimate
+    # held tones 1.5 and 0.5 dB below the trimmed staircase estimate
+    # A held tone compresses up to 1 dB more than the staircase shows, so
+    # levels placed either side of the estimate can both lie past 1 dB.
     measure::compose_deck [file join $root benches p1db_held.sp] $root \
         [file join $folder held.sp] {*}$files \
-        [list code $code low [format %.3f [expr {$fast - 0.5}]]]
+        [list code $code low [format %.3f [expr {$fast - 1.5}]]]
     simulate $folder held.sp
     set plan [measure::read_plan [file join $folder p1db_held_plan.txt] \
                   {frequency reference_start reference_stop low_stop high_stop window}]

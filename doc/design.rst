@@ -96,8 +96,12 @@ The noise figure is 5.29 dB at ss_hot trimmed (5.58 dB at code 8), above the spe
 ===================================
 
 The p1db testbench finds the compression point on a staircase of 8 ns levels, then holds a
-tone 0.5 dB below it for 2 us and 1 dB higher for 0.5 us, and interpolates. The held figure is
-the row. The code 8 figure is the staircase's.
+tone 1.5 dB below it for 2 us and 1 dB higher for 0.5 us, and interpolates. The held figure is
+the row. The code 8 figure is the staircase's. The held levels were 0.5 dB either side of the
+staircase's point in the run of the table below. They were moved 1 dB lower after a crossing
+where both held levels compressed by more than 1 dB (doc/failures.rst, section 4.5). With the
+new levels ``signoff sim signoff/nyala_front.toml p1db --corner tt`` (extracted) gives
+-16.56 dBm at tt, 0.08 dB from the table's figure.
 
 .. table:: Input 1 dB compression point, extracted
 

@@ -116,7 +116,7 @@ The table below lists every finding with its coverage at the state of this relea
    * - R15
      - Compression measured on a staircase of 8 ns levels, not shown to be steady
      - costs p1db margin
-     - the p1db testbench reads the compression point on held tones, 2 us at 0.5 dB below the
+     - the p1db testbench reads the compression point on held tones, 2 us at 1.5 dB below the
        staircase's estimate and 0.5 us 1 dB above it
      - p1db testbench at every corner; the held point lies 0.79 dB below the staircase at tt and
        0.03 dB below it at ss_cold

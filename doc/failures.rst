@@ -204,6 +204,15 @@ uA, a code step is 3.3 % and code 15 reaches 23 % above code 8. The worst error 
 samples is 2.23 % (trim testbench). The codes used at ss still reach 15 on some samples, so the
 margin is small.
 
+3.7 Trim error at the high end of IREF
+--------------------------------------
+
+At IREF of 11.5 uA (``make crossings`` of 2026-12-23, extracted) one of 16 samples missed the
+trim row of the project's configuration, 2.58 % against 2.5 % at code 2. The nearest code leaves
+up to half a step (1.65 %) in ITEST, and the mismatch between the ITEST copy and the pass devices
+adds to it at the core rail. No fix was made. The case stays in signoff/pending with its
+figure.
+
 4. Testbenches
 ==============
 
@@ -241,3 +250,16 @@ The held point lies 0.79 dB below the staircase at tt and 0.03 dB below it at ss
 slow bias shift matters most where the compression is set by the current and not by headroom.
 A 25 ps time step in place of 10 ps moved the staircase figure by 0.03 dB and is used for both
 records.
+
+4.5 Held levels past the compression point
+------------------------------------------
+
+At the crossing of VDD33 at 3.0 V, VDD at 1.26 V and 85 C (``make crossings`` of 2026-12-23,
+extracted) the p1db testbench failed. Its held tones at 0.5 dB below and above the staircase's
+point compressed by 1.19 and 1.55 dB, so they did not bracket 1 dB. Cause: a held tone
+compresses up to 1 dB more than the staircase at the hot corners, which levels placed either
+side of the staircase's point do not allow for. Fix: the held levels sit 1.5 and 0.5 dB below
+the staircase's point. ``signoff sim crossings/crossings.toml p1db --corner lo33_hi12_hot``
+(extracted) then gave 0.90 and 1.17 dB of compression and a compression point of -16.23 dBm,
+and the same testbench at tt gave -16.56 dBm (0.80 and 1.11 dB). doc/crossings.rst still shows
+the failed run, because the whole crossings run was not repeated.
