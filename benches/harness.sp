@@ -25,10 +25,15 @@ xmn2     drv    mid    vss    vss    sg13_lv_nmos w=0.74u l=0.13u ng=1
 Rroute   drv    out    1k
 .ends trim_driver
 
+* The whole bench drives code3..code0 from nyala_ctrl instead. It sets
+* trim_ctrl to 1 after this include, because the last definition is used.
+.param trim_ctrl = 0
+.if (trim_ctrl == 0)
 Vcode3   code3  0      dc {vdd}
 Vcode2   code2  0      dc 0
 Vcode1   code1  0      dc 0
 Vcode0   code0  0      dc 0
+.endif
 xtrim3   code3  trim3  vdd    0      trim_driver
 xtrim2   code2  trim2  vdd    0      trim_driver
 xtrim1   code1  trim1  vdd    0      trim_driver

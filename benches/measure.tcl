@@ -197,6 +197,34 @@ proc measure::held_compression_point {low high} {
     return $point
 }
 
+# ------------------------------------------------------------------ pins --
+
+# Code held by digital pins given MSB first. Each pin must lie within a
+# tenth of the rail of 0 or of the rail.
+proc measure::pin_code {levels rail} {
+    if {![string is double -strict $rail] || $rail <= 0} {
+        error "rail '$rail' is not a positive voltage"
+    }
+    if {[llength $levels] == 0} {
+        error "no pin levels"
+    }
+    set code 0
+    foreach level $levels {
+        if {![string is double -strict $level]} {
+            error "pin level '$level' is not a number"
+        }
+        if {abs($level) <= 0.1 * $rail} {
+            set bit 0
+        } elseif {abs($level - $rail) <= 0.1 * $rail} {
+            set bit 1
+        } else {
+            error "pin level $level V is neither low nor high on a $rail V rail"
+        }
+        set code [expr {2 * $code + $bit}]
+    }
+    return $code
+}
+
 # --------------------------------------------------------------- settling --
 
 # Last time after which the signal stays within tolerance of its final

@@ -1,5 +1,5 @@
-* whole.sp  nyala_front gain of a small 1 GHz tone in transient
-* CPU time at tt: 56.4 s with trim search and code 8 run, lna_core, lna_xcap and cm_sense extracted (one ngspice thread)
+* whole_code8.sp  nyala_front trim search and 1 GHz tone gain at code 8
+* Run by benches/whole_run.tcl ahead of whole.sp, which takes its code.
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 
@@ -27,6 +27,9 @@ xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_fron
 .control
 .include $ROOT/benches/trim_search.ctl
 
+* untrimmed, code 8
+set trim_set = 8
+.include $ROOT/benches/trim_set.ctl
 save outp outn sp sn
 tran 10p $&tstop 0 10p
 
@@ -34,19 +37,11 @@ let vod = v(outp)-v(outn)
 let vs = v(sp)-v(sn)
 set wr_singlescale
 set wr_vecnames
-wrdata whole.dat vod vs
-
-* untrimmed, code 8
-set trim_set = 8
-.include $ROOT/benches/trim_set.ctl
-tran 10p $&tstop 0 10p
-let vod = v(outp)-v(outn)
-let vs = v(sp)-v(sn)
 wrdata whole_code8.dat vod vs
 
 let start = tstop-window
-echo "frequency $&fin" > whole_plan.txt
-echo "start $&start" >> whole_plan.txt
-echo "stop $&tstop" >> whole_plan.txt
+echo "frequency $&fin" > whole_code8_plan.txt
+echo "start $&start" >> whole_code8_plan.txt
+echo "stop $&tstop" >> whole_code8_plan.txt
 .endc
 .end

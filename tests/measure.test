@@ -253,10 +253,16 @@ proc write_tone {path gain} {
     write_table $path {time vod vs} $rows
 }
 
+# Both plans, and TRIM pins that end on code 5 of a 1.2 V rail.
 proc write_tone_plan {folder} {
     set channel [open [file join $folder whole_plan.txt] w]
+    puts $channel "frequency 1E+09\nstart 2E-08\nstop 5E-08\ncode 5\nvdd 1.2"
+    close $channel
+    set channel [open [file join $folder whole_code8_plan.txt] w]
     puts $channel "frequency 1E+09\nstart 2E-08\nstop 5E-08"
     close $channel
+    write_table [file join $folder whole_pins.dat] {time itest pin3 pin2 pin1 pin0} \
+        {{0 7e-5 1.2 0 0 0} {1e-6 7e-5 0.01 1.19 0.02 1.2}}
 }
 
 test whole-1 {gain of 5 trimmed and 3 at code 8} -body {
@@ -267,8 +273,20 @@ test whole-1 {gain of 5 trimmed and 3 at code 8} -body {
     lassign [run_script whole.tcl $folder] status output
     list $status \
         [near [figure $output tone_gain_db] [expr {20 * log10(5)}] 1e-3] \
-        [near [figure $output tone_gain_code8_db] [expr {20 * log10(3)}] 1e-3]
-} -result {0 1 1}
+        [near [figure $output tone_gain_code8_db] [expr {20 * log10(3)}] 1e-3] \
+        [figure $output trim_code]
+} -result {0 1 1 5}
+
+test whole-5 {TRIM pins off the written code} -body {
+    set folder [fresh_folder whole_wrong_code]
+    write_tone [file join $folder whole.dat] 5.0
+    write_tone [file join $folder whole_code8.dat] 3.0
+    write_tone_plan $folder
+    write_table [file join $folder whole_pins.dat] {time itest pin3 pin2 pin1 pin0} \
+        {{0 7e-5 0 0 0 0} {1e-6 7e-5 1.2 0 1.2 0}}
+    lassign [run_script whole.tcl $folder] status output
+    list [expr {$status != 0}] [figures $output]
+} -result {1 0}
 
 test whole-2 {no plan file} -body {
     set folder [fresh_folder whole_missing]
@@ -293,6 +311,21 @@ test whole-4 {garbled code 8 record} -body {
     lassign [run_script whole.tcl $folder] status output
     list [expr {$status != 0}] [figures $output]
 } -result {1 0}
+
+# -------------------------------------------------------------------- pins --
+
+test pins-1 {codes 5 and 10 read MSB first} -body {
+    list [measure::pin_code {0.02 1.18 0.0 1.2} 1.2] [measure::pin_code {1.2 0.0 1.15 0.05} 1.2]
+} -result {5 10}
+
+test pins-2 {a pin halfway between the rails} -body {
+    measure::pin_code {0 0.6 0 0} 1.2
+} -returnCodes error -match glob -result {*neither low nor high*}
+
+test pins-3 {a garbled level and no levels} -body {
+    list [catch {measure::pin_code {0 x 0 0} 1.2}] [catch {measure::pin_code {} 1.2}] \
+         [catch {measure::pin_code {0 0 0 0} 0}]
+} -result {1 1 1}
 
 # ----------------------------------------------------------------- startup --
 

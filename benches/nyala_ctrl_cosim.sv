@@ -1,0 +1,20 @@
+// ============================================================================
+// nyala_ctrl_cosim.sv  nyala_ctrl with one input and one output vector
+// ============================================================================
+`timescale 1ns/1ps
+
+module nyala_ctrl_cosim (
+    input  wire  [3:0] host,
+    output wire  [3:0] trim
+);
+
+    nyala_ctrl ctrl (
+        .sclk      (host[0]),
+        .sdata     (host[1]),
+        .latch     (host[2]),
+        .rst_n     (host[3]),
+        .trim      (trim),
+        .gain_step ()
+    );
+
+endmodule

@@ -1,0 +1,62 @@
+# ============================================================================
+# whole_run.tcl  whole circuit, trim search then TRIM through nyala_ctrl
+# ============================================================================
+
+# CPU time at tt: 106 s with the trim search, code 8 record and the written
+# code's 5.65 us run, lna_core, lna_xcap and cm_sense extracted (one ngspice
+# thread, signoff sim at tt).
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# Runs one deck of the run folder and returns what it printed. A non-zero
+# exit, an error line or a co-simulation that did not start fails the bench.
+proc simulate {folder deck} {
+    set log [file rootname $deck].log
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1"} result]
+    set channel [open [file join $folder $log] r]
+    set output [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice stopped on $deck: $result"
+    }
+    foreach line [split $output "\n"] {
+        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|mismatched XSPICE|can not be reused} $line]} {
+            error "$deck: $line"
+        }
+    }
+    return $output
+}
+
+measure::report {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || ![file readable $::env($name)]} {
+            error "$name does not name the corner's file"
+        }
+    }
+    set folder [measure::run_folder]
+    set files [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+
+    # register image for the co-simulation
+    set image [file join $folder nyala_ctrl_cosim.vvp]
+    if {[catch {exec iverilog -g2012 -o $image [file join $root rtl nyala_ctrl.sv] \
+                    [file join $root benches nyala_ctrl_cosim.sv] 2>@1} result]} {
+        error "iverilog stopped: $result"
+    }
+
+    # trim search and code 8 through the code sources
+    measure::compose_deck [file join $root benches whole_code8.sp] $root \
+        [file join $folder code8.sp] {*}$files {}
+    set code [measure::printed [simulate $folder code8.sp] trim_code]
+
+    # reset, serial write of the code, tone
+    measure::compose_deck [file join $root benches whole.sp] $root \
+        [file join $folder trimmed.sp] {*}$files [list code $code]
+    simulate $folder trimmed.sp
+
+    set tones [exec [info nameofexecutable] [file join $root benches whole.tcl] 2>@1]
+    list tone_gain_db [measure::printed $tones tone_gain_db] \
+         trim_code [measure::printed $tones trim_code] \
+         tone_gain_code8_db [measure::printed $tones tone_gain_code8_db]
+}
