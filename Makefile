@@ -8,7 +8,7 @@ CONFIG     := signoff/nyala_front.toml
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
-ROW_BENCHES := ac noise p1db psrr power whole cmloop startup trim
+ROW_BENCHES := ac noise p1db psrr power whole cmloop startup trim logic flow
 TCL_TESTS  := $(wildcard tests/*.test)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS    := $(basename $(notdir $(wildcard layout/*.tcl)))

@@ -212,3 +212,46 @@ The extracted wiring at one half of lna_core is 16.7 fF at COP, 46.5 fF at INP, 
 14.8 fF at G1P and 29.6 fF at G2P, and the N half is 2 to 6 fF lighter. The bottom plates of
 lna_xcap add 18.4 fF at each input and 7.8 fF at each M1 gate. The pictures are in doc/img,
 made from the GDS by ``make pictures``.
+
+8. Trim register
+================
+
+nyala_ctrl (rtl/nyala_ctrl.sv) holds the trim code and drives TRIM3..TRIM0 through the output
+stage of the register, which the testbenches model as two kit inverters on the VDD net and
+1 kohm of routing. It has the ports below.
+
+.. table:: nyala_ctrl ports
+
+   =========  =========  ====================================================
+   Port       Direction  Use
+   =========  =========  ====================================================
+   sclk       input      serial clock, every register acts on its rising edge
+   sdata      input      serial data, sampled on the rising edge of sclk
+   latch      input      high at a rising edge of sclk: load the frame
+   rst_n      input      asynchronous reset, active low
+   trim[3:0]  output     TRIM3..TRIM0
+   gain_step  output     reserved for the gain-step mode, not connected yet
+   =========  =========  ====================================================
+
+A frame is five bits, sent MSB first while latch is low: the gain-step bit, then TRIM3 down to
+TRIM0. Every rising edge of sclk with latch low shifts one bit in. The first rising edge of sclk
+with latch high copies the last five bits to the outputs and shifts nothing, so the outputs
+change only then. The host changes sdata and latch after the falling edge of sclk.
+
+.. table:: Register word
+
+   =====  =========  ===========
+   Bit    Name       After reset
+   =====  =========  ===========
+   4      gain_step  0
+   3..0   trim       8 (1000)
+   =====  =========  ===========
+
+The self-checking testbench (benches/logic_tb.sv, bench logic) writes every code with the
+gain-step bit varied, checks the outputs after each write and after a frame shifted without
+latch, and feeds the outputs to the real-number model, whose gain at each code must lie within a
+quarter of a code step of its nominal value. The reset testbench (benches/logic_reset_tb.sv)
+asserts reset while the host's pins are unknown and fails on any unknown output after it. The
+whole-circuit bench writes the trimmed code through nyala_ctrl in Icarus, coupled to ngspice by
+d_cosim, before its tone. The stock OpenROAD flow (flow/flow.tcl) places and routes the register
+at a 50 ns serial clock and times it at the slow and fast Liberty corners with a 5 % derate.

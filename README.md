@@ -83,7 +83,7 @@ trimmed one on held tones (doc/design.rst, section 4).
 The noise figure misses the specification at ss_hot and at the hot crossings, and stays in
 signoff/pending with its best figure and the attempts of doc/failures.rst. The rows that are not
 met at every corner, and every part not built yet, are listed in signoff/pending. The model, the
-production trim script, the logic and the datasheet are not built yet. The drawn cells each have
+production trim script and the datasheet are not built yet. The drawn cells each have
 a configuration of their own (signoff/lna_core.toml, lna_xcap.toml, cm_sense.toml), which checks
 DRC, LVS and extraction and holds one row on the cell alone. The block testbenches (op, dac,
 filter, buffer, cmblock) carry no row, so `signoff run` leaves them out and they are run with
