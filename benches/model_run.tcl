@@ -1,0 +1,138 @@
+# ============================================================================
+# model_run.tcl  model fitted to the transistors, then its tone records
+# ============================================================================
+
+source [file join [file dirname [info script]] model_fit.tcl]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# Runs one deck of the run folder and returns what it printed. A non-zero
+# exit or any error line fails the bench.
+proc simulate {folder deck} {
+    set log [file rootname $deck].log
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1"} result]
+    set channel [open [file join $folder $log] r]
+    set output [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice stopped on $deck: $result"
+    }
+    foreach line [split $output "\n"] {
+        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small} $line]} {
+            error "$deck: $line"
+        }
+    }
+    return $output
+}
+
+# ------------------------------------------------------------------- plan --
+# The fit window is the third to fifth level of the staircase (-40, -37 and
+# -34 dBm), where the ss_cold compression is still a straight line against
+# power; the levels above it are printed to show where it bends.
+set fit_window    {2 3 4}
+set pole_points   {1e8 1e9 2e9}
+set sample_s      5e-12
+set settle        2000
+set record        10000
+set tone_dbm      -35
+set small_dbm     -50
+set tones_hz      {1.00e9 1.02e9}
+set spacing_hz    20e6
+
+# IIP3 of the model from a two-tone record at the trim code.
+proc model_iip3 {folder name parameters code} {
+    global sample_s settle record tone_dbm tones_hz spacing_hz
+    lassign $tones_hz lower upper
+    set amplitude [model::source_amplitude $tone_dbm]
+    set samples [model::run $folder $name $parameters $code \
+                     [list [list $lower $amplitude 0] [list $upper $amplitude 0]] $settle $record]
+    set powers {}
+    foreach frequency [list $lower $upper [expr {$lower - $spacing_hz}] [expr {$upper + $spacing_hz}]] {
+        lappend powers [model::load_dbm [model::tone $samples $sample_s $frequency]]
+    }
+    model::two_tone_iip3 $tone_dbm {*}$powers
+}
+
+measure::report {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || ![file readable $::env($name)]} {
+            error "$name does not name the corner's file"
+        }
+    }
+    set folder [measure::run_folder]
+    set files [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+
+    # transistors: ac at three codes, staircase trimmed and at code 8
+    measure::compose_deck [file join $root benches model.sp] $root \
+        [file join $folder model.sp] {*}$files {}
+    set output [simulate $folder model.sp]
+    set code [expr {int([measure::printed $output trim_code])}]
+
+    # gain, poles and gain step
+    set ac [measure::read_table [file join $folder model_ac_$code] {frequency gain}]
+    set fit [model::fit_poles $ac $pole_points]
+    set step_code [expr {$code == 8 ? 9 : $code}]
+    set other [model::fit_poles \
+                   [measure::read_table [file join $folder model_ac_$step_code] {frequency gain}] \
+                   $pole_points]
+    set code8 [model::fit_poles \
+                   [measure::read_table [file join $folder model_ac_8] {frequency gain}] \
+                   $pole_points]
+    set step_db [expr {([dict get $other gain_db] - [dict get $code8 gain_db]) / ($step_code - 8)}]
+    set ac_1g_db [expr {20 * log10([model::gain_at $ac 1e9])}]
+
+    # cubic term, trimmed and at code 8
+    set plan [measure::read_plan [file join $folder model_plan.txt] {frequency step window levels}]
+    set cubic {}
+    foreach stair_code [lsort -unique [list $code 8]] {
+        set data [measure::read_table [file join $folder model_stair_$stair_code] {time vod vs}]
+        set levels [model::staircase_levels $data [dict get $plan frequency] \
+                        [dict get $plan step] [dict get $plan window] [dict get $plan levels]]
+        set reference [expr {([lindex $levels 0 2] + [lindex $levels 1 2]) / 2}]
+        set xref [expr {([lindex $levels 0 1] + [lindex $levels 1 1]) / 2}]
+        set index 0
+        foreach level $levels {
+            lassign $level power x gain
+            set line [format "code %2d  level %d  %7.2f dBm  gain %8.4f dB" \
+                          $stair_code $index $power [expr {20 * log10($gain)}]]
+            if {$index >= 2} {
+                set compression [expr {$gain / $reference - 1}]
+                set a3 [expr {$compression / (0.75 * ($x * $x - $xref * $xref))}]
+                append line [format "  compression %10.3e  a3 %8.3f /V^2  IIP3 %6.2f dBm" \
+                                 $compression $a3 [model::cubic_iip3_dbm $a3]]
+                if {$index in $fit_window} {
+                    append line "  fit"
+                }
+            }
+            puts $line
+            incr index
+        }
+        dict set cubic $stair_code [model::fit_cubic $levels $fit_window]
+        puts [format "code %2d  reference repeat moves the gain by %.2e" $stair_code \
+                  [dict get $cubic $stair_code floor]]
+    }
+
+    # model records
+    set parameters [dict create GAIN_DB [dict get $fit gain_db] \
+                        POLE1_HZ [dict get $fit pole1_hz] POLE2_HZ [dict get $fit pole2_hz] \
+                        A3 [dict get $cubic $code a3] STEP_DB $step_db CODE_FIT $code \
+                        SAMPLE_S $sample_s]
+    model::write_parameters [file join $folder model_parameters.txt] $parameters
+    set two_tone [model_iip3 $folder two_tone $parameters $code]
+    set untrimmed [dict replace $parameters A3 [dict get $cubic 8 a3]]
+    set two_tone8 [model_iip3 $folder two_tone_code8 $untrimmed 8]
+
+    set amplitude [model::source_amplitude $small_dbm]
+    set samples [model::run $folder small_tone $parameters $code \
+                     [list [list 1e9 $amplitude 0]] $settle $record]
+    set model_1g_db [expr {20 * log10([model::tone $samples $sample_s 1e9] / ($amplitude / 2))}]
+
+    list iip3_dbm [dict get $two_tone iip3_dbm] \
+         gain_err_1g_db [expr {abs($model_1g_db - $ac_1g_db)}] \
+         trim_code $code \
+         iip3_code8_dbm [dict get $two_tone8 iip3_dbm] \
+         gain_1g_model_db $model_1g_db gain_1g_ac_db $ac_1g_db \
+         gain_db [dict get $fit gain_db] pole1_hz [dict get $fit pole1_hz] \
+         pole2_hz [dict get $fit pole2_hz] a3_per_v2 [dict get $cubic $code a3] \
+         step_db $step_db a3_code8_per_v2 [dict get $cubic 8 a3]
+}

@@ -1,0 +1,221 @@
+# ============================================================================
+# model.test  tests of the model fit and tone arithmetic
+# ============================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root benches model_fit.tcl]
+
+configure -tmpdir [file join $root build tests]
+file mkdir [temporaryDirectory]
+
+# ---------------------------------------------------------------- helpers --
+
+proc near {value expected tolerance} {
+    expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}
+}
+
+# Staircase of 1 GHz tones into a memoryless amplifier, gain times
+# x + a3*x^3 + a5*x^5 with x = vs/2, 8 ns a level at 20 ps a sample. The
+# levels are those of the bench: the reference twice, then 3 dB apart.
+proc staircase {gain a3 a5 {repeat 0.0}} {
+    set pi [expr {acos(-1)}]
+    set powers {-50 -50 -40 -37 -34 -31 -28 -25}
+    set data [dict create time {} vod {} vs {}]
+    for {set i 0} {$i <= 3200} {incr i} {
+        set t [expr {$i * 20e-12}]
+        set level [expr {min($i / 400, 7)}]
+        set amplitude [model::source_amplitude [lindex $powers $level]]
+        set vs [expr {$amplitude * sin(2 * $pi * 1e9 * $t)}]
+        set x [expr {$vs / 2}]
+        set scale [expr {$level == 1 ? 1.0 + $repeat : 1.0}]
+        dict lappend data time $t
+        dict lappend data vs $vs
+        dict lappend data vod [expr {$scale * $gain * ($x + $a3 * $x * $x * $x
+                                                     + $a5 * $x * $x * $x * $x * $x)}]
+    }
+    model::staircase_levels $data 1e9 8e-9 5e-9 8
+}
+
+# ac magnitude of a two-pole low-pass over 10 MHz to 3 GHz, 40 a decade.
+proc two_pole_ac {gain_db pole1 pole2} {
+    set ac [dict create frequency {} gain {}]
+    for {set k 0} {$k <= 98} {incr k} {
+        set f [expr {1e7 * pow(10, $k / 40.0)}]
+        set magnitude [expr {pow(10, $gain_db / 20.0)
+                             / sqrt((1 + pow($f / $pole1, 2)) * (1 + pow($f / $pole2, 2)))}]
+        dict lappend ac frequency $f
+        dict lappend ac gain $magnitude
+    }
+    return $ac
+}
+
+# ------------------------------------------------------------ conversions --
+
+# a3 = -20/V^2 puts x at sqrt(1/15) V, the source at twice that, so the
+# available power is 4/15/800 W, -4.771 dBm.
+test iip3-1 {cubic IIP3 of a known coefficient} -body {
+    list [near [model::cubic_iip3_dbm -20] -4.7712 0.001] \
+         [near [model::cubic_iip3_dbm 80] [expr {-4.7712 - 6.0206}] 0.001]
+} -result {1 1}
+
+test iip3-2 {a zero or garbled coefficient is refused} -body {
+    list [catch {model::cubic_iip3_dbm 0}] [catch {model::cubic_iip3_dbm x}]
+} -result {1 1}
+
+# -------------------------------------------------------------- cubic fit --
+
+test cubic-1 {synthetic cubic, a3 and IIP3 from the window} -body {
+    set fit [model::fit_cubic [staircase 7.0 -20.0 0.0] {2 3 4}]
+    list [near [dict get $fit a3] -20.0 0.02] [llength [dict get $fit estimates]] \
+         [near [model::cubic_iip3_dbm [dict get $fit a3]] -4.7712 0.005]
+} -result {1 3 1}
+
+test cubic-2 {expansion keeps its sign} -body {
+    near [dict get [model::fit_cubic [staircase 7.0 20.0 0.0] {2 3 4}] a3] 20.0 0.02
+} -result 1
+
+test cubic-3 {fifth-order compression makes adjacent levels disagree} -body {
+    model::fit_cubic [staircase 7.0 -20.0 -30000.0] {2 3 4 5 6}
+} -returnCodes error -match glob -result {*disagree*}
+
+test cubic-4 {a weaker fifth order passes in the window} -body {
+    near [dict get [model::fit_cubic [staircase 7.0 -20.0 -6000.0] {2 3 4}] a3] -20.0 1.0
+} -result 1
+
+test cubic-5 {a reference that does not repeat is refused} -body {
+    model::fit_cubic [staircase 7.0 -20.0 0.0 1e-4] {2 3 4}
+} -returnCodes error -match glob -result {*repeat*}
+
+test cubic-6 {a level without a gain is refused} -body {
+    set levels [staircase 7.0 -20.0 0.0]
+    lset levels 3 [lrange [lindex $levels 3] 0 1]
+    model::fit_cubic $levels {2 3 4}
+} -returnCodes error -match glob -result {*not a power, an amplitude and a gain*}
+
+test cubic-7 {a window beyond the staircase is refused} -body {
+    model::fit_cubic [staircase 7.0 -20.0 0.0] {2 3 9}
+} -returnCodes error -match glob -result {*no level 9*}
+
+# ------------------------------------------------------------------ poles --
+
+test poles-1 {two real poles and the low-frequency gain} -body {
+    set fit [model::fit_poles [two_pole_ac 21.2 0.9e9 2.4e9] {1e8 1e9 2e9}]
+    list [near [dict get $fit gain_db] 21.2 0.01] \
+         [near [expr {[dict get $fit pole1_hz] / 0.9e9}] 1.0 0.01] \
+         [near [expr {[dict get $fit pole2_hz] / 2.4e9}] 1.0 0.01]
+} -result {1 1 1}
+
+test poles-2 {a peaking response has no two real poles} -body {
+    set ac [two_pole_ac 20.0 1e9 2e9]
+    set gains [dict get $ac gain]
+    set peaked {}
+    foreach f [dict get $ac frequency] g $gains {
+        lappend peaked [expr {$g * (1 + 3 * exp(-pow(log($f / 1.2e9), 2) * 4))}]
+    }
+    model::fit_poles [dict replace $ac gain $peaked] {1e8 1e9 2e9}
+} -returnCodes error -match glob -result {*no two real poles*}
+
+test poles-3 {a garbled ac record is refused} -body {
+    measure::read_table [file join $cases model_ac_garbled.dat] {frequency gain}
+} -returnCodes error -match glob -result {*not a number*}
+
+# ------------------------------------------------------------------ tones --
+
+test tone-1 {amplitude of one tone among others} -body {
+    set samples {}
+    set pi [expr {acos(-1)}]
+    for {set n 0} {$n < 1000} {incr n} {
+        set t [expr {$n * 5e-12}]
+        lappend samples [expr {0.1 + 0.02 * cos(2 * $pi * 1e9 * $t + 0.3)
+                               + 0.5 * sin(2 * $pi * 1.2e9 * $t)}]
+    }
+    list [near [model::tone $samples 5e-12 1e9] 0.02 1e-9] \
+         [near [model::tone $samples 5e-12 1.2e9] 0.5 1e-9]
+} -result {1 1}
+
+test tone-2 {a record that is not whole periods is refused} -body {
+    model::tone [lrepeat 1001 0.0] 5e-12 1e9
+} -returnCodes error -match glob -result {*whole number of periods*}
+
+test twotone-1 {the stronger upper product sets the figure} -body {
+    set result [model::two_tone_iip3 -35 -20 -20 -70 -66]
+    list [dict get $result iip3_dbm] [dict get $result low_dbm] [dict get $result side]
+} -result {-12.0 -10.0 high}
+
+test twotone-2 {the stronger lower product sets the figure} -body {
+    set result [model::two_tone_iip3 -35 -20 -20 -66 -70]
+    list [dict get $result iip3_dbm] [dict get $result high_dbm] [dict get $result side]
+} -result {-12.0 -10.0 low}
+
+test twotone-3 {a garbled power is refused} -body {
+    model::two_tone_iip3 -35 -20 {} -70 -66
+} -returnCodes error -match glob -result {*not a number*}
+
+test spectrum-1 {FFT bins of two tones} -body {
+    set pi [expr {acos(-1)}]
+    set samples {}
+    for {set n 0} {$n < 256} {incr n} {
+        lappend samples [expr {0.3 * cos(2 * $pi * 10 * $n / 256.0)
+                               + 0.05 * sin(2 * $pi * 31 * $n / 256.0 + 1)}]
+    }
+    set bins [model::spectrum $samples]
+    list [llength $bins] [near [lindex $bins 10] 0.3 1e-9] [near [lindex $bins 31] 0.05 1e-9] \
+         [near [lindex $bins 11] 0.0 1e-9]
+} -result {129 1 1 1}
+
+test spectrum-2 {a record that is not a power of two is refused} -body {
+    model::spectrum [lrepeat 100 0.0]
+} -returnCodes error -match glob -result {*not a power of two*}
+
+test samples-1 {a garbled sample file is refused} -body {
+    model::read_samples [file join $cases model_samples_garbled.out]
+} -returnCodes error -match glob -result {*line 3*not a number*}
+
+test samples-2 {a missing sample file is refused} -body {
+    model::read_samples [file join $cases no_such_file.out]
+} -returnCodes error -match glob -result {no sample file*}
+
+# ------------------------------------------------------------------ model --
+
+set runs [file join [temporaryDirectory] model]
+file delete -force $runs
+file mkdir $runs
+set parameters [dict create GAIN_DB 21.2 POLE1_HZ 0.9e9 POLE2_HZ 2.4e9 A3 -20.0 \
+                    STEP_DB 0.1 CODE_FIT 8 SAMPLE_S 5e-12]
+
+# Two tones at -35 dBm each into the model with a3 = -20/V^2.
+test model-1 {the model's two-tone IIP3 is that of its cubic} -body {
+    set amplitude [model::source_amplitude -35]
+    set samples [model::run $runs model_two_tone $parameters 8 \
+                     [list [list 1e9 $amplitude 0] [list 1.02e9 $amplitude 0]] 2000 10000]
+    set powers {}
+    foreach f {1e9 1.02e9 0.98e9 1.04e9} {
+        lappend powers [model::load_dbm [model::tone $samples 5e-12 $f]]
+    }
+    near [dict get [model::two_tone_iip3 -35 {*}$powers] iip3_dbm] -4.7712 0.15
+} -result 1
+
+# Two codes above CODE_FIT add two gain steps, and a large tone compresses.
+test model-2 {gain at 1 GHz, its code step and the sign of compression} -body {
+    set gains {}
+    foreach {code dbm} {8 -50 10 -50 8 -10} {
+        set amplitude [model::source_amplitude $dbm]
+        set samples [model::run $runs model_tone $parameters $code \
+                         [list [list 1e9 $amplitude 0]] 2000 2000]
+        lappend gains [expr {20 * log10([model::tone $samples 5e-12 1e9] / ($amplitude / 2))}]
+    }
+    lassign $gains small stepped large
+    list [near $small [model::pole_gain_db {gain_db 21.2 pole1_hz 0.9e9 pole2_hz 2.4e9} 1e9] 0.01] \
+         [near [expr {$stepped - $small}] 0.2 1e-6] [expr {$large < $small - 0.1}]
+} -result {1 1 1}
+
+test model-3 {a missing parameter is refused} -body {
+    model::run $runs model_missing [dict remove $parameters A3] 8 {{1e9 0.01 0}} 10 100
+} -returnCodes error -match glob -result {*no number for A3*}
+
+file delete -force $runs
+cleanupTests
