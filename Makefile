@@ -92,6 +92,15 @@ frontier: netlists
 crossings: netlists layout
 	tclsh tools/crossings.tcl
 
+# ----------------------------------------------------------------- twotone --
+
+# Two tones on the transistors and on the model at tt and ss_cold, kept out
+# of CI. The run writes doc/model_compare.rst, failures included, and the
+# model's two-tone and multitone spectra in build/model.
+.PHONY: twotone
+twotone: netlists layout
+	tclsh tools/twotone.tcl
+
 # ---------------------------------------------------------------- pictures --
 
 # The committed layout pictures in doc/img, one for each drawn cell.

@@ -217,5 +217,53 @@ test model-3 {a missing parameter is refused} -body {
     model::run $runs model_missing [dict remove $parameters A3] 8 {{1e9 0.01 0}} 10 100
 } -returnCodes error -match glob -result {*no number for A3*}
 
+
+# ---------------------------------------------------------- twotone bench --
+
+# Runs benches/twotone.tcl on a run folder, returning its exit status and
+# what it printed.
+proc run_twotone {folder} {
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec [info nameofexecutable] [file join $::root benches twotone.tcl] 2>@1} output]
+    unset ::env(SIGNOFF_DIR)
+    list $status $output
+}
+
+# Two tones of -35 dBm each into gain times x + a3*x^3, 10 ps a sample,
+# with the plan that the deck writes.
+proc write_twotone {folder a3} {
+    set pi [expr {acos(-1)}]
+    set amplitude [model::source_amplitude -35]
+    set channel [open [file join $folder twotone.dat] w]
+    puts $channel " time  vod  vs"
+    for {set i 0} {$i <= 7000} {incr i} {
+        set t [expr {$i * 10e-12}]
+        set vs [expr {$amplitude * (sin(2 * $pi * 1e9 * $t) + sin(2 * $pi * 1.02e9 * $t))}]
+        set x [expr {$vs / 2}]
+        puts $channel [format " %.10e  %.10e  %.10e" $t [expr {7.0 * ($x + $a3 * $x * $x * $x)}] $vs]
+    }
+    close $channel
+    set channel [open [file join $folder twotone_plan.txt] w]
+    puts $channel "lower 1e9\nupper 1.02e9\npower -35\nstart 2e-08\nstop 7e-08"
+    close $channel
+}
+
+test twotone-bench-1 {transistor record of a known cubic} -body {
+    set folder [file join $runs twotone]
+    file mkdir $folder
+    write_twotone $folder -20.0
+    lassign [run_twotone $folder] status output
+    list $status [regexp -line {^iip3_dbm = (\S+)$} $output -> value] [near $value -4.7712 0.05]
+} -result {0 1 1}
+
+test twotone-bench-2 {a record without its plan fails} -body {
+    set folder [file join $runs twotone_no_plan]
+    file mkdir $folder
+    write_twotone $folder -20.0
+    file delete [file join $folder twotone_plan.txt]
+    lassign [run_twotone $folder] status output
+    list $status [regexp -line {^iip3_dbm = } $output]
+} -result {1 0}
+
 file delete -force $runs
 cleanupTests
