@@ -26,10 +26,13 @@ proc simulate {folder deck} {
 }
 
 # ------------------------------------------------------------------- plan --
-# The fit window is the third to fifth level of the staircase (-40, -37 and
-# -34 dBm), where the ss_cold compression is still a straight line against
-# power; the levels above it are printed to show where it bends.
-set fit_window    {2 3 4}
+# The fit window is the fourth to sixth level of the staircase (-37, -34 and
+# -31 dBm), where the ss_cold compression is still a straight line against
+# power. The -40 dBm level is left out because the step up from the
+# reference adds about 1e-5 of gain change of its own there, which the
+# reference's repeat does not see (0.3 dB of IIP3 at ff_cold). The levels
+# above the window are printed to show where the compression bends.
+set fit_window    {3 4 5}
 set pole_points   {1e8 1e9 2e9}
 set sample_s      5e-12
 set settle        2000

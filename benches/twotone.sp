@@ -1,5 +1,5 @@
 * twotone.sp  nyala_front two tones at 1.00 and 1.02 GHz
-* CPU time at tt: about 60 s with trim search, lna_core, lna_xcap and cm_sense extracted (one ngspice thread)
+* CPU time at tt: 48 s with trim search, lna_core, lna_xcap and cm_sense extracted (one ngspice thread)
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 

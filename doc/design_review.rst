@@ -47,8 +47,8 @@ The table below lists every finding with its coverage at the state of this relea
      - blocks p1db, iip3
      - room below the core output and Ic above the signal current as sizing rows
      - p1db testbench at every corner, on held tones (-21.09 dBm at ss_cold); model testbench
-       for iip3 (-8.38 dBm from the model at ss_cold, trim code 13, ``signoff sim
-       signoff/nyala_front.toml model --corner ss_cold``)
+       for iip3 (-8.54 dBm from the model at ss_cold, trim code 13, model run of ``make
+       twotone``, against -9.12 dBm from the transistors' own two tones)
    * - R5
      - Common-mode reference drives the output to VDDC
      - blocks gain
@@ -99,14 +99,15 @@ The table below lists every finding with its coverage at the state of this relea
      - blocks iip3
      - a3 from the low-power end of the sweep, where gain change is proportional to input
        power, and a failure when adjacent levels disagree
-     - model testbench at every corner. It fits a3 on the levels of -40, -37 and -34 dBm
+     - model testbench at every corner. It fits a3 on the levels of -37, -34 and -31 dBm
        against a reference of -50 dBm held twice, and fails when adjacent levels give
        cubic-equivalent IIP3 figures more than 0.25 dB apart or when the reference's repeat
        moves its gain by more than 5 % of the smallest compression. At ss_cold (trim code 13,
-       ``signoff sim signoff/nyala_front.toml model --corner ss_cold``, transistors) the three
-       levels give -8.25, -8.23 and -8.31 dBm and the repeat moves the gain by 2.7e-6, while
-       the levels above the window give -8.50, -8.92 and -9.85 dBm at -31, -28 and -25 dBm.
-       The fit gives a3 = -45.0 per V squared and the model's two-tone IIP3 is -8.38 dBm
+       model run of ``make twotone``, transistors) the three levels give -8.23, -8.31 and
+       -8.50 dBm and the repeat moves the gain by 2.7e-6, while the levels above the window
+       give -8.92 and -9.85 dBm at -28 and -25 dBm. The fit gives a3 = -46.7 per V squared
+       and the model's two-tone IIP3 is -8.54 dBm. The -40 dBm level is run but left out,
+       because at ff_cold it read 0.33 dB below the next level from the step's own settling
    * - R13
      - Filter replica fed from an untrimmed leg, so a die trimmed away from code 8 runs VDDC off
        VDD and loses about 0.4 dB of P1dB at ss_cold

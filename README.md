@@ -82,9 +82,10 @@ trimmed one on held tones (doc/design.rst, section 4).
 
 The IIP3 row is judged on the real-number model (model/nyala_front_model.sv), whose gain,
 poles and cubic term the model testbench fits to the transistors at each corner. Its two-tone
-IIP3 is -3.91 dBm at tt (code 8) and -8.38 dBm at ss_cold (code 13), and its gain at 1 GHz is
-within 0.001 dB of the transistors' ac gain, from `signoff sim signoff/nyala_front.toml model
---corner tt` and `--corner ss_cold` with the cells as in the table above.
+IIP3 is -3.92 dBm at tt (code 8) and -8.54 dBm at ss_cold (code 13), and its gain at 1 GHz is
+within 0.001 dB of the transistors' ac gain, from the model runs of `make twotone` with the
+cells as in the table above. The transistors' own two-tone IIP3 is 0.6 to 0.7 dB lower
+(doc/model_compare.rst).
 
 The noise figure misses the specification at ss_hot and at the hot crossings, and stays in
 signoff/pending with its best figure and the attempts of doc/failures.rst. The rows that are not
