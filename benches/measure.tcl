@@ -278,7 +278,17 @@ proc measure::compose_deck {path root target header cells overrides} {
     if {![regexp -indices -line {^\.end\s*$} $body end]} {
         error "$path has no .end line"
     }
-    set params {}
+    # The corner's parameters come again after the deck's own defaults (the
+    # harness sets iref), because ngspice keeps the last definition.
+    if {![file readable $header]} {
+        error "no corner header $header"
+    }
+    set channel [open $header r]
+    set params [join [regexp -all -inline -line {^\.param\s.*$} [read $channel]] "\n"]
+    close $channel
+    if {$params ne ""} {
+        append params "\n"
+    }
     foreach {name value} $overrides {
         append params ".param $name = $value\n"
     }

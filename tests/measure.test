@@ -571,30 +571,36 @@ test held-6 {a garbled level is refused} -body {
 
 # ------------------------------------------------------------------ decks --
 
-test deck-1 {includes spliced, files after the title, overrides before the end} -body {
+test deck-1 {includes spliced, files after the title, corner and overrides before the end} -body {
     set target [file join [temporaryDirectory] deck_1.sp]
+    set header [makeFile "* corner\n.temp 27\n.param iref=8.5e-06\n.param vdd=1.2" deck_header.spice]
     measure::compose_deck [file join $cases deck_main.sp] $cases $target \
-        /corner/header.spice /corner/cells.spice {level -21.5}
+        $header /corner/cells.spice {level -21.5}
     set channel [open $target r]
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
-    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] \
+    list [lindex $lines 0] [expr {[lindex $lines 1] eq ".include $header"}] [lindex $lines 2] \
         [expr {[lsearch -exact $lines op] > [lsearch -exact $lines .control]}] \
         [expr {[lsearch -exact $lines "echo \"folder $cases\""] >= 0}] \
-        [lrange $lines end-1 end]
+        [lrange $lines end-3 end]
 } -result [list {* deck_main.sp  a bench deck with a control include} \
-               {.include /corner/header.spice} {.include /corner/cells.spice} 1 1 \
-               {{.param level = -21.5} .end}]
+               1 {.include /corner/cells.spice} 1 1 \
+               {{.param iref=8.5e-06} {.param vdd=1.2} {.param level = -21.5} .end}]
 
 test deck-2 {a deck without an end line is refused} -body {
     measure::compose_deck [file join $cases deck_no_end.sp] $cases \
-        [file join [temporaryDirectory] deck_2.sp] h.spice c.spice {}
+        [file join [temporaryDirectory] deck_2.sp] [makeFile "" deck_header.spice] c.spice {}
 } -returnCodes error -match glob -result {*has no .end line}
 
 test deck-3 {a missing include is refused} -body {
     measure::compose_deck [file join $cases deck_main.sp] [temporaryDirectory] \
         [file join [temporaryDirectory] deck_3.sp] h.spice c.spice {}
 } -returnCodes error -match glob -result {no deck file *deck_part.ctl}
+
+test deck-4 {a missing corner header is refused} -body {
+    measure::compose_deck [file join $cases deck_main.sp] $cases \
+        [file join [temporaryDirectory] deck_4.sp] [file join [temporaryDirectory] no_header.spice] c.spice {}
+} -returnCodes error -match glob -result {no corner header *no_header.spice}
 
 test printed-1 {a printed figure, a missing one and a garbled one} -body {
     set output "trim_code = 15\ngain = 1.5x\n"
