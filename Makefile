@@ -100,3 +100,13 @@ pictures: layout
 	@for cell in $(LAYOUTS); do \
 	  PDK_ROOT=$(PDK_ROOT) klayout -zz -r tools/layout_png.py -rd cell=$$cell || exit 1; \
 	done
+
+# ------------------------------------------------------------------- plots --
+
+# The datasheet curves in doc/img, drawn from the output of a run such as
+#   signoff sim signoff/nyala_front.toml ac noise p1db psrr --corner tt --out DIR
+# and kept out of CI. The two-tone plot needs make twotone first.
+PLOTS_RUN ?= build/signoff/nyala_front
+.PHONY: plots
+plots:
+	tclsh tools/plots.tcl $(PLOTS_RUN)

@@ -36,6 +36,11 @@ let s11_max_db = max(max(s11_inside, s11_54m), s11_1g5)
 echo "gain_min_db = $&gain_min_db"
 echo "s11_max_db = $&s11_max_db"
 
+* trimmed curves for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata ac_curves.dat gain s11
+
 * untrimmed, code 8
 set trim_set = 8
 .include $ROOT/benches/trim_set.ctl

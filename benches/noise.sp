@@ -1,5 +1,5 @@
 * noise.sp  nyala_front noise figure at 1 GHz
-* CPU time at tt: 11.4 s with trim search and code 8 run, lna_core, lna_xcap and cm_sense extracted (one ngspice thread)
+* CPU time at tt: 16.7 s with trim search, code 8 run and the 10 MHz to 2 GHz curve, lna_core, lna_xcap and cm_sense extracted (one ngspice thread)
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 
@@ -38,6 +38,15 @@ setplot $noise_plot
 set wr_singlescale
 set wr_vecnames
 wrdata noise_terms.dat all
+
+* noise figure over frequency for the datasheet plots, trimmed
+* The sweep is read through the input-referred spectrum, because an ac sweep
+* with the same points per decade lands on other frequencies. A sweep ends on
+* its integrated-noise plot, so the spectra are one back.
+noise v(outp,outn) vs dec 5 10meg 2g
+setplot previous
+let nf = 10*log10(1 + inoise_spectrum*inoise_spectrum/(4*1.380649e-23*290*100))
+wrdata noise_curve.dat nf
 
 * untrimmed, code 8
 set trim_set = 8

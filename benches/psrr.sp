@@ -32,6 +32,9 @@ save outp outn vdd33 vdd
 ac dec 20 1meg 500meg
 let rejection = -db(mag(v(outp)-v(outn))/mag(v(vdd33)))
 meas ac psrr_vdd33_db min rejection from=1e6 to=500e6
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_vdd33.dat rejection
 
 * 1.2 V rail, which also feeds the reference mirror and the trim drive
 alter @vvdd33[acmag] = 0
@@ -39,6 +42,7 @@ alter @vvdd[acmag] = 1
 ac dec 20 1meg 500meg
 let rejection = -db(mag(v(outp)-v(outn))/mag(v(vdd)))
 meas ac psrr_vdd_db min rejection from=1e6 to=500e6
+wrdata psrr_vdd.dat rejection
 
 * untrimmed, code 8
 set trim_set = 8

@@ -48,6 +48,11 @@ without mismatch, 69.383 uA, printed by ``signoff sim signoff/nyala_front.toml t
 --samples 0`` on the extracted netlists. A DAC step is 3.3 % of the code 8 current, and the
 core current moves about 2.7 % a step, because the replica does not follow the DAC exactly.
 
+The trim testbench (benches/trim_run.tcl) runs the wafer-sort procedure itself. It reads the 16
+codes of a sample in one ngspice session, writes them in the tester's format, lets
+trim/trim_select.tcl choose the code and then sets that code in the same session, so the
+readings and the trimmed current see the same mismatch draw.
+
 The table gives the trim testbench's figures over the 16 mismatch samples of each corner. The
 error is the core rail current's distance from its target at 27 C after trim, and the drift is
 its change from 27 C to the corner's temperature with the code held.
