@@ -110,7 +110,17 @@ measure::report {
             puts $line
             incr index
         }
-        dict set cubic $stair_code [model::fit_cubic $levels $fit_window]
+        # A refused code 8 fit leaves the untrimmed figures unmeasured and
+        # says so, but a refused fit at the trimmed code ends the run.
+        if {$stair_code != $code} {
+            if {[catch {model::fit_cubic $levels $fit_window} result]} {
+                puts "code  8  fit refused, no untrimmed IIP3: $result"
+                continue
+            }
+            dict set cubic $stair_code $result
+        } else {
+            dict set cubic $stair_code [model::fit_cubic $levels $fit_window]
+        }
         puts [format "code %2d  reference repeat moves the gain by %.2e" $stair_code \
                   [dict get $cubic $stair_code floor]]
     }
@@ -122,8 +132,13 @@ measure::report {
                         SAMPLE_S $sample_s]
     model::write_parameters [file join $folder model_parameters.txt] $parameters
     set two_tone [model_iip3 $folder two_tone $parameters $code]
-    set untrimmed [dict replace $parameters A3 [dict get $cubic 8 a3]]
-    set two_tone8 [model_iip3 $folder two_tone_code8 $untrimmed 8]
+    set untrimmed_figures {}
+    if {[dict exists $cubic 8]} {
+        set untrimmed [dict replace $parameters A3 [dict get $cubic 8 a3]]
+        set two_tone8 [model_iip3 $folder two_tone_code8 $untrimmed 8]
+        set untrimmed_figures [list iip3_code8_dbm [dict get $two_tone8 iip3_dbm] \
+                                   a3_code8_per_v2 [dict get $cubic 8 a3]]
+    }
 
     set amplitude [model::source_amplitude $small_dbm]
     set samples [model::run $folder small_tone $parameters $code \
@@ -133,9 +148,9 @@ measure::report {
     list iip3_dbm [dict get $two_tone iip3_dbm] \
          gain_err_1g_db [expr {abs($model_1g_db - $ac_1g_db)}] \
          trim_code $code \
-         iip3_code8_dbm [dict get $two_tone8 iip3_dbm] \
+         {*}$untrimmed_figures \
          gain_1g_model_db $model_1g_db gain_1g_ac_db $ac_1g_db \
          gain_db [dict get $fit gain_db] pole1_hz [dict get $fit pole1_hz] \
          pole2_hz [dict get $fit pole2_hz] a3_per_v2 [dict get $cubic $code a3] \
-         step_db $step_db a3_code8_per_v2 [dict get $cubic 8 a3]
+         step_db $step_db
 }

@@ -5,8 +5,8 @@
 
 * ------------------------------------------------------------------- tones --
 * A small tone gives the reference gain. The lower level is then held for
-* 2 us, five of the slowest bias time constants, and the level 1 dB above it
-* for 0.5 us. Each gain is read over the last 10 ns of its level.
+* 2 us, five of the slowest bias time constants, and the level rise dB above
+* it for 0.5 us. Each gain is read over the last 10 ns of its level.
 .param fin    = 1e9
 .param pref   = -35
 .param tref   = 16e-9
@@ -16,6 +16,7 @@
 .param tmax   = 25e-12
 .param code   = 8
 .param low    = -22
+.param rise   = 2
 .csparam fin    = {fin}
 .csparam tref   = {tref}
 .csparam tlow   = {tlow}
@@ -33,7 +34,7 @@ Vvdd     vdd    0      {vdd}
 * The held level is a bench node, so each record sets it without a reset.
 Vlevel   level  0      dc -22
 Bs       sp     sn     v = {sqrt(0.8)}*pow(10, ((time < {tref}) ? {pref}
-+                          : ((time < {tref + tlow}) ? v(level) : v(level) + 1))/20)
++                          : ((time < {tref + tlow}) ? v(level) : v(level) + {rise}))/20)
 +                          * sin(2*pi*{fin}*time)
 
 * ---------------------------------------------------------------------- dut --

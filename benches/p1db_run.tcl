@@ -59,9 +59,9 @@ measure::report {
     }
     set fast [measure::printed $stair p1db_in_dbm]
 
-    # held tones 1.5 and 0.5 dB below the trimmed staircase estimate
-    # A held tone compresses up to 1 dB more than the staircase shows, so
-    # levels placed either side of the estimate can both lie past 1 dB.
+    # held tones 1.5 dB below and 0.5 dB above the trimmed staircase estimate
+    # A held tone compresses from about as much as the staircase shows (ss_cold)
+    # to 1.1 dB more (hot corners at high VDD), so the pair spans 2 dB.
     measure::compose_deck [file join $root benches p1db_held.sp] $root \
         [file join $folder held.sp] {*}$files \
         [list code $code low [format %.3f [expr {$fast - 1.5}]]]

@@ -150,8 +150,17 @@ in the points below. None of them has been through a review of its own yet.
 - IREF at 11.5 uA is trimmed by the nearest code and not by code 0, as the plan's section 6 has
   it, because 15 % more reference current needs 13 % less DAC current.
 - The supply filter's own PMOS mirror is gone, because trim_dac now sources the replica current.
-- The TRIM pins are driven in every macro testbench by kit inverter pairs on the VDD net and
-  1 kohm, which stand for the register's outputs until nyala_ctrl exists.
+- The TRIM pins are driven in the macro testbenches by kit inverter pairs on the VDD net and
+  1 kohm, which stand for the register's output stage. In the whole-circuit testbench nyala_ctrl
+  itself drives those inverters through d_cosim, and writes the trimmed code after reset. Icarus
+  runs once in an ngspice process, so that testbench runs its trim search in a deck of its own
+  and the register in a second.
+- The trim testbench runs the wafer-sort script (trim/trim_select.tcl) on simulated readings in
+  one ngspice session per sample, driven from Tcl, so that the readings and the trimmed current
+  see the same mismatch draw.
+- The model applies its cubic term to the input, ahead of two real poles fitted to the ac
+  magnitude, in place of a pole pair. Its IIP3 reads 0.6 to 0.7 dB above the transistors' own
+  two-tone figure (doc/model_compare.rst).
 - lna_xcap is drawn point-symmetric about its centre, each cross-coupled net crossing the centre
   line once on TopMetal1, in place of wire cross-overs.
 - VREF stays a divider of VDD. Feeding it from VDDC gained 0.2 dB of rejection, because the
