@@ -300,6 +300,29 @@ proc measure::compose_deck {path root target header cells overrides} {
     close $channel
 }
 
+# Runs one deck of a run folder and returns what it printed. A non-zero exit,
+# an error line or a line matching the extra patterns fails the bench.
+proc measure::simulate {folder deck {extra {}}} {
+    set log [file rootname $deck].log
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1"} result]
+    set channel [open [file join $folder $log] r]
+    set output [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice stopped on $deck: $result"
+    }
+    set pattern {^\s*error|simulation interrupted|timestep too small}
+    if {$extra ne ""} {
+        append pattern |$extra
+    }
+    foreach line [split $output "\n"] {
+        if {[regexp -nocase $pattern $line]} {
+            error "$deck: $line"
+        }
+    }
+    return $output
+}
+
 # Value of a "name = number" line in a run's output.
 proc measure::printed {output name} {
     if {![regexp -line "^$name = (\\S+)\\s*$" $output -> value]

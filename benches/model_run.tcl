@@ -6,25 +6,6 @@ source [file join [file dirname [info script]] model_fit.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# Runs one deck of the run folder and returns what it printed. A non-zero
-# exit or any error line fails the bench.
-proc simulate {folder deck} {
-    set log [file rootname $deck].log
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1"} result]
-    set channel [open [file join $folder $log] r]
-    set output [read $channel]
-    close $channel
-    if {$status} {
-        error "ngspice stopped on $deck: $result"
-    }
-    foreach line [split $output "\n"] {
-        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small} $line]} {
-            error "$deck: $line"
-        }
-    }
-    return $output
-}
-
 # ------------------------------------------------------------------- plan --
 # The fit window is the fourth to sixth level of the staircase (-37, -34 and
 # -31 dBm), where the ss_cold compression is still a straight line against
@@ -68,7 +49,7 @@ measure::report {
     # transistors: ac at three codes, staircase trimmed and at code 8
     measure::compose_deck [file join $root benches model.sp] $root \
         [file join $folder model.sp] {*}$files {}
-    set output [simulate $folder model.sp]
+    set output [measure::simulate $folder model.sp]
     set code [expr {int([measure::printed $output trim_code])}]
 
     # gain, poles and gain step

@@ -6,25 +6,6 @@ source [file join [file dirname [info script]] measure.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# Runs one deck of the run folder and returns what it printed. A non-zero
-# exit or any error line fails the bench.
-proc simulate {folder deck} {
-    set log [file rootname $deck].log
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1"} result]
-    set channel [open [file join $folder $log] r]
-    set output [read $channel]
-    close $channel
-    if {$status} {
-        error "ngspice stopped on $deck: $result"
-    }
-    foreach line [split $output "\n"] {
-        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small} $line]} {
-            error "$deck: $line"
-        }
-    }
-    return $output
-}
-
 # Power and gain of the tone in one window of a record.
 proc window_gain {data frequency start stop} {
     set times [dict get $data time]
@@ -49,7 +30,7 @@ measure::report {
     # staircase, trimmed and at code 8
     measure::compose_deck [file join $root benches p1db.sp] $root \
         [file join $folder staircase.sp] {*}$files {}
-    set output [simulate $folder staircase.sp]
+    set output [measure::simulate $folder staircase.sp]
     set code [measure::printed $output trim_code]
     set stair [exec [info nameofexecutable] [file join $root benches p1db.tcl] 2>@1]
     foreach line [split $stair "\n"] {
@@ -65,7 +46,7 @@ measure::report {
     measure::compose_deck [file join $root benches p1db_held.sp] $root \
         [file join $folder held.sp] {*}$files \
         [list code $code low [format %.3f [expr {$fast - 1.5}]]]
-    simulate $folder held.sp
+    measure::simulate $folder held.sp
     set plan [measure::read_plan [file join $folder p1db_held_plan.txt] \
                   {frequency reference_start reference_stop low_stop high_stop window}]
     dict with plan {}

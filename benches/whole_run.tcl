@@ -10,25 +10,6 @@ source [file join [file dirname [info script]] measure.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# Runs one deck of the run folder and returns what it printed. A non-zero
-# exit, an error line or a co-simulation that did not start fails the bench.
-proc simulate {folder deck} {
-    set log [file rootname $deck].log
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1"} result]
-    set channel [open [file join $folder $log] r]
-    set output [read $channel]
-    close $channel
-    if {$status} {
-        error "ngspice stopped on $deck: $result"
-    }
-    foreach line [split $output "\n"] {
-        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|mismatched XSPICE|can not be reused} $line]} {
-            error "$deck: $line"
-        }
-    }
-    return $output
-}
-
 measure::report {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)] || ![file readable $::env($name)]} {
@@ -48,12 +29,13 @@ measure::report {
     # trim search and code 8 through the code sources
     measure::compose_deck [file join $root benches whole_code8.sp] $root \
         [file join $folder code8.sp] {*}$files {}
-    set code [measure::printed [simulate $folder code8.sp] trim_code]
+    set code [measure::printed [measure::simulate $folder code8.sp] trim_code]
 
     # reset, serial write of the code, tone
     measure::compose_deck [file join $root benches whole.sp] $root \
         [file join $folder trimmed.sp] {*}$files [list code $code]
-    simulate $folder trimmed.sp
+    # A co-simulation that did not start leaves these lines.
+    measure::simulate $folder trimmed.sp {mismatched XSPICE|can not be reused}
 
     set tones [exec [info nameofexecutable] [file join $root benches whole.tcl] 2>@1]
     list tone_gain_db [measure::printed $tones tone_gain_db] \

@@ -6,8 +6,8 @@ The figures below come from the testbenches named in each section, trimmed at 27
 table says code 8. "Extracted" means that lna_core, lna_xcap and cm_sense were simulated from
 their extracted layouts (capacitance only) and the other cells from their schematics.
 "Schematic" means every cell from its schematic. Unless a section names another run, the figures
-come from ``make signoff`` of 2026-12-23. Nothing here comes from the model, which is not built
-yet.
+come from ``make signoff`` of 2026-12-23. The model's figures are in doc/datasheet.rst and
+doc/model_compare.rst.
 
 1. Core operating point
 =======================
@@ -101,12 +101,11 @@ The noise figure is 5.29 dB at ss_hot trimmed (5.58 dB at code 8), above the spe
 ===================================
 
 The p1db testbench finds the compression point on a staircase of 8 ns levels, then holds a
-tone 1.5 dB below it for 2 us and 1 dB higher for 0.5 us, and interpolates. The held figure is
+tone 1.5 dB below it for 2 us and 2 dB higher for 0.5 us, and interpolates. The held figure is
 the row. The code 8 figure is the staircase's. The held levels were 0.5 dB either side of the
-staircase's point in the run of the table below. They were moved 1 dB lower after a crossing
-where both held levels compressed by more than 1 dB (doc/failures.rst, section 4.5). With the
-new levels ``signoff sim signoff/nyala_front.toml p1db --corner tt`` (extracted) gives
--16.56 dBm at tt, 0.08 dB from the table's figure.
+staircase's point in the run of the table below, and were moved after a crossing where both
+compressed by more than 1 dB (doc/failures.rst, section 4.5). README.md and doc/datasheet.rst
+give the figures of the final levels.
 
 .. table:: Input 1 dB compression point, extracted
 

@@ -92,7 +92,7 @@ The table below lists every finding with its coverage at the state of this relea
      - CPU time of the transient testbenches
      - costs the CI time aim
      - start-up in its own testbench, whole testbench from the operating point
-     - every testbench states its CPU time; the whole ``signoff run`` takes about 14 minutes on 8 cores, most of it in the held tones of the p1db testbench
+     - every testbench states its CPU time; ``make test`` took 19 minutes on 8 cores in a clean clone on 2026-12-23, most of it in the held tones of the p1db testbench
    * - S1
      - A cubic fitted to the whole compression sweep hides the cubic term behind fifth-order
        compression, so the model can pass the IIP3 row that the transistors miss
@@ -126,7 +126,7 @@ The table below lists every finding with its coverage at the state of this relea
      - Compression measured on a staircase of 8 ns levels, not shown to be steady
      - costs p1db margin
      - the p1db testbench reads the compression point on held tones, 2 us at 1.5 dB below the
-       staircase's estimate and 0.5 us 1 dB above it
+       staircase's estimate and 0.5 us 0.5 dB above it
      - p1db testbench at every corner; the held point lies 0.79 dB below the staircase at tt and
        0.03 dB below it at ss_cold
 

@@ -261,5 +261,20 @@ compresses up to 1 dB more than the staircase at the hot corners, which levels p
 side of the staircase's point do not allow for. Fix: the held levels sit 1.5 and 0.5 dB below
 the staircase's point. ``signoff sim crossings/crossings.toml p1db --corner lo33_hi12_hot``
 (extracted) then gave 0.90 and 1.17 dB of compression and a compression point of -16.23 dBm,
-and the same testbench at tt gave -16.56 dBm (0.80 and 1.11 dB). doc/crossings.rst still shows
-the failed run, because the whole crossings run was not repeated.
+and the same testbench at tt gave -16.56 dBm (0.80 and 1.11 dB). The next sign-off run failed at
+ss_cold instead, where the held tones compress about as much as the staircase, so both new levels
+stayed under 1 dB (0.80 and 0.98 dB are typical there). Second fix: the held levels sit 1.5 dB
+below and 0.5 dB above the staircase's point, 2 dB apart, which covers the whole spread seen
+from ss_cold to the hot crossings. The straight line between two points 2 dB apart reads the
+compression point up to about 0.06 dB low, on the safe side. doc/crossings.rst still shows the
+failed run, because the whole crossings run was not repeated.
+
+4.6 Untrimmed cubic fit ended the model testbench
+-------------------------------------------------
+
+The planted fault that widens the filter replica was not caught in the first sign-off run that
+held it. At ss_cold the code 8 staircase tripped the fit rule (-10.31 and -10.63 dBm from
+adjacent levels), and the testbench ended without a figure, so the iip3 row was unmeasured and not
+failed, although the trimmed fit gave about -17.9 dBm. Fix: a refused fit at code 8 is printed and
+leaves only the untrimmed figures unmeasured. A refused fit at the trimmed code still ends the
+run.

@@ -602,6 +602,20 @@ test deck-4 {a missing corner header is refused} -body {
         [file join [temporaryDirectory] deck_4.sp] [file join [temporaryDirectory] no_header.spice] c.spice {}
 } -returnCodes error -match glob -result {no corner header *no_header.spice}
 
+test simulate-1 {a clean deck returns its output, an extra pattern fails it} -body {
+    set folder [temporaryDirectory]
+    makeFile "* one resistor\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"probe = \$&v(a)\"\necho marker line\n.endc\n.end" simulate_1.sp
+    set output [measure::simulate $folder simulate_1.sp]
+    list [measure::printed $output probe] \
+        [catch {measure::simulate $folder simulate_1.sp {marker line}} message] \
+        [string match {simulate_1.sp: marker line*} $message]
+} -result {1 1 1}
+
+test simulate-2 {a deck with an error line fails} -body {
+    makeFile "* broken\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho Error: forced\n.endc\n.end" simulate_2.sp
+    measure::simulate [temporaryDirectory] simulate_2.sp
+} -returnCodes error -match glob -result {simulate_2.sp: Error: forced*}
+
 test printed-1 {a printed figure, a missing one and a garbled one} -body {
     set output "trim_code = 15\ngain = 1.5x\n"
     list [measure::printed $output trim_code] \

@@ -13,7 +13,10 @@ Active and Passive Gm-Enhancement for Cognitive Radio" (translated title):
 
 The core runs from a 1.2 V rail (VDDC) that a capacitance multiplier makes from the 3.3 V rail.
 A 4-bit trim DAC sets the core current through a diode replica, and AC-coupled PMOS source
-followers with a common-mode loop drive the mixer input.
+followers with a common-mode loop drive the mixer input. The trim code is held by nyala_ctrl, a
+serial register taken through the kit's stock OpenROAD flow, and chosen at wafer sort by a Tcl
+script. A real-number SystemVerilog model stands for the macro in chip simulations. The datasheet
+is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -22,7 +25,7 @@ The blocks and their connections are shown below.
 ```
  VDD33 --> supply_filter ------------------------------> VDDC (core rail)
              | ITEST (1/11 of the core rail current)
- IREF ---> trim_dac <-- TRIM3..TRIM0
+ IREF ---> trim_dac <-- TRIM3..TRIM0 <-- nyala_ctrl <-- serial host
              | IBR (hv PMOS mirror on VDD33)
              +--> cg_replica --VB1--> lna_core <--> lna_xcap (CC, CAC)
  INP/INN ----------------------------> lna_core --COP/CON--> out_buffer --> OUTP/OUTN
@@ -40,6 +43,9 @@ The blocks and their connections are shown below.
 | cm_sense | rppd averaging divider on OUTP/OUTN and reference divider on VDD | xschem/cm_sense.sch, layout/cm_sense.tcl |
 | cm_ota | five-transistor OTA driving VCMFB | xschem/cm_ota.sch |
 | nyala_front | hand-written assembly | spice/nyala_front.spice |
+| nyala_ctrl | serial trim register, reset to code 8 | rtl/nyala_ctrl.sv, flow/ |
+| model | real-number model of the macro | model/nyala_front_model.sv |
+| trim script | wafer-sort code selection | trim/trim_select.tcl, trim/README.md |
 
 ## 2. Ports
 
@@ -59,42 +65,43 @@ The macro has the ports below.
 ## 3. Results
 
 The table below gives every row of the specification at tt and at its worst locked corner,
-trimmed and at code 8. It comes from `make signoff` of 2026-12-23, with lna_core, lna_xcap and
-cm_sense extracted from their layouts and the other cells from their schematics. `make sim`
-prints the same rows at tt alone. The code 8 compression point is read on the staircase and the
-trimmed one on held tones (doc/design.rst, section 4).
+trimmed and at code 8. It comes from the sign-off run of `.ci/run` (`make test`) in a clean clone
+on 2026-12-23, with lna_core, lna_xcap and cm_sense extracted from their layouts and the other
+cells from their schematics. The IIP3 and model rows come from the real-number model fitted to
+those netlists at each corner. `make sim` prints the rows of the transistor benches at tt alone.
+The code 8 compression point is read on the staircase and the trimmed one on held tones
+(doc/design.rst, section 4).
 
 | Row | Limit | tt | Worst, trimmed | Worst, code 8 | Unit |
 |---|---|---|---|---|---|
 | gain, least from 54 MHz to 1.5 GHz | at least 11 | 14.30 | 14.12 (ss_hot) | 13.68 (ss_hot) | dB |
 | S11, greatest from 54 MHz to 1.5 GHz | at most -10 | -15.25 | -12.19 (ss_cold) | -12.89 (ff_cold) | dB |
 | noise figure at 1 GHz | at most 5 | 4.77 | 5.29 (ss_hot, missed) | 5.58 (ss_hot) | dB |
-| input 1 dB compression at 1 GHz | at least -22 | -16.48 | -21.09 (ss_cold) | -19.38 (ss_cold) | dBm |
-| rejection from VDD33, worst of 16 samples | at least 40 | 77.7 | 76.6 (ss_hot) | 77.3 (ff_cold) | dB |
+| input 1 dB compression at 1 GHz | at least -22 | -16.67 | -21.14 (ss_cold) | -19.38 (ss_cold) | dBm |
+| IIP3, 1.00 and 1.02 GHz (model) | at least -12 | -3.92 | -8.54 (ss_cold) | -6.42 (ss_cold) | dBm |
+| model's gain at 1 GHz less the transistors' | at most 0.5 | 0.0005 | 0.0006 (ff_cold) | | dB |
+| rejection from VDD33, worst of 16 samples | at least 40 | 77.7 | 76.5 (ss_hot) | 77.3 (ff_cold) | dB |
 | rejection from VDD, worst of 16 samples | at least 40 | 47.2 | 47.2 (tt) | 47.2 (tt) | dB |
 | power from both rails | at most 20 | 7.67 | | | mW |
-| whole circuit, gain of a 1 GHz tone | at least 11 | 17.21 | 17.09 (ff_cold) | 16.89 (ss_hot) | dB |
+| whole circuit, gain of a 1 GHz tone, code written through nyala_ctrl | at least 11 | 17.16 | 17.08 (ff_cold) | 16.89 (ss_hot) | dB |
 | common-mode loop phase margin | at least 45 | 63.1 | 54.6 (ss_cold) | 54.6 (ss_cold) | deg |
 | start-up settling | at most 100 | 38.1 | 54.6 (ss_cold) | 55.0 (ss_cold) | us |
-| core current from target after trim, 16 samples (own row) | at most 2.5 | 1.91 | 2.23 (ss_hot) | | % |
+| nyala_ctrl testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
+| nyala_ctrl stock flow: routing violations | 0 | 0 | | | |
+| nyala_ctrl setup and hold slack, slow corner, 5 % derate | at least 0 | 23.13, 1.026 | | | ns |
+| nyala_ctrl setup and hold slack, fast corner, 5 % derate | at least 0 | 23.96, 0.146 | | | ns |
+| core current from target after trim, 16 samples (own row) | at most 2.5 | 1.91 | 2.23 (ss_cold) | 19.4 (ff_cold) | % |
 | stretch: noise figure at tt | at most 3.5 | 4.77 (missed) | | | dB |
 | stretch: S11 at tt | at most -12 | -15.25 | | | dB |
 
-The IIP3 row is judged on the real-number model (model/nyala_front_model.sv), whose gain,
-poles and cubic term the model testbench fits to the transistors at each corner. Its two-tone
-IIP3 is -3.92 dBm at tt (code 8) and -8.54 dBm at ss_cold (code 13), and its gain at 1 GHz is
-within 0.001 dB of the transistors' ac gain, from the model runs of `make twotone` with the
-cells as in the table above. The transistors' own two-tone IIP3 is 0.6 to 0.7 dB lower
-(doc/model_compare.rst).
-
 The noise figure misses the specification at ss_hot and at the hot crossings, and stays in
-signoff/pending with its best figure and the attempts of doc/failures.rst. The rows that are not
-met at every corner, and every part not built yet, are listed in signoff/pending. The production
-trim script and the datasheet are not built yet. The drawn cells each have
-a configuration of their own (signoff/lna_core.toml, lna_xcap.toml, cm_sense.toml), which checks
-DRC, LVS and extraction and holds one row on the cell alone. The block testbenches (op, dac,
-filter, buffer, cmblock) carry no row, so `signoff run` leaves them out and they are run with
-`signoff sim`.
+signoff/pending with its best figure and the attempts of doc/failures.rst. That list also holds
+every other open item. The drawn cells each have a configuration of their own
+(signoff/lna_core.toml, lna_xcap.toml, cm_sense.toml), which checks DRC, LVS and extraction and
+holds one row on the cell alone. The block testbenches (op, dac, filter, buffer, cmblock) and
+the two-tone testbench carry no row, so `signoff run` leaves them out and they are run with
+`signoff sim`. The datasheet, doc/datasheet.rst, gives these figures with the pins, the trim
+procedure, the register and the model.
 
 ## 4. Use
 
@@ -107,8 +114,8 @@ make sim        # the main job: netlists and layouts from source, then the rows 
 ```
 
 `make test` builds every netlist and layout from source, runs the Tcl unit tests, runs `signoff
-run` on every configuration in signoff/ and prints signoff/pending. It takes about 15 minutes
-on 8 cores. Four more targets stay outside CI. `make crossings` runs each block's testbenches
+run` on every configuration in signoff/ and prints signoff/pending. It took 19 minutes on 8
+cores on 2026-12-23. Four more targets stay outside CI. `make crossings` runs each block's testbenches
 at the crossings of the specification's ranges, writes doc/crossings.rst and exits non-zero when
 a row misses there. `make pictures` writes the layout pictures in doc/img from the GDS. `make twotone` runs two
 tones on the transistors and on the model at tt and ss_cold, writes doc/model_compare.rst and
@@ -124,6 +131,7 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 
 ## 5. Documents
 
+- doc/datasheet.rst: the datasheet.
 - doc/design.rst: operating point, per-term noise table and block figures.
 - doc/design_review.rst: the review findings and the run that covers each one.
 - doc/failures.rst: design failures met, with cause and fix.
