@@ -168,7 +168,7 @@ The target is the ITEST reading of a typical die at 27 C and code 8 with IREF of
 uA. It is given in benches/trim_target.sp with the run that made it, and is passed to the script
 with -target.
 
-.. code-block:: none
+::
 
    tclsh trim/trim_select.tcl -target 69.383e-6 readings.txt
 

@@ -59,14 +59,14 @@ its change from 27 C to the corner's temperature with the code held.
 
 .. table:: Trim over 16 mismatch samples, extracted
 
-   ========  ===========  ===============  ===============  ====================
-   Corner    Codes        Error after trim Drift            Error at code 8
-   ========  ===========  ===============  ===============  ====================
-   tt        6 to 9       0.08 to 1.91 %   0 %              0.7 to 4.7 %
-   ss_hot    10 to 15     0.15 to 2.23 %   +2.0 to +3.6 %   7.1 to 15.8 %
-   ss_cold   10 to 15     0.15 to 2.23 %   -2.5 to +0.1 %   7.1 to 15.8 %
-   ff_cold   2 to 5       0.19 to 1.98 %   -5.6 to -3.5 %   8.9 to 19.4 %
-   ========  ===========  ===============  ===============  ====================
+   ========  ===========  ================  ===============  ====================
+   Corner    Codes        Error after trim  Drift            Error at code 8
+   ========  ===========  ================  ===============  ====================
+   tt        6 to 9       0.08 to 1.91 %    0 %              0.7 to 4.7 %
+   ss_hot    10 to 15     0.15 to 2.23 %    +2.0 to +3.6 %   7.1 to 15.8 %
+   ss_cold   10 to 15     0.15 to 2.23 %    -2.5 to +0.1 %   7.1 to 15.8 %
+   ff_cold   2 to 5       0.19 to 1.98 %    -5.6 to -3.5 %   8.9 to 19.4 %
+   ========  ===========  ================  ===============  ====================
 
 The ss die is up to 16 % low at code 8 and still reaches code 15 on some samples, so the upper
 end of the range has little to spare.

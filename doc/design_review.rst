@@ -92,7 +92,7 @@ The table below lists every finding with its coverage at the state of this relea
      - CPU time of the transient testbenches
      - costs the CI time aim
      - start-up in its own testbench, whole testbench from the operating point
-     - every testbench states its CPU time; ``make test`` took 19 minutes on 8 cores in a clean clone on 2026-12-23, most of it in the held tones of the p1db testbench
+     - every testbench states its CPU time; ``make test`` took 19 to 20 minutes on 8 cores in a clean clone on 2026-12-23, most of it in the held tones of the p1db testbench
    * - S1
      - A cubic fitted to the whole compression sweep hides the cubic term behind fifth-order
        compression, so the model can pass the IIP3 row that the transistors miss

@@ -114,7 +114,7 @@ make sim        # the main job: netlists and layouts from source, then the rows 
 ```
 
 `make test` builds every netlist and layout from source, runs the Tcl unit tests, runs `signoff
-run` on every configuration in signoff/ and prints signoff/pending. It took 19 minutes on 8
+run` on every configuration in signoff/ and prints signoff/pending. It took 19 to 20 minutes on 8
 cores on 2026-12-23. Four more targets stay outside CI. `make crossings` runs each block's testbenches
 at the crossings of the specification's ranges, writes doc/crossings.rst and exits non-zero when
 a row misses there. `make pictures` writes the layout pictures in doc/img from the GDS. `make twotone` runs two
