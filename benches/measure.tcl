@@ -346,6 +346,18 @@ proc measure::report {body} {
     }
 }
 
+# The corner's header and cell netlist that signoff gives a command.
+proc measure::corner_files {} {
+    set files {}
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || ![file readable $::env($name)]} {
+            error "$name does not name the corner's file"
+        }
+        lappend files $::env($name)
+    }
+    return $files
+}
+
 proc measure::run_folder {} {
     if {![info exists ::env(SIGNOFF_DIR)] || ![file isdirectory $::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR does not name a run folder"

@@ -38,13 +38,8 @@ proc model_iip3 {folder name parameters code} {
 }
 
 measure::report {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists ::env($name)] || ![file readable $::env($name)]} {
-            error "$name does not name the corner's file"
-        }
-    }
     set folder [measure::run_folder]
-    set files [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    set files [measure::corner_files]
 
     # transistors: ac at three codes, staircase trimmed and at code 8
     measure::compose_deck [file join $root benches model.sp] $root \

@@ -19,13 +19,8 @@ proc window_gain {data frequency start stop} {
 }
 
 measure::report {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists ::env($name)] || ![file readable $::env($name)]} {
-            error "$name does not name the corner's file"
-        }
-    }
     set folder [measure::run_folder]
-    set files [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    set files [measure::corner_files]
 
     # staircase, trimmed and at code 8
     measure::compose_deck [file join $root benches p1db.sp] $root \

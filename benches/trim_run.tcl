@@ -117,27 +117,14 @@ if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info
 }
 
 measure::report {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists ::env($name)] || ![file readable $::env($name)]} {
-            error "$name does not name the corner's file"
-        }
-    }
     set folder [measure::run_folder]
+    set files [measure::corner_files]
     set channel [open [file join $root benches trim_set.ctl] r]
     set ::trim_set [read $channel]
     close $channel
 
-    # The corner's parameters are repeated after the deck's own, so that a
-    # crossing's IREF overrides the harness's default.
-    set channel [open $::env(SIGNOFF_HEADER) r]
-    set header [read $channel]
-    close $channel
-    set overrides {}
-    foreach {line name value} [regexp -all -inline -line {^\.param\s+(\w+)\s*=\s*(\S+)\s*$} $header] {
-        lappend overrides $name $value
-    }
     measure::compose_deck [file join $root benches trim.sp] $root \
-        [file join $folder trim.sp] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $overrides
+        [file join $folder trim.sp] {*}$files {}
     session::start $folder trim.sp
     set target [measure::printed [session::send "print itest_target"] itest_target]
     set icore_target [measure::printed [session::send "print icore_target"] icore_target]

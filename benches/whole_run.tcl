@@ -11,13 +11,8 @@ source [file join [file dirname [info script]] measure.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 measure::report {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists ::env($name)] || ![file readable $::env($name)]} {
-            error "$name does not name the corner's file"
-        }
-    }
     set folder [measure::run_folder]
-    set files [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    set files [measure::corner_files]
 
     # register image for the co-simulation
     set image [file join $folder nyala_ctrl_cosim.vvp]

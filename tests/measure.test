@@ -616,6 +616,20 @@ test simulate-2 {a deck with an error line fails} -body {
     measure::simulate [temporaryDirectory] simulate_2.sp
 } -returnCodes error -match glob -result {simulate_2.sp: Error: forced*}
 
+test corner-1 {the corner's files in order, and a missing one} -body {
+    set header [makeFile "* corner" corner_header.spice]
+    set cells [makeFile "* cells" corner_cells.spice]
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_NETLIST) $cells
+    set found [expr {[measure::corner_files] eq [list $header $cells]}]
+    set ::env(SIGNOFF_NETLIST) [file join [temporaryDirectory] no_cells.spice]
+    set missing [catch {measure::corner_files} message]
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    array set ::env $saved
+    list $found $missing $message
+} -result {1 1 {SIGNOFF_NETLIST does not name the corner's file}}
+
 test printed-1 {a printed figure, a missing one and a garbled one} -body {
     set output "trim_code = 15\ngain = 1.5x\n"
     list [measure::printed $output trim_code] \
