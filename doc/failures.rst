@@ -278,3 +278,29 @@ adjacent levels), and the testbench ended without a figure, so the iip3 row was 
 failed, although the trimmed fit gave about -17.9 dBm. Fix: a refused fit at code 8 is printed and
 leaves only the untrimmed figures unmeasured. A refused fit at the trimmed code still ends the
 run.
+
+4.7 Crossing's IREF lost in the command testbenches
+---------------------------------------------------
+
+The compression testbench at the IREF crossings of ``make crossings`` (2026-12-23) chose code 8,
+as at 10 uA. Cause: a command testbench composes its own deck, and the harness's ``.param iref``
+came after the corner's, so ngspice kept the harness's default. Fix: measure::compose_deck
+repeats the corner's parameters after the deck's own (test deck-1). The IREF crossings were not
+run again.
+
+4.8 Register co-simulation
+--------------------------
+
+Two faults were met while the whole-circuit testbench was moved onto nyala_ctrl through
+d_cosim. A second analysis in the same ngspice process printed that the Icarus run could not be
+reused and left the register's ports unconnected. Fix: the trim search and the code 8 record run
+in one deck and the register in a second, and the runner fails on that message. An input bridge
+with a band between its thresholds passed each edge as 0, X, 1, which Icarus counted as two
+rising edges of sclk. Fix: the host bridge switches at half the rail with no band.
+
+4.9 First level of the cubic fit
+--------------------------------
+
+The first fit window of the model testbench began at -40 dBm and failed the adjacency rule at
+ff_cold. That level read 0.33 dB low from the settling of the staircase's first step, which the
+repeated reference level does not show. Fix: the window runs from -37 to -31 dBm.
