@@ -62,13 +62,13 @@ C {lab_pin.sym} 420 730 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 380 700 0 1 {name=l27 lab=GN}
 C {lab_pin.sym} 420 700 0 0 {name=l28 lab=OUTN}
 T {M2: matches M1} 440 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M3 l=0.4u w=320u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M3 l=0.4u w=416u ng=104 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 20 1030 0 0 {name=l30 lab=OUTP}
 C {lab_pin.sym} -20 1000 0 1 {name=l31 lab=PB}
 C {lab_pin.sym} 20 1000 0 0 {name=l32 lab=VDD}
-T {M3: 80 fingers of M5, 1.6 mA} 40 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=M4 l=0.4u w=320u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M3: 104 fingers of M5, 2.1 mA, so the follower gm lowers the buffer noise} 40 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=M4 l=0.4u w=416u ng=104 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 970 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 420 1030 0 0 {name=l34 lab=OUTN}
 C {lab_pin.sym} 380 1000 0 1 {name=l35 lab=PB}
@@ -95,7 +95,10 @@ T {M7: second unit, 20 uA into M5} 1240 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 1000 0 0 {name=C8 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 970 0 0 {name=l60 lab=VDD}
 C {lab_pin.sym} 1600 1030 0 0 {name=l61 lab=PB}
-T {C8: 7.4 pF holds the M3 and M4 gates to VDD against their Cgd above 1 MHz} 1640 980 0 0 0.2 0.2 {}
+T {C8, C9: 14.8 pF hold the M3 and M4 gates to VDD against their Cgd, two caps under the single-cap area limit} 1640 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1000 0 0 {name=C9 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 970 0 0 {name=l62 lab=VDD}
+C {lab_pin.sym} 2000 1030 0 0 {name=l63 lab=PB}
 C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=C6 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l49 lab=OUTP}
 C {lab_pin.sym} 0 1330 0 0 {name=l50 lab=VSS}
