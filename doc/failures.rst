@@ -151,6 +151,20 @@ core output from the buffer and 0.45 dB of gain at 1.5 GHz at tt. The noise figu
 0.16 dB at every corner. Current sources of 0.6 um at the same W/L gave 5.30 dB of noise figure
 at ss_hot but 40.4 dB of rejection, so they were not kept.
 
+2.9 Rejection from VDD with wider current sources
+--------------------------------------------------
+
+The buffer current sources were widened by 30 % at the same density (M3 and M4 from 80 to 104
+fingers, 2.1 mA a side), which lowers the noise figure at ss_hot by 0.11 dB with the trim code
+held. The worst psrr_vdd sample at ss_hot fell from 47.4 to 45.6 dB (psrr testbench, 16
+samples), below the 6 dB margin that the rejection rows keep. Cause: the current sources'
+larger Cgd let more of the VDD ripple onto their gates against the 7.4 pF gate cap, and their
+larger output conductance put more common-mode ripple on the outputs for the followers'
+mismatch to convert. Runs of the worst sample showed that longer current sources at the same
+W/L made it worse (44.9 dB at 0.6 um) and that a larger gate cap helped. Fix: a second 7.4 pF
+cap_cmim from the gates to VDD (two caps, each under the kit's area limit for one cap), which
+gives 46.7 dB worst over 16 samples at the four corners.
+
 3. Bias and supply
 ==================
 
