@@ -45,6 +45,12 @@ build/layout/%.gds: layout/%.tcl
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >$*.log 2>&1
 	@test -s $@ || { echo "no layout in $@ (build/layout/$*.log)"; exit 1; }
 
+# The extracted wiring capacitance of each pair of the core's two halves.
+.PHONY: pair-caps
+pair-caps: build/xschem/lna_core.spice build/layout/lna_core.gds
+	signoff extract signoff/lna_core.toml lna_core
+	tclsh tools/pair_caps.tcl build/extracted/lna_core.spice
+
 # --------------------------------------------------------- typical results --
 
 # Every row bench once at tt, mismatch included, then one table of the rows.
