@@ -17,12 +17,12 @@ C {iopin.sym} 980 -140 0 0 {name=p8 lab=TRIM0}
 C {iopin.sym} 1120 -140 0 0 {name=p9 lab=IBR}
 C {iopin.sym} 1260 -140 0 0 {name=p10 lab=VBN}
 C {iopin.sym} 1400 -140 0 0 {name=p11 lab=IFR}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=4u w=6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=4u w=13.5u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=A0}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=IREF}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {M0: 12 units, long L for matching; 0.83 uA a unit} 40 -60 0 0 0.2 0.2 {}
+T {M0: 27 units, so IREF gives 0.37 uA of each unit's 0.84 uA at 27 C} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MB l=4u w=11u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=AB}
 C {lab_pin.sym} 340 0 0 1 {name=l6 lab=IREF}
@@ -53,12 +53,12 @@ C {lab_pin.sym} 1780 0 0 1 {name=l22 lab=IREF}
 C {lab_pin.sym} 1820 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1820 0 0 0 {name=l24 lab=VSS}
 T {M8: leg of 8 units} 1840 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=MF l=4u w=6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=MF l=4u w=13.5u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 -30 0 0 {name=l29 lab=PF}
 C {lab_pin.sym} 2500 0 0 1 {name=l30 lab=IREF}
 C {lab_pin.sym} 2540 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 2540 0 0 0 {name=l32 lab=VSS}
-T {MF: 12 units, 10 uA into the PMOS mirror} 2560 -60 0 0 0.2 0.2 {}
+T {MF: 27 units as M0, 10 uA into the PMOS mirror} 2560 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MS0 l=0.13u w=6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l33 lab=B0}
 C {lab_pin.sym} -20 220 0 1 {name=l34 lab=VDD}
@@ -190,3 +190,111 @@ C {lab_pin.sym} 2540 690 0 0 {name=l125 lab=VSS}
 C {lab_pin.sym} 2540 660 0 0 {name=l126 lab=VSS}
 T {MNV: unit copied by the consumers} 2560 600 0 0 0.2 0.2 {}
 T {The cascode bias has no path of its own at power-up. MF and its PMOS mirror carry no cascode, so they start it.} 0 920 0 0 0.2 0.2 {}
+T {Temperature term: a beta multiplier on RP, copied by legs beside the IREF legs, so the code scales both} 0 1020 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MNA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 0 {name=lMNAd lab=NA}
+C {lab_pin.sym} -20 1100 0 1 {name=lMNAg lab=NA}
+C {lab_pin.sym} 20 1130 0 0 {name=lMNAs lab=VSS}
+C {lab_pin.sym} 20 1100 0 0 {name=lMNAb lab=VSS}
+T {MNA: W/L of 1, near moderate inversion, where the current barely depends on the MOS corner} 40 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1100 0 0 {name=MNB l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1070 0 0 {name=lMNBd lab=CB}
+C {lab_pin.sym} 340 1100 0 1 {name=lMNBg lab=NA}
+C {lab_pin.sym} 380 1130 0 0 {name=lMNBs lab=RS}
+C {lab_pin.sym} 380 1100 0 0 {name=lMNBb lab=VSS}
+T {MNB: eight MNA units} 400 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 1100 0 0 {name=RP w=1e-6 l=149.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 1070 0 0 {name=lRPa lab=RS}
+C {lab_pin.sym} 720 1130 0 0 {name=lRPb lab=VSS}
+T {RP: rppd, the flattest resistor of the kit, 92 mV at 27 C} 760 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1100 0 0 {name=MPA l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 1130 0 0 {name=lMPAd lab=NA}
+C {lab_pin.sym} 1060 1100 0 1 {name=lMPAg lab=PB}
+C {lab_pin.sym} 1100 1070 0 0 {name=lMPAs lab=VDD}
+C {lab_pin.sym} 1100 1100 0 0 {name=lMPAb lab=VDD}
+T {MPA: long L, as MPB} 1120 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1100 0 0 {name=MPB l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 1130 0 0 {name=lMPBd lab=PB}
+C {lab_pin.sym} 1420 1100 0 1 {name=lMPBg lab=PB}
+C {lab_pin.sym} 1460 1070 0 0 {name=lMPBs lab=VDD}
+C {lab_pin.sym} 1460 1100 0 0 {name=lMPBb lab=VDD}
+T {MPB: loop diode} 1480 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1100 0 0 {name=MPO l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1130 0 0 {name=lMPOd lab=PN}
+C {lab_pin.sym} 1780 1100 0 1 {name=lMPOg lab=PB}
+C {lab_pin.sym} 1820 1070 0 0 {name=lMPOs lab=VDD}
+C {lab_pin.sym} 1820 1100 0 0 {name=lMPOb lab=VDD}
+T {MPO: copies the loop current into MD0} 1840 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MD0 l=4u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 0 {name=lMD0d lab=AD}
+C {lab_pin.sym} -20 1320 0 1 {name=lMD0g lab=PN}
+C {lab_pin.sym} 20 1350 0 0 {name=lMD0s lab=VSS}
+C {lab_pin.sym} 20 1320 0 0 {name=lMD0b lab=VSS}
+T {MD0: 5 units, takes the loop current, 0.47 uA a unit at 27 C} 40 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1320 0 0 {name=MSD0 l=0.13u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1290 0 0 {name=lMSD0d lab=BD}
+C {lab_pin.sym} 340 1320 0 1 {name=lMSD0g lab=VDD}
+C {lab_pin.sym} 380 1350 0 0 {name=lMSD0s lab=AD}
+C {lab_pin.sym} 380 1320 0 0 {name=lMSD0b lab=VSS}
+T {MSD0: always on, as the leg switches} 400 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1320 0 0 {name=MCD0 l=0.5u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1290 0 0 {name=lMCD0d lab=PN}
+C {lab_pin.sym} 700 1320 0 1 {name=lMCD0g lab=VCASC}
+C {lab_pin.sym} 740 1350 0 0 {name=lMCD0s lab=BD}
+C {lab_pin.sym} 740 1320 0 0 {name=lMCD0b lab=VSS}
+T {MCD0: cascode, 1 um per unit} 760 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MDB l=4u w=11u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 0 {name=lMDBd lab=AB}
+C {lab_pin.sym} -20 1540 0 1 {name=lMDBg lab=PN}
+C {lab_pin.sym} 20 1570 0 0 {name=lMDBs lab=VSS}
+C {lab_pin.sym} 20 1540 0 0 {name=lMDBb lab=VSS}
+T {MDB: base of 22 units} 40 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1540 0 0 {name=MD1 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1510 0 0 {name=lMD1d lab=A1}
+C {lab_pin.sym} 340 1540 0 1 {name=lMD1g lab=PN}
+C {lab_pin.sym} 380 1570 0 0 {name=lMD1s lab=VSS}
+C {lab_pin.sym} 380 1540 0 0 {name=lMD1b lab=VSS}
+T {MD1: leg of 1 unit} 400 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1540 0 0 {name=MD2 l=4u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1510 0 0 {name=lMD2d lab=A2}
+C {lab_pin.sym} 700 1540 0 1 {name=lMD2g lab=PN}
+C {lab_pin.sym} 740 1570 0 0 {name=lMD2s lab=VSS}
+C {lab_pin.sym} 740 1540 0 0 {name=lMD2b lab=VSS}
+T {MD2: leg of 2 units} 760 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1540 0 0 {name=MD4 l=4u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1510 0 0 {name=lMD4d lab=A4}
+C {lab_pin.sym} 1060 1540 0 1 {name=lMD4g lab=PN}
+C {lab_pin.sym} 1100 1570 0 0 {name=lMD4s lab=VSS}
+C {lab_pin.sym} 1100 1540 0 0 {name=lMD4b lab=VSS}
+T {MD4: leg of 4 units} 1120 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1540 0 0 {name=MD8 l=4u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1510 0 0 {name=lMD8d lab=A8}
+C {lab_pin.sym} 1420 1540 0 1 {name=lMD8g lab=PN}
+C {lab_pin.sym} 1460 1570 0 0 {name=lMD8s lab=VSS}
+C {lab_pin.sym} 1460 1540 0 0 {name=lMD8b lab=VSS}
+T {MD8: leg of 8 units} 1480 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=MSU l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=lMSUd lab=SU}
+C {lab_pin.sym} -20 1760 0 1 {name=lMSUg lab=VSS}
+C {lab_pin.sym} 20 1730 0 0 {name=lMSUs lab=VDD}
+C {lab_pin.sym} 20 1760 0 0 {name=lMSUb lab=VDD}
+T {MSU: weak pull-up of the start-up node} 40 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1760 0 0 {name=MSN l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1730 0 0 {name=lMSNd lab=SU}
+C {lab_pin.sym} 340 1760 0 1 {name=lMSNg lab=NA}
+C {lab_pin.sym} 380 1790 0 0 {name=lMSNs lab=VSS}
+C {lab_pin.sym} 380 1760 0 0 {name=lMSNb lab=VSS}
+T {MSN: pulls SU down once the loop runs} 400 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1760 0 0 {name=MSK l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1730 0 0 {name=lMSKd lab=PB}
+C {lab_pin.sym} 700 1760 0 1 {name=lMSKg lab=SU}
+C {lab_pin.sym} 740 1790 0 0 {name=lMSKs lab=VSS}
+C {lab_pin.sym} 740 1760 0 0 {name=lMSKb lab=VSS}
+T {MSK: start-up kick into the loop} 760 1700 0 0 0.2 0.2 {}
+T {The beta multiplier can rest at zero current. MSK then pulls PB down until MNA conducts and MSN turns it off.} 0 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1100 0 0 {name=MNK l=1u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 1070 0 0 {name=lMNKd lab=PB}
+C {lab_pin.sym} 2140 1100 0 1 {name=lMNKg lab=PN}
+C {lab_pin.sym} 2180 1130 0 0 {name=lMNKs lab=CB}
+C {lab_pin.sym} 2180 1100 0 0 {name=lMNKb lab=VSS}
+T {MNK: holds MNB's drain near MNA's; without it the pair's output conductance moved the current 4 % over the VDD range} 2200 1040 0 0 0.2 0.2 {}
