@@ -1,19 +1,28 @@
 # ============================================================================
-# settle.tcl   start-up settling of the core rail and output
+# settle.tcl   start-up settling of the core rail, current and output
 # ============================================================================
 
 source [file join [file dirname [info script]] measure.tcl]
 
-# Time in us after which both the core rail and the output common mode of
-# one record stay within 10 mV of their final values.
+# Time in us after which the core rail and the output common mode of one
+# record stay within 10 mV of their final values, and ITEST, the copy of the
+# core rail current, within 2 % of its own.
 proc measure::startup_settle {path} {
-    set data [measure::read_table $path {time vddc vcm}]
+    set data [measure::read_table $path {time vddc vcm itest}]
     set times [dict get $data time]
 
     set settle [lindex $times 0]
     foreach name {vddc vcm} {
         set settle [expr {max($settle, [measure::settle_time $times [dict get $data $name] 0.01])}]
     }
+
+    # core current
+    set current [dict get $data itest]
+    set final [lindex $current end]
+    if {$final <= 0} {
+        error "$path ends with no core current (ITEST [format %.3g $final] A)"
+    }
+    set settle [expr {max($settle, [measure::settle_time $times $current [expr {0.02 * $final}]])}]
 
     # The final value is the last sample, which means little if the record
     # ends while a signal is still moving.

@@ -21,14 +21,15 @@ xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_fron
 .control
 .include $ROOT/benches/trim_search.ctl
 
-save outp outn xdut.xloop.vddc
+save outp outn xdut.xloop.vddc vitest#branch
 tran 10n 150u 0 100n
 
 let vddc = v(xdut.xloop.vddc)
 let vcm = (v(outp)+v(outn))/2
+let itest = i(vitest)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat vddc vcm
+wrdata startup.dat vddc vcm itest
 
 * untrimmed, code 8
 set trim_set = 8
@@ -36,6 +37,7 @@ set trim_set = 8
 tran 10n 150u 0 100n
 let vddc = v(xdut.xloop.vddc)
 let vcm = (v(outp)+v(outn))/2
-wrdata startup_code8.dat vddc vcm
+let itest = i(vitest)
+wrdata startup_code8.dat vddc vcm itest
 .endc
 .end

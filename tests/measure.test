@@ -329,19 +329,33 @@ test pins-3 {a garbled level and no levels} -body {
 
 # ----------------------------------------------------------------- startup --
 
-# Start-up records of 150 us in 0.1 us steps, rails as first-order settling.
-proc write_startup {path vddc vcm} {
+# Start-up records of 150 us in 0.1 us steps, rails and ITEST as first-order
+# settling. A record without ITEST leaves its column out.
+proc write_startup {path vddc vcm {itest none}} {
+    set header {time vddc vcm}
+    if {$itest ne "none"} {
+        lappend header itest
+    }
     set rows {}
     for {set i 0} {$i <= 1500} {incr i} {
         set t [expr {$i * 0.1e-6}]
-        lappend rows [list $t [expr $vddc] [expr $vcm]]
+        set row [list $t [expr $vddc] [expr $vcm]]
+        if {$itest ne "none"} {
+            lappend row [expr $itest]
+        }
+        lappend rows $row
     }
-    write_table $path {time vddc vcm} $rows
+    write_table $path $header $rows
 }
 
-set rail_last  {{1.2 * (1 - exp(-$t / 10e-6))} {0.5 * (1 - exp(-$t / 5e-6))}}
-set cm_last    {{1.2 * (1 - exp(-$t / 3e-6))} {0.5 + 0.3 * exp(-$t / 12e-6)}}
-set rail_slow  {{1.2 * (1 - exp(-$t / 60e-6))} {0.5 * (1 - exp(-$t / 5e-6))}}
+set rail_last  {{1.2 * (1 - exp(-$t / 10e-6))} {0.5 * (1 - exp(-$t / 5e-6))} {69e-6 * (1 - exp(-$t / 2e-6))}}
+set cm_last    {{1.2 * (1 - exp(-$t / 3e-6))} {0.5 + 0.3 * exp(-$t / 12e-6)} {69e-6 * (1 - exp(-$t / 2e-6))}}
+set rail_slow  {{1.2 * (1 - exp(-$t / 60e-6))} {0.5 * (1 - exp(-$t / 5e-6))} {69e-6 * (1 - exp(-$t / 2e-6))}}
+
+# core current last, rising and from above
+set current_last  {{1.2 * (1 - exp(-$t / 3e-6))} {0.5 * (1 - exp(-$t / 5e-6))} {69e-6 * (1 - exp(-$t / 15e-6))}}
+set current_above {{1.2 * (1 - exp(-$t / 3e-6))} {0.5 * (1 - exp(-$t / 5e-6))} {69e-6 * (1 + 0.5 * exp(-$t / 16e-6))}}
+set current_none  {{1.2 * (1 - exp(-$t / 3e-6))} {0.5 * (1 - exp(-$t / 5e-6))} {-1e-9 * (1 - exp(-$t / 2e-6))}}
 
 test startup-1 {core rail last when trimmed, output common mode last at code 8} -body {
     set folder [fresh_folder startup_rail_first]
@@ -390,6 +404,35 @@ test startup-6 {no code 8 record} -body {
     lassign [run_script settle.tcl $folder] status output
     list [expr {$status != 0}] [figures $output]
 } -result {1 0}
+
+test startup-7 {core current last, 2 % of its final value} -body {
+    set folder [fresh_folder startup_current_last]
+    write_startup [file join $folder startup.dat] {*}$current_last
+    write_startup [file join $folder startup_code8.dat] {*}$current_above
+    lassign [run_script settle.tcl $folder] status output
+    # The final value is the sample at 150 us, not the asymptote.
+    set rise [expr {exp(-150.0 / 15)}]
+    set fall [expr {exp(-150.0 / 16)}]
+    list $status \
+        [near [figure $output settle_us] [expr {-15 * log(0.02 * (1 - $rise) + $rise)}] 0.01] \
+        [near [figure $output settle_code8_us] [expr {-16 * log(0.04 * (1 + 0.5 * $fall) + $fall)}] 0.01]
+} -result {0 1 1}
+
+test startup-8 {a record without the core current} -body {
+    set folder [fresh_folder startup_no_current]
+    write_startup [file join $folder startup.dat] {*}[lrange $rail_last 0 1]
+    write_startup [file join $folder startup_code8.dat] {*}$rail_last
+    lassign [run_script settle.tcl $folder] status output
+    list [expr {$status != 0}] [figures $output] [string match {*no column itest*} $output]
+} -result {1 0 1}
+
+test startup-9 {a core current that ends at nothing} -body {
+    set folder [fresh_folder startup_dead_current]
+    write_startup [file join $folder startup.dat] {*}$rail_last
+    write_startup [file join $folder startup_code8.dat] {*}$current_none
+    lassign [run_script settle.tcl $folder] status output
+    list [expr {$status != 0}] [figures $output] [string match {*no core current*} $output]
+} -result {1 0 1}
 
 # ------------------------------------------------------------------- noise --
 
