@@ -191,13 +191,13 @@ C {lab_pin.sym} 2540 660 0 0 {name=l126 lab=VSS}
 T {MNV: unit copied by the consumers} 2560 600 0 0 0.2 0.2 {}
 T {The cascode bias has no path of its own at power-up. MF and its PMOS mirror carry no cascode, so they start it.} 0 920 0 0 0.2 0.2 {}
 T {Temperature term: a beta multiplier on RP, copied by legs beside the IREF legs, so the code scales both} 0 1020 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MNA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MNA l=8u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=lMNAd lab=NA}
 C {lab_pin.sym} -20 1100 0 1 {name=lMNAg lab=NA}
 C {lab_pin.sym} 20 1130 0 0 {name=lMNAs lab=VSS}
 C {lab_pin.sym} 20 1100 0 0 {name=lMNAb lab=VSS}
-T {MNA: W/L of 1, near moderate inversion, where the current barely depends on the MOS corner} 40 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1100 0 0 {name=MNB l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNA: W/L of 1 near moderate inversion, where the current barely depends on the MOS corner, 64 um2 for matching} 40 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1100 0 0 {name=MNB l=8u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1070 0 0 {name=lMNBd lab=CB}
 C {lab_pin.sym} 340 1100 0 1 {name=lMNBg lab=NA}
 C {lab_pin.sym} 380 1130 0 0 {name=lMNBs lab=RS}
@@ -207,19 +207,19 @@ C {sg13g2_pr/rppd.sym} 720 1100 0 0 {name=RP w=1e-6 l=149.6e-6 model=rppd body=V
 C {lab_pin.sym} 720 1070 0 0 {name=lRPa lab=RS}
 C {lab_pin.sym} 720 1130 0 0 {name=lRPb lab=VSS}
 T {RP: rppd, the flattest resistor of the kit, 92 mV at 27 C} 760 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1100 0 0 {name=MPA l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1100 0 0 {name=MPA l=8u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 1130 0 0 {name=lMPAd lab=NA}
 C {lab_pin.sym} 1060 1100 0 1 {name=lMPAg lab=PB}
 C {lab_pin.sym} 1100 1070 0 0 {name=lMPAs lab=VDD}
 C {lab_pin.sym} 1100 1100 0 0 {name=lMPAb lab=VDD}
-T {MPA: long L, as MPB} 1120 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1100 0 0 {name=MPB l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPA: 8 by 8 um, its mismatch moves the loop current} 1120 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1100 0 0 {name=MPB l=8u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 1130 0 0 {name=lMPBd lab=PB}
 C {lab_pin.sym} 1420 1100 0 1 {name=lMPBg lab=PB}
 C {lab_pin.sym} 1460 1070 0 0 {name=lMPBs lab=VDD}
 C {lab_pin.sym} 1460 1100 0 0 {name=lMPBb lab=VDD}
 T {MPB: loop diode} 1480 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1100 0 0 {name=MPO l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1100 0 0 {name=MPO l=8u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1130 0 0 {name=lMPOd lab=PN}
 C {lab_pin.sym} 1780 1100 0 1 {name=lMPOg lab=PB}
 C {lab_pin.sym} 1820 1070 0 0 {name=lMPOs lab=VDD}
