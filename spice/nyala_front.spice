@@ -19,7 +19,7 @@ xfilter  VDD33 VDD VSS VDDC IFR ITEST supply_filter
 
 * bias and trim
 xdac     VDD VDD33 VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VB1 VBN IFR trim_dac
-xrep     VB1 VSS cg_replica
+xrep     VB1 VSS VDD VBN cg_replica
 
 * core
 xcore    VDDC VSS VB1 INP INN G1P G1N G2P G2N TP TN COP CON lna_core

@@ -239,7 +239,9 @@ proc frontier::prepare_point {folder code rt r1} {
     write_text [file join $folder lna_core.spice] $core
 
     set replica [read_text build/xschem/cg_replica.spice]
-    set replica [set_length $replica {XRTR[0-9]+} [rppd_length $rt] 16]
+    set replica [set_length $replica {XRTR[0-9]+} [rppd_length $rt] 8]
+    set replica [set_length $replica {XRREF[0-9]+} [rppd_length $rt] 15]
+    set replica [set_length $replica {XR1R[0-9]+} [rppd_length $r1] 7]
     write_text [file join $folder cg_replica.spice] $replica
 
     # testbenches
