@@ -165,7 +165,7 @@ T {MNA, MNI: long L for gain; offset under 4 mV at every corner, 1.5 % of the cu
 C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=CC model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1470 0 0 {name=l131 lab=G}
 C {lab_pin.sym} 1200 1530 0 0 {name=l132 lab=VSS}
-T {CC: 1 pF, dominant pole at G; a step into VB1 settles with 3 % overshoot} 1240 1480 0 0 0.2 0.2 {}
+T {CC: 1 pF, dominant pole at G; a step into VB1 settles with 4 % overshoot or less} 1240 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1900 0 0 {name=CVB model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1870 0 0 {name=l133 lab=VB1}
 C {lab_pin.sym} 0 1930 0 0 {name=l134 lab=VSS}
