@@ -44,14 +44,14 @@ proc capacitor {cell size} {
 }
 
 capacitor lna_xcap_cc  36
-capacitor lna_xcap_cac 20
+capacitor lna_xcap_cac 24
 
 load lna_xcap
 box values 0 0 0 0
 
-# Metal5 plates: CC 37.2 um, CAC 21.2 um, TopMetal1 0.8 um inside them.
+# Metal5 plates: CC 37.2 um, CAC 25.2 um, TopMetal1 0.8 um inside them.
 set cc      37.2
-set cac     21.2
+set cac     25.2
 set gap     2.0
 set half    [expr {($cc + $gap + $cac) / 2.0}]
 set rowgap  4.0

@@ -25,11 +25,11 @@ C {lab_pin.sym} 200 30 0 0 {name=l4 lab=INN}
 T {CC: 1.95 pF against about 0.2 pF of Cgs2, so A near 0.9} 240 -20 0 0 0.2 0.2 {}
 T {Top plate on the M2 gate: the bottom-plate parasitic lands on the pad node.} 240 10 0 0 0.2 0.2 {}
 T {active boost CAC} 0 120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CACP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CACP model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l5 lab=TP}
 C {lab_pin.sym} 0 230 0 0 {name=l6 lab=G1N}
-C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CACN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CACN model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l7 lab=TN}
 C {lab_pin.sym} 200 230 0 0 {name=l8 lab=G1P}
-T {CAC: 0.6 pF against about 0.1 pF at the M1 gate, so 0.85 of T reaches it; 8 MHz high-pass with RB} 240 180 0 0 0.2 0.2 {}
+T {CAC: 0.86 pF against about 0.1 pF at the M1 gate, so 0.9 of T reaches it, 6 MHz high-pass with RB} 240 180 0 0 0.2 0.2 {}
 T {Bottom-plate parasitics come from the extracted layout.} 600 -80 0 0 0.2 0.2 {}
