@@ -17,12 +17,12 @@ C {iopin.sym} 980 -140 0 0 {name=p8 lab=TRIM0}
 C {iopin.sym} 1120 -140 0 0 {name=p9 lab=IBR}
 C {iopin.sym} 1260 -140 0 0 {name=p10 lab=VBN}
 C {iopin.sym} 1400 -140 0 0 {name=p11 lab=IFR}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=4u w=13.5u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=4u w=20u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=A0}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=IREF}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {M0: 27 units, so IREF gives 0.37 uA of each unit's 0.84 uA at 27 C} 40 -60 0 0 0.2 0.2 {}
+T {M0: 40 units, so IREF gives 0.25 uA of each unit's 0.84 uA at 27 C} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MB l=4u w=11u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=AB}
 C {lab_pin.sym} 340 0 0 1 {name=l6 lab=IREF}
@@ -53,12 +53,12 @@ C {lab_pin.sym} 1780 0 0 1 {name=l22 lab=IREF}
 C {lab_pin.sym} 1820 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1820 0 0 0 {name=l24 lab=VSS}
 T {M8: leg of 8 units} 1840 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=MF l=4u w=13.5u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=MF l=4u w=20u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 -30 0 0 {name=l29 lab=PF}
 C {lab_pin.sym} 2500 0 0 1 {name=l30 lab=IREF}
 C {lab_pin.sym} 2540 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 2540 0 0 0 {name=l32 lab=VSS}
-T {MF: 27 units as M0, 10 uA into the PMOS mirror} 2560 -60 0 0 0.2 0.2 {}
+T {MF: 40 units as M0, 10 uA into the PMOS mirror} 2560 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MS0 l=0.13u w=6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l33 lab=B0}
 C {lab_pin.sym} -20 220 0 1 {name=l34 lab=VDD}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 340 1100 0 1 {name=lMNBg lab=NA}
 C {lab_pin.sym} 380 1130 0 0 {name=lMNBs lab=RS}
 C {lab_pin.sym} 380 1100 0 0 {name=lMNBb lab=VSS}
 T {MNB: eight MNA units} 400 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 1100 0 0 {name=RP w=1e-6 l=149.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 1100 0 0 {name=RP w=1e-6 l=153.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1070 0 0 {name=lRPa lab=RS}
 C {lab_pin.sym} 720 1130 0 0 {name=lRPb lab=VSS}
 T {RP: rppd, the flattest resistor of the kit, 92 mV at 27 C} 760 1040 0 0 0.2 0.2 {}
@@ -225,19 +225,19 @@ C {lab_pin.sym} 1780 1100 0 1 {name=lMPOg lab=PB}
 C {lab_pin.sym} 1820 1070 0 0 {name=lMPOs lab=VDD}
 C {lab_pin.sym} 1820 1100 0 0 {name=lMPOb lab=VDD}
 T {MPO: copies the loop current into MD0} 1840 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MD0 l=4u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MD0 l=4u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1290 0 0 {name=lMD0d lab=AD}
 C {lab_pin.sym} -20 1320 0 1 {name=lMD0g lab=PN}
 C {lab_pin.sym} 20 1350 0 0 {name=lMD0s lab=VSS}
 C {lab_pin.sym} 20 1320 0 0 {name=lMD0b lab=VSS}
-T {MD0: 5 units, takes the loop current, 0.47 uA a unit at 27 C} 40 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1320 0 0 {name=MSD0 l=0.13u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MD0: 4 units, takes the loop current, 0.59 uA a unit at 27 C} 40 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1320 0 0 {name=MSD0 l=0.13u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1290 0 0 {name=lMSD0d lab=BD}
 C {lab_pin.sym} 340 1320 0 1 {name=lMSD0g lab=VDD}
 C {lab_pin.sym} 380 1350 0 0 {name=lMSD0s lab=AD}
 C {lab_pin.sym} 380 1320 0 0 {name=lMSD0b lab=VSS}
 T {MSD0: always on, as the leg switches} 400 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1320 0 0 {name=MCD0 l=0.5u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1320 0 0 {name=MCD0 l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1290 0 0 {name=lMCD0d lab=PN}
 C {lab_pin.sym} 700 1320 0 1 {name=lMCD0g lab=VCASC}
 C {lab_pin.sym} 740 1350 0 0 {name=lMCD0s lab=BD}
