@@ -5,21 +5,22 @@
 * --------------------------------------------------------------- the macro --
 .subckt nyala_front VDD33 VDD VSS INP INN OUTP OUTN IREF TRIM3 TRIM2 TRIM1 TRIM0 ITEST
 xloop VDD33 VDD VSS INP INN OUTP OUTN IREF TRIM3 TRIM2 TRIM1 TRIM0 ITEST VCMFB VCMFB
-+ nyala_front_open
++ SERVO SERVO nyala_front_open
 .ends nyala_front
 
-* -------------------------------------------- common-mode loop left open --
-* The loop is opened only by the cmloop testbench, which puts its probe
-* between VCMFBO (OTA output) and VCMFBI (follower bias).
+* ---------------------------------------------------- loops left open --
+* The loops are opened only by their testbenches. cmloop puts its probe
+* between VCMFBO (OTA output) and VCMFBI (follower bias), replica between
+* SERVO (replica amplifier output) and FOLLOWER (the VB1 follower's gate).
 .subckt nyala_front_open VDD33 VDD VSS INP INN OUTP OUTN IREF TRIM3 TRIM2 TRIM1
-+ TRIM0 ITEST VCMFBO VCMFBI
++ TRIM0 ITEST VCMFBO VCMFBI SERVO FOLLOWER
 
 * supply
 xfilter  VDD33 VDD VSS VDDC IFR ITEST supply_filter
 
 * bias and trim
 xdac     VDD VDD33 VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VB1 VBN IFR trim_dac
-xrep     VB1 VSS VDD VBN cg_replica
+xrep     VB1 VSS VDD VBN SERVO FOLLOWER cg_replica
 
 * core
 xcore    VDDC VSS VB1 INP INN G1P G1N G2P G2N TP TN COP CON lna_core

@@ -10,6 +10,8 @@ C {iopin.sym} 0 -180 0 0 {name=p1 lab=VB1}
 C {iopin.sym} 120 -180 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 240 -180 0 0 {name=p3 lab=VDD}
 C {iopin.sym} 360 -180 0 0 {name=p4 lab=VBN}
+C {iopin.sym} 480 -180 0 0 {name=p5 lab=SERVO}
+C {iopin.sym} 600 -180 0 0 {name=p6 lab=FOLLOWER}
 T {replica half: the core half's devices at 1/8, drain load included} 0 -80 0 0 0.3 0.3 {}
 T {R1R: 7 R1 units, not 8, because VDD sits about 35 mV below VDDC; M1R then sees the core's Vds} 300 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 40 0 0 {name=R1R1 w=2e-6 l=7.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -119,10 +121,10 @@ C {lab_pin.sym} 1700 870 0 0 {name=l97 lab=RF14}
 C {lab_pin.sym} 1700 930 0 0 {name=l98 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MS l=0.5u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=l99 lab=VB1}
-C {lab_pin.sym} -20 1100 0 1 {name=l100 lab=G}
+C {lab_pin.sym} -20 1100 0 1 {name=l100 lab=FOLLOWER}
 C {lab_pin.sym} 20 1130 0 0 {name=l101 lab=REF}
 C {lab_pin.sym} 20 1100 0 0 {name=l102 lab=VB1}
-T {MS: follower from G to VB1, passes IBR into RREF; own well at VB1} 50 1080 0 0 0.2 0.2 {}
+T {MS: follower from FOLLOWER to VB1, passes IBR into RREF, own well at VB1} 50 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MNB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l103 lab=PB}
 C {lab_pin.sym} -20 1300 0 1 {name=l104 lab=VBN}
@@ -148,24 +150,25 @@ C {lab_pin.sym} 420 1500 0 0 {name=l118 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=MPI l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 0 {name=l119 lab=S}
 C {lab_pin.sym} 780 1500 0 1 {name=l120 lab=TR1}
-C {lab_pin.sym} 820 1530 0 0 {name=l121 lab=G}
+C {lab_pin.sym} 820 1530 0 0 {name=l121 lab=SERVO}
 C {lab_pin.sym} 820 1500 0 0 {name=l122 lab=VDD}
-T {MPA, MPI: PMOS pair, inputs near 0.23 V; G rises when TR1 falls below REF} 850 1480 0 0 0.2 0.2 {}
+T {MPA, MPI: PMOS pair, inputs near 0.23 V, SERVO rises when TR1 falls below REF} 850 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 0 {name=MNA l=6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1670 0 0 {name=l123 lab=NA}
 C {lab_pin.sym} 380 1700 0 1 {name=l124 lab=NA}
 C {lab_pin.sym} 420 1730 0 0 {name=l125 lab=VSS}
 C {lab_pin.sym} 420 1700 0 0 {name=l126 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1700 0 0 {name=MNI l=6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1670 0 0 {name=l127 lab=G}
+C {lab_pin.sym} 820 1670 0 0 {name=l127 lab=SERVO}
 C {lab_pin.sym} 780 1700 0 1 {name=l128 lab=NA}
 C {lab_pin.sym} 820 1730 0 0 {name=l129 lab=VSS}
 C {lab_pin.sym} 820 1700 0 0 {name=l130 lab=VSS}
 T {MNA, MNI: long L for gain; offset under 4 mV at every corner, 1.5 % of the current} 850 1680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=CC model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1470 0 0 {name=l131 lab=G}
+C {lab_pin.sym} 1200 1470 0 0 {name=l131 lab=SERVO}
 C {lab_pin.sym} 1200 1530 0 0 {name=l132 lab=VSS}
-T {CC: 1 pF, dominant pole at G; a step into VB1 settles with 4 % overshoot or less} 1240 1480 0 0 0.2 0.2 {}
+T {CC: 1 pF, dominant pole at SERVO} 1240 1480 0 0 0.2 0.2 {}
+T {SERVO and FOLLOWER are joined in the assembly, so the loop testbench can break the loop there} 0 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1900 0 0 {name=CVB model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1870 0 0 {name=l133 lab=VB1}
 C {lab_pin.sym} 0 1930 0 0 {name=l134 lab=VSS}
