@@ -23,11 +23,12 @@ replica devices were single fingers while the core used 2 um fingers, and narrow
 moved the thresholds. Fix: the replica uses 3 and 6 of the core's 2 um fingers and 16 RT units
 in series.
 
-1.3 Noise figure at ss_hot (open)
----------------------------------
+1.3 Noise figure at ss_hot
+-------------------------
 
-The nf row misses at ss_hot. The attempts so far are listed below, each measured with the
-noise testbench.
+The nf row missed at ss_hot until the core current was made to rise with temperature. The
+attempts are listed below, each measured with the noise testbench, trimmed unless the row says
+otherwise. Attempts 1 to 4 used schematics, attempts 5 to 8 the extracted core.
 
 .. table:: Attempts on the nf row at ss_hot
 
@@ -39,24 +40,33 @@ noise testbench.
    3          attempt 2 with the real buffer and bias blocks    4.89 dB   5.64 dB
    4          attempt 3 with 60 ohm rppd source degeneration    4.66 dB   5.46 dB
               on the buffer current sources
+   5          drawn and trimmed design, buffer current          4.65 dB   5.18 dB
+              sources 30 % wider
+   6          lna_core redrawn with mirror-image halves         not run   5.29 dB
+   7          temperature term in trim_dac (share 0.56) with    not run   5.14 dB
+              the diode replica
+   8          servo replica, temperature share 0.70, attempt    4.67 dB   4.94 dB
+              5, CAC of 24 um
    =========  ================================================  ========  ==========
 
 Attempt 4 was dropped. The 96 mV across the degeneration took the current sources close to
 triode, so HD3 of the buffer fell from -42 to -33 dBc, P1dB at ss_cold fell to -22.06 dBm and
 the worst VDD rejection to 36.8 dB.
 
-The buffer's PMOS current sources add 14 % of the output noise, and the booster and RT half.
-A higher core current lowers the noise but moves the input match and the room below the core
-output, which sets the compression at ss_cold. The trade is swept by ``make frontier``
-(doc/frontier.rst, 40 points over the trim code, RT and R1). No point of the sweep meets both
-rows: the lowest noise figure at ss_hot is 5.32 dB, at a P1dB of -25.15 dBm at ss_cold, and the
-best point that keeps P1dB is 5.50 dB (code 15, RT 600 ohm, R1 750 ohm). The design point (code
-8, RT 600 ohm, R1 950 ohm) gives 5.64 dB and -21.52 dBm, within 0.14 dB of that point, so it
-was kept. Meeting the nf row needs a change of topology or of the buffer's current sources.
-The later changes for supply rejection and compression moved the figure without being aimed at
-it: wider followers, the trim (which gives the hot ss die its full current), the raised VDDC and
-the extracted core together give 5.29 dB at ss_hot trimmed and 5.58 dB at code 8 (noise
-testbench in ``make signoff`` of 2026-12-23).
+Before attempt 5 the device noise at ss_hot was 2.38 times the source's, against 2.16 for 5 dB.
+M2 and RT carried about 60 % of it, and gm fell with temperature at the fixed core current just
+where kT is largest. The trade of current, RT and R1 at a fixed current was swept by ``make
+frontier`` (doc/frontier.rst, first cut), which found no point that met both the nf row at
+ss_hot and the p1db row at ss_cold.
+
+Attempt 6 matched the pairs' wiring to within 2 % but did not lighten the nodes, because most of
+each node's capacitance is the drain and source metal inside the devices (section 2.10).
+Attempt 7 met the noise figure halfway and broke the trim range at ss_hot (section 3.8).
+Attempt 8 closes the row. The core current rises 15.9 % from 27 to 85 C on the ss die and falls
+17.5 % at -40 C, so gm is held where the noise is judged and the room under R1 grows where the
+compression is judged (trim testbench, ``signoff sim ... trim noise ac --corner
+tt,ss_hot,ss_cold,ff_cold``, extracted core, trim code 12 at ss_hot). The untrimmed figure at
+ss_hot is 5.18 dB at code 8.
 
 1.4 Compression at ss_cold
 --------------------------
@@ -78,6 +88,21 @@ drive. Fix: the filter replica was narrowed from 7 to 5 um, which sets VDDC 31 t
 VDD over the corners, and the compression point at ss_cold is -21.09 dBm on held tones. R1 sits
 in the drawn core and was left alone. The noise figure at ss_hot improved from 5.65 dB at code
 8 to 5.29 dB trimmed, because the hot die now carries the full current.
+
+1.6 Replica drain tied to VB1
+-----------------------------
+
+The diode replica M1R ran at 0.53 V of Vds against 0.41 V for the core's M1, and with 0.13 um
+devices the core current then left the replica's ratio by process: -12.1 % at code 8 on the ss
+die with wcs passives and +13.2 % on the ff die with bcs passives (trim testbench at 27 C, no
+mismatch). An rppd resistor of about 6 kohm between VB1 and the M1R drain matched Vds at tt
+(0.379 V against 0.387 V) but left the spread at 26 %. Cause: the core's drain hangs from VDDC
+under R1, so its Vds falls as Vgs rises (0.26 V at ss, 0.55 V at ff), while any drain tied to
+VB1 moves the other way. Fix: a servo replica. A 1/8 copy of one half, R1 included, runs from
+VDD, and an amplifier drives VB1 through a PMOS follower until the copy carries 15/8 of IBR.
+M1R now sits within 6 mV of the core's Vds at every corner, and the code 8 current is -3.2 %
+(ss, wcs), +5.5 % (ff, bcs) and +0.8 % (tt) from target before the temperature term was added.
+The servo loop's phase margin is a row of the project's configuration (replica testbench).
 
 2. Output side
 ==============
@@ -165,6 +190,19 @@ W/L made it worse (44.9 dB at 0.6 um) and that a larger gate cap helped. Fix: a 
 cap_cmim from the gates to VDD (two caps, each under the kit's area limit for one cap), which
 gives 46.7 dB worst over 16 samples at the four corners.
 
+2.10 Core nodes no lighter after the redraw
+--------------------------------------------
+
+lna_core was redrawn as a cross-coupled quad with mirror-image halves to take capacitance off
+COP, CON, TP and TN. The pairs' extracted wiring now differs by 0.1 to 1.8 % (``make
+pair-caps``), against 7 to 19 % before, but COP went from 16.7 to 19.6 fF of wiring and the noise
+figure at ss_hot stayed at 5.29 dB. Cause: the old layout already shared drains on the inner
+contacts, and most of each node's capacitance is drain and source metal facing each other inside
+the fingers (TP to INP 18.9 fF, COP to INP 10.9 fF). The join of each net's two columns across
+the centroid adds 3 to 6 fF to COP and CON. Fewer contacts a finger would trade that for source
+and drain resistance, so the redraw was kept for its matching and the noise was closed by the
+bias (section 1.3).
+
 3. Bias and supply
 ==================
 
@@ -226,6 +264,33 @@ trim row of the project's configuration, 2.58 % against 2.5 % at code 2. The nea
 up to half a step (1.65 %) in ITEST, and the mismatch between the ITEST copy and the pass devices
 adds to it at the core rail. No fix was made. The case stays in signoff/pending with its
 figure.
+
+3.8 Temperature term out of the trim range at ss_hot
+----------------------------------------------------
+
+The first temperature term (a beta multiplier on rppd giving 56 % of each DAC unit) lowered the
+noise figure at ss_hot to 5.14 dB, but 7 of 16 mismatch samples at ss_hot could not be trimmed
+(trim testbench). Cause: rppd at wcs lowers the generator's current on the ss die, whose diode
+replica already ran 12 % low, so the code 8 current fell to -16.1 % and code 15 could not reach
+the target. Fix: the servo replica (section 1.6), which brings the ss die to -8.4 % at code 8
+with a share of 0.70. The trimmed codes at ss_hot are now 10 to 13 over 16 samples.
+
+3.9 Beta multiplier moved with supply and process
+-------------------------------------------------
+
+In deep weak inversion the generator current moved 4 % over VDD of 1.14 to 1.26 V, through the
+output conductance of its NMOS pair, and about 4.4 % with the MOS corner. Fix: a cascode (MNK)
+on the wide device, which leaves 0.3 % over the supply range, and W/L of 1 near moderate
+inversion, which leaves 1 % over tt, ss and ff.
+
+3.10 Trimmed current spread from the temperature generator
+-----------------------------------------------------------
+
+With 2 by 2 um generator devices the code 8 current's spread at tt doubled (0.26 to 8.9 % over
+16 samples against 0.7 to 4.7 % before) and the worst trimmed error reached 2.40 % of the 2.5 %
+row. Cause: threshold mismatch of the small NMOS pair and PMOS mirror sets the PTAT voltage and
+its copy. Fix: devices of 8 by 8 um units (four times the area), which gives 0.41 to 5.9 % at
+code 8 and 2.29 % worst after trim over 64 samples at the four corners.
 
 4. Testbenches
 ==============
