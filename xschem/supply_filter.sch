@@ -12,12 +12,12 @@ C {iopin.sym} 280 -140 0 0 {name=p3 lab=VSS}
 C {iopin.sym} 420 -140 0 0 {name=p4 lab=VDDC}
 C {iopin.sym} 560 -140 0 0 {name=p5 lab=IFR}
 C {iopin.sym} 700 -140 0 0 {name=p6 lab=ITEST}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MR l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MR l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=IFR}
 C {lab_pin.sym} 700 0 0 1 {name=l10 lab=IFR}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=VSS}
-T {MR: pass density at the 12.7 uA of IFR, 0.76 mA core} 760 -60 0 0 0.2 0.2 {}
+T {MR: narrower than the pass density, so VDDC sits 60 to 75 mV above VDD for room under R1} 760 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1080 0 0 0 {name=RF w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 -30 0 0 {name=l13 lab=IFR}
 C {lab_pin.sym} 1080 30 0 0 {name=l14 lab=PG}
