@@ -100,7 +100,7 @@ crossings: netlists layout
 
 # ----------------------------------------------------------------- twotone --
 
-# Two tones on the transistors and on the model at tt and ss_cold, kept out
+# Two tones on the transistors and on the model at tt, ss_hot and ss_cold, kept out
 # of CI. The run writes doc/model_compare.rst, failures included, and the
 # model's two-tone and multitone spectra in build/model.
 .PHONY: twotone

@@ -14,10 +14,12 @@ Cognitive Radio" (translated title). The boost lets a 100-ohm source be matched 
 without a coil.
 
 The core runs from VDDC, a rail that a capacitance multiplier makes from VDD33 and that tracks
-VDD at DC, so the 1.2 V digital rail beside it reaches the core only through the filter. A 4-bit
-trim code sets the core current through a diode replica. AC-coupled PMOS source followers with a
-common-mode loop drive the mixer input. The trim code is held by nyala_ctrl, a serial register
-synthesised with the kit's standard cells.
+VDD at DC, 60 to 75 mV above it, so the 1.2 V digital rail beside it reaches the core only
+through the filter. The core current rises with temperature, about 15 % from 27 to 85 C, so that
+the transconductance and with it the noise figure hold where the thermal noise is largest. A
+4-bit trim code sets the current at 27 C through a servo replica of one core half. AC-coupled
+PMOS source followers with a common-mode loop drive the mixer input. The trim code is held by
+nyala_ctrl, a serial register synthesised with the kit's standard cells.
 
 The blocks and their connections are shown below.
 
@@ -26,7 +28,7 @@ The blocks and their connections are shown below.
    VDD33 --> supply_filter ------------------------------> VDDC (core rail)
                | ITEST (1/11 of the core rail current)
    IREF ---> trim_dac <-- TRIM3..TRIM0 <-- nyala_ctrl <-- SCLK, SDATA, LATCH, RESET_N
-               | IBR (hv PMOS mirror on VDD33)
+               | IBR (IREF share plus temperature term, hv PMOS mirror on VDD33)
                +--> cg_replica --VB1--> lna_core <--> lna_xcap (CC, CAC)
    INP/INN ----------------------------> lna_core --COP/CON--> out_buffer --> OUTP/OUTN
                                            VCMFB from cm_ota <-- cm_sense <-- OUTP/OUTN
@@ -52,7 +54,7 @@ TRIM0 through the chip's routing.
    VSS           ground     0 V                       ground and substrate
    INP, INN      input      self-biased, 0.47 V (tt)  100-ohm differential RF input, DC coupled
    OUTP, OUTN    output     0.85 V common mode (tt)   mixer input, 1 kohm and 200 fF per side
-   IREF          input      10 uA pushed in           reference current, pin at 0.44 V (tt)
+   IREF          input      10 uA pushed in           reference current, pin at 0.32 V (tt)
    TRIM3..TRIM0  input      0 or VDD                  trim code from nyala_ctrl, 8 after reset
    ITEST         output     held at VDD33             sense copy of the core rail current
    ============  =========  ========================  ==========================================
@@ -95,8 +97,8 @@ kit's worst-case corner at ss_hot and ss_cold and its best-case corner at ff_col
 4. Electrical characteristics
 =============================
 
-The figures of this section come from the sign-off run of CI (``make test`` in a clean clone,
-2026-12-23), after the nearest-code trim at 27 C unless a column says code 8. lna_core, lna_xcap and
+The figures of this section come from the sign-off run ``signoff run signoff/nyala_front.toml``
+of 2026-12-24, after the nearest-code trim at 27 C unless a column says code 8. lna_core, lna_xcap and
 cm_sense are simulated from their extracted layouts (capacitance only) and the other cells from
 their schematics. The IIP3 and model-agreement rows come from the real-number model, fitted to
 the transistors at the same corner by the model testbench. Each figure is the worst over the
@@ -107,22 +109,24 @@ four corners of section 3, and over 16 mismatch samples for the rejection rows.
    ================================  ============  =======  ==================  ==================  ====
    Parameter                         Limit         tt       Worst, trimmed      Worst, code 8       Unit
    ================================  ============  =======  ==================  ==================  ====
-   Gain, least, 54 MHz to 1.5 GHz    at least 11   14.30    14.12 (ss_hot)      13.68 (ss_hot)      dB
-   S11, greatest, same band          at most -10   -15.25   -12.19 (ss_cold)    -12.89 (ff_cold)    dB
-   Noise figure at 1 GHz             at most 5     4.77     5.29 (ss_hot)       5.58 (ss_hot)       dB
-   Input P1dB at 1 GHz               at least -22  -16.67   -21.14 (ss_cold)    -19.38 (ss_cold)    dBm
-   IIP3, 1.00 and 1.02 GHz (model)   at least -12  -3.92    -8.54 (ss_cold)     -6.42 (ss_cold)     dBm
+   Gain, least, 54 MHz to 1.5 GHz    at least 11   14.69    14.20 (ff_cold)     14.49 (ss_hot)      dB
+   S11, greatest, same band          at most -10   -14.87   -12.49 (ss_cold)    -13.82 (ff_cold)    dB
+   Noise figure at 1 GHz             at most 5     4.59     4.86 (ss_hot)       5.10 (ss_hot)       dB
+   Input P1dB at 1 GHz               at least -22  -16.73   -20.98 (ss_hot)     -18.77 (ss_hot)     dBm
+   IIP3, 1.00 and 1.02 GHz (model)   at least -12  -4.08    -9.85 (ss_hot)      -6.61 (ss_hot)      dBm
    Model gain less transistors'      at most 0.5   0.0005   0.0006 (ff_cold)                        dB
-   Rejection from VDD33, 1-500 MHz   at least 40   77.7     76.5 (ss_hot)       77.3 (ff_cold)      dB
-   Rejection from VDD, 1-500 MHz     at least 40   47.2     47.2 (tt)           47.2 (tt)           dB
-   Power, both rails                 at most 20    7.67                                             mW
-   Whole circuit, 1 GHz tone gain    at least 11   17.16    17.08 (ff_cold)     16.89 (ss_hot)      dB
-   Common-mode loop phase margin     at least 45   63.1     54.6 (ss_cold)      54.6 (ss_cold)      deg
-   Start-up settling                 at most 100   38.1     54.6 (ss_cold)      55.0 (ss_cold)      us
+   Rejection from VDD33, 1-500 MHz   at least 40   75.9     73.1 (ss_hot)       74.5 (ss_hot)       dB
+   Rejection from VDD, 1-500 MHz     at least 40   46.4     46.2 (ss_hot)       46.2 (ss_hot)       dB
+   Power, both rails                 at most 20    8.94                                             mW
+   Whole circuit, 1 GHz tone gain    at least 11   17.59    16.95 (ff_cold)     17.42 (ff_cold)     dB
+   Common-mode loop phase margin     at least 45   63.2     54.5 (ss_cold)      54.5 (ss_cold)      deg
+   Replica servo phase margin        at least 45   66.3     61.9 (ff_cold)      60.1 (ff_cold)      deg
+   Start-up settling                 at most 100   38.2     55.6 (ss_cold)      56.0 (ss_cold)      us
    ================================  ============  =======  ==================  ==================  ====
 
-The noise figure exceeds the specification's 5 dB at ss_hot and is listed in section 8. The
-stretch noise figure of 3.5 dB at tt is not met, and the stretch S11 of -12 dB at tt is met.
+Every row of the specification is met at the four corners. The replica servo row is the project's
+own. The stretch noise figure of 3.5 dB at tt is not met, and the stretch S11 of -12 dB at tt is
+met.
 
 The curves below are drawn by ``make plots`` (tools/plots.tcl) from the records of the same run,
 with the extracted core cells. Each picture names its run in its caption.
@@ -142,8 +146,8 @@ with the extracted core cells. Each picture names its run in its caption.
 .. figure:: img/compression.png
 
    Output power and gain against available input power of a 1 GHz tone, trimmed staircase at
-   tt and ss_cold. The row is read on held tones, which compress up to 1 dB earlier at the hot
-   corners.
+   tt, ss_hot and ss_cold. The row is read on held tones, which compress up to 1.0 dB earlier
+   than the staircase (tt).
 
 .. figure:: img/psrr_vdd.png
 
@@ -156,40 +160,66 @@ with the extracted core cells. Each picture names its run in its caption.
 5. Trim
 =======
 
-The core current is set by IREF through a 4-bit DAC. One code step moves the DAC current by
-3.3 % of its code 8 value and the core current by about 2.7 %, and codes 0 to 15 span -27 % to
-+23 % around code 8. At wafer sort the tester holds ITEST at VDD33 at 27 C, reads the ITEST
-current at each of the 16 codes and passes the readings to trim/trim_select.tcl, which prints
-the code whose reading lies nearest the target (ties to the lower code). The code is then held
-over temperature by nyala_ctrl. trim/README.md gives the readings file's format and the
-script's errors.
+The core current is set by a 4-bit DAC whose unit takes 30 % of its current from IREF and 70 %
+from a beta multiplier on rppd in trim_dac. With the code held, the core current rises 14.6 to
+16.8 % from 27 to 85 C on an ss die and falls 16.3 to 18.9 % at -40 C. One code step moves the
+core current by 3.3 % of its code 8 value, and codes 0 to 15 span -27 % to +23 % around code 8.
+At wafer sort the tester holds ITEST at VDD33 at 27 C, reads the ITEST current at each of the 16
+codes and passes the readings to trim/trim_select.tcl, which prints the code whose reading lies
+nearest the target (ties to the lower code). The code is then held over temperature by
+nyala_ctrl. trim/README.md gives the readings file's format and the script's errors.
 
-The target is the ITEST reading of a typical die at 27 C and code 8 with IREF of 10 uA, 69.383
+The target is the ITEST reading of a typical die at 27 C and code 8 with IREF of 10 uA, 70.395
 uA. It is given in benches/trim_target.sp with the run that made it, and is passed to the script
 with -target.
 
 ::
 
-   tclsh trim/trim_select.tcl -target 69.383e-6 readings.txt
+   tclsh trim/trim_select.tcl -target 70.395e-6 readings.txt
 
-The trim testbench runs this script on simulated readings of every corner and mismatch sample and
-measures the core rail current with the chosen code. The table gives its figures (trim testbench of the same run,
-16 samples a corner, extracted).
+ITEST follows the core current with temperature. At tt and code 8 it reads 69.770, 70.395 and
+71.024 uA at 24, 27 and 30 C, a slope of 0.30 % per kelvin (power testbench, ``signoff sim
+signoff/nyala_front.toml power --corner tt --samples 0 --at temp=24,27,30``, extracted). A chuck
+3 K off 27 C therefore moves every reading by 0.9 %, about a quarter of a code step, and can move
+the chosen code by one on a die whose readings straddle the target. The sort chuck must be held
+within 1 K of 27 C to keep that error under a tenth of a step.
+
+The trim testbench runs this script on simulated readings of every corner and mismatch sample
+and measures the core rail current with the chosen code. The table gives its figures (trim
+testbench of the same run, 16 samples a corner, extracted).
 
 .. table:: Core current after trim
 
-   ========  ===========  ===============  ==================  ===============  ===============
-   Corner    Codes        Error at 27 C    Error at corner     Drift            Error at code 8
-   ========  ===========  ===============  ==================  ===============  ===============
-   tt        6 to 9       0.08 to 1.91 %   0.08 to 1.91 %      0 %              0.7 to 4.7 %
-   ss_hot    10 to 15     0.15 to 2.23 %   0.17 to 4.44 %      +2.0 to +3.6 %   7.1 to 15.8 %
-   ss_cold   10 to 15     0.15 to 2.23 %   0.17 to 3.38 %      -2.5 to +0.1 %   7.1 to 15.8 %
-   ff_cold   2 to 5       0.19 to 1.98 %   3.12 to 6.04 %      -5.6 to -3.5 %   8.9 to 19.4 %
-   ========  ===========  ===============  ==================  ===============  ===============
+   ========  ===========  ===============  ==================  ================  ===============
+   Corner    Codes        Error at 27 C    Error at corner     Drift             Error at code 8
+   ========  ===========  ===============  ==================  ================  ===============
+   tt        6 to 9       0.06 to 2.28 %   0.06 to 2.28 %      0 %               0.4 to 5.9 %
+   ss_hot    10 to 13     0.18 to 1.67 %   13.4 to 17.9 %      +14.6 to +16.8 %  6.8 to 14.3 %
+   ss_cold   10 to 13     0.18 to 1.67 %   15.8 to 19.3 %      -18.9 to -16.3 %  6.8 to 14.3 %
+   ff_cold   2 to 6       0.29 to 2.36 %   18.0 to 21.3 %      -21.4 to -19.4 %  8.0 to 21.5 %
+   ========  ===========  ===============  ==================  ================  ===============
 
 The error at 27 C is held to 2.5 % by the project's own row, which allows half a code step and
-the mismatch of the ITEST copy. The error at the corner's temperature adds the drift with the
-code held and carries no limit, because the rows of section 4 are judged at each corner with it.
+the mismatch of the ITEST copy. The error at the corner's temperature is mostly the intended
+temperature slope and carries no limit, because the rows of section 4 are judged at each corner
+with it.
+
+The trim at the ends of the IREF range was run on corners of the crossings configuration
+(``signoff sim crossings/crossings.toml trim --corner ss_iref_low,ff_iref_high,iref_high``, 16
+samples each). The table gives the figures.
+
+.. table:: Trim at the ends of the IREF range
+
+   ==================================  ===========  ===============
+   Case                                Codes        Error at 27 C
+   ==================================  ===========  ===============
+   ss, 85 C, IREF 8.5 uA               12 to 15     0.37 to 1.82 %
+   tt, 27 C, IREF 11.5 uA              5 to 8       0.07 to 2.08 %
+   ff, -40 C, IREF 11.5 uA             1 to 4       0.02 to 2.46 %
+   ==================================  ===========  ===============
+
+Every case meets the 2.5 % row. On the ff die at 11.5 uA little is left, because there a code
+step is about 3.7 % of the target reading and half a step alone is 1.85 %.
 
 6. Trim register
 ================
@@ -232,7 +262,8 @@ flow's figures (flow testbench of the same run).
    ==========================  ==========
 
 After a code change the core bias needs time to settle: at tt, from code 8 to 15, ITEST came
-within 0.5 % of its final value 3.4 us after the latch and within 0.2 % after 4.5 us. The
+within 0.5 % of its final value 3.4 us after the latch and within 0.2 % after 4.5 us. That run
+was made before the servo replica and the temperature term were added and was not repeated. The
 whole-circuit testbench writes the trimmed code through nyala_ctrl, coupled to ngspice by
 d_cosim, and starts its tone 5 us after the latch.
 
@@ -262,16 +293,17 @@ model's figures (model testbench of the same run).
    ========  ====  ========  =========  =========  ===========  =============  ==============
    Corner    Code  GAIN_DB   POLE1_HZ   POLE2_HZ   A3 (1/V^2)   IIP3 (dBm)     IIP3, code 8
    ========  ====  ========  =========  =========  ===========  =============  ==============
-   tt        8     21.23     0.932 G    2.41 G     -16.2        -3.92          -3.92
-   ss_hot    13    21.90     0.843 G    2.22 G     -28.3        -6.36          -5.00
-   ss_cold   13    23.12     0.832 G    2.38 G     -46.7        -8.54          -6.42
-   ff_cold   4     20.54     1.035 G    2.67 G     -11.3        -2.35          -2.92
+   tt        8     21.93     0.868 G    2.57 G     -16.8        -4.08          -4.08
+   ss_hot    12    22.71     0.795 G    2.47 G     -62.9        -9.85          -6.61
+   ss_cold   12    23.37     0.772 G    2.49 G     -27.2        -6.20          -5.38
+   ff_cold   4     20.75     0.955 G    2.68 G     -12.6        -2.82          -2.48
    ========  ====  ========  =========  =========  ===========  =============  ==============
 
 The model is a memoryless cubic ahead of linear poles, so it shows the two third-order products
-alike. A two-tone run of the transistors at -35 dBm a tone (``make twotone``, extracted) gave an
-IIP3 of -4.63 dBm at tt and -9.12 dBm at ss_cold, 0.72 and 0.58 dB below the model's. The model
-does not carry the supply rejection, the noise or the bias settling after a code change.
+alike. A two-tone run of the transistors at -35 dBm a tone (``make twotone`` of 2026-12-24,
+extracted) gave an IIP3 of -4.99 dBm at tt, -10.18 dBm at ss_hot and -7.27 dBm at ss_cold, 0.92,
+0.33 and 1.07 dB below the model's, so the transistors also meet the row at its worst corner. The
+model does not carry the supply rejection, the noise or the bias settling after a code change.
 
 .. figure:: img/twotone.png
 
@@ -281,30 +313,45 @@ does not carry the supply rejection, the noise or the bias settling after a code
 8. Rows not met
 ===============
 
-The noise figure at 1 GHz misses the specification's 5 dB at ss_hot, 5.29 dB trimmed and
-5.58 dB at code 8, and 5.50 to 5.59 dB at the hot crossings of the specification's ranges. The
-booster M2 and RT carry over half of the output noise, and four recorded attempts did not close
-the row without losing compression at ss_cold. The stretch noise figure of 3.5 dB at tt is not
-met either. At IREF of 11.5 uA one of 16 mismatch samples leaves the core current 2.58 % from
-target after trim, against the project's own limit of 2.5 %.
+Every row of the specification is met at the four sign-off corners. The stretch noise figure of
+3.5 dB at tt is not met (4.59 dB). At the hot crossings of the specification's ranges the noise
+figure reads 5.08 to 5.10 dB against 5 dB (noise testbench of the crossings configuration,
+2026-12-24, extracted), and those crossings have not been run again with the other rows.
+signoff/pending lists these, and the planted fault that the sign-off run refuses rather than
+fails.
 
 9. Layout
 =========
 
 lna_core, lna_xcap and cm_sense are drawn by Magic scripts on the kit's device generators, and
-each passes DRC, LVS and extraction. The other cells are not drawn yet, so the macro's area is
-not given.
+each passes DRC, LVS and extraction (``signoff run`` of each cell's configuration, 2026-12-23).
+The other cells are not drawn yet, so the macro's area is not given.
 
 .. table:: Drawn cells
 
    ==========  ==========  ==============
    Cell        Area        Wiring
    ==========  ==========  ==============
-   lna_core    2116 um2    184.5 fF
-   lna_xcap    5704 um2    78.1 fF
+   lna_core    3388 um2    238.9 fF
+   lna_xcap    6047 um2    83.5 fF
    cm_sense    756 um2     64.2 fF
    ==========  ==========  ==============
 
-One core output carries about 218 fF (122 fF of lna_core's own and 95 fF of the buffer), which
-sets a pole near 0.8 GHz and the gain's fall from about 21 dB at 54 MHz to 14.3 dB at 1.5 GHz at
-tt.
+lna_core is a cross-coupled quad whose halves are mirror images. The extracted wiring of each pair
+of nets agrees within 1.8 % (``make pair-caps``), as the table below gives.
+
+.. table:: Wiring capacitance of lna_core's pairs, extracted
+
+   ==========  ==========  ==========  ==========
+   Pair        P side      N side      P less N
+   ==========  ==========  ==========  ==========
+   COP, CON    19.62 fF    19.70 fF    -0.4 %
+   TP, TN      29.78 fF    30.06 fF    -0.9 %
+   G1P, G1N    16.41 fF    16.71 fF    -1.8 %
+   G2P, G2N    23.77 fF    24.06 fF    -1.2 %
+   INP, INN    46.62 fF    46.59 fF    +0.1 %
+   ==========  ==========  ==========  ==========
+
+One core output carries about 215 fF at tt (121.8 fF of lna_core's own and 92.9 fF of the
+buffer), which sets a pole near 0.8 GHz and the gain's fall from 21.9 dB at 54 MHz to 14.7 dB at
+1.5 GHz at tt.

@@ -6,37 +6,44 @@ The figures below come from the testbenches named in each section, trimmed at 27
 table says code 8. "Extracted" means that lna_core, lna_xcap and cm_sense were simulated from
 their extracted layouts (capacitance only) and the other cells from their schematics.
 "Schematic" means every cell from its schematic. Unless a section names another run, the figures
-come from ``make signoff`` of 2026-12-23. The model's figures are in doc/datasheet.rst and
-doc/model_compare.rst.
+come from ``signoff run signoff/nyala_front.toml`` of 2026-12-24. The model's figures are in
+doc/datasheet.rst and doc/model_compare.rst.
 
 1. Core operating point
 =======================
 
-The core current is set by trim_dac and cg_replica. At code 8 the DAC sources 25.3 uA into the
-replica, whose devices are 1/16 of one core half. The replica's M1R sits at 0.53 V of Vds and
-the core's M1 at 0.41 V, so the current ratio is 14.9 and not 16, and each half carries 0.38 mA.
-The operating point below was printed at tt by the op testbench (``signoff sim
-signoff/nyala_front.toml op --corner tt --samples 0 --schematic``), which picked code 8.
+The core current is set by trim_dac and cg_replica. At code 8 the DAC sources 25.2 uA at tt
+into the replica, a 1/8 copy of one core half with R1 included that runs from VDD. Its servo
+amplifier drives VB1 through a PMOS follower until the copy carries 15/8 of that current, so M1R
+sits near the core's Vds and each half carries 0.35 mA. The servo loop's phase margin is 61.9 deg
+worst (replica testbench, ff_cold). The operating point below was printed by the op testbench
+(``signoff sim signoff/nyala_front.toml op --samples 0 --schematic``), at the code that each
+corner's trim picked.
 
-.. table:: Core operating point at tt, schematic
+.. table:: Core operating point, schematic
 
-   =========================  ===============  ===================================
-   Quantity                   Value            Note
-   =========================  ===============  ===================================
-   VDDC                       1.244 V          core rail, VDD plus 44 mV
-   Input node X (INP, INN)    0.471 V          source of M2 at Vsg2, gate at VSS
-   T node                     0.228 V          RT drop
-   Core output (COP, CON)     0.884 V          R1 drop of 0.36 V
-   VB1                        1.003 V          replica diode
-   gm1, gmb1                  6.23, 0.58 mS
-   gm2                        6.39 mS
-   T over X, 100 MHz          5.16             AC ratio, B - 1
-   VDD33 current              0.83 mA          core, replica, filter and bias
-   =========================  ===============  ===================================
+   =========================  ========  ========  ========  ========  ==========================
+   Quantity                   tt        ss_hot    ss_cold   ff_cold   Note
+   =========================  ========  ========  ========  ========  ==========================
+   Trim code                  8         12        12        4
+   VDDC (V)                   1.273     1.212     1.200     1.319     core rail
+   VDDC less VDD (mV)         73        72        60        59
+   Input node X (V)           0.472     0.517     0.569     0.435     source of M2
+   T node (V)                 0.231     0.298     0.210     0.164     RT drop
+   Core output (V)            0.908     0.739     0.868     1.060     below VDDC by the R1 drop
+   VB1 (V)                    1.003     1.107     1.202     0.920     servo output
+   gm1, gmb1 (mS)             6.29,     6.85,     6.28,     5.73,
+                              0.58      0.67      0.55      0.51
+   gm2 (mS)                   6.45      6.55      6.94      6.20
+   T over X, 100 MHz          5.17      5.55      6.07      4.63      AC ratio, B - 1
+   VDD33 current (mA)         0.84      0.98      0.70      0.66      core, replica, filter, bias
+   =========================  ========  ========  ========  ========  ==========================
 
-VDDC sits above VDD because the filter replica is narrower than the pass devices' density
-would give. After trim the ss corners carry the typical current, and the extra rail keeps M1
-saturated at the compression drive at ss_cold (doc/failures.rst, section 1.5).
+VDDC sits above VDD because the filter replica is narrower than the pass devices' density would
+give. At ss_hot the core current is 15 % above its 27 C value, so the core output sits 0.47 V
+below VDDC and M1 keeps 0.22 V of Vds, which is what limits the compression point there
+(doc/failures.rst 1.7). After trim the ss corners carry the typical current, and the extra rail
+keeps M1 saturated at the compression drive at ss_cold (doc/failures.rst, section 1.5).
 
 2. Trim
 =======
@@ -44,9 +51,13 @@ saturated at the compression drive at ss_cold (doc/failures.rst, section 1.5).
 Every row testbench trims itself before its analysis. At 27 C it reads ITEST at all 16 codes,
 keeps the code whose reading is nearest the target (ties to the lower code), and returns to the
 corner's temperature. The target is the ITEST reading at tt, 27 C, code 8 and IREF of 10 uA
-without mismatch, 69.383 uA, printed by ``signoff sim signoff/nyala_front.toml trim --corner tt
---samples 0`` on the extracted netlists. A DAC step is 3.3 % of the code 8 current, and the
-core current moves about 2.7 % a step, because the replica does not follow the DAC exactly.
+without mismatch, 70.395 uA, printed by ``signoff sim signoff/nyala_front.toml trim --corner tt
+--samples 0`` on the extracted netlists. A DAC step is 3.3 % of the code 8 current, and the core
+current follows it, because the servo replica holds its ratio to the DAC.
+
+Each DAC unit is fed 0.25 uA from IREF and 0.59 uA from a beta multiplier on rppd, whose current
+rises with temperature. The generator has a start-up kick (MSK), and the startup testbench waits
+for ITEST within 2 % of its final value as well as VDDC and the output common mode within 10 mV.
 
 The trim testbench (benches/trim_run.tcl) runs the wafer-sort procedure itself. It reads the 16
 codes of a sample in one ngspice session, writes them in the tester's format, lets
@@ -59,64 +70,85 @@ its change from 27 C to the corner's temperature with the code held.
 
 .. table:: Trim over 16 mismatch samples, extracted
 
-   ========  ===========  ================  ===============  ====================
-   Corner    Codes        Error after trim  Drift            Error at code 8
-   ========  ===========  ================  ===============  ====================
-   tt        6 to 9       0.08 to 1.91 %    0 %              0.7 to 4.7 %
-   ss_hot    10 to 15     0.15 to 2.23 %    +2.0 to +3.6 %   7.1 to 15.8 %
-   ss_cold   10 to 15     0.15 to 2.23 %    -2.5 to +0.1 %   7.1 to 15.8 %
-   ff_cold   2 to 5       0.19 to 1.98 %    -5.6 to -3.5 %   8.9 to 19.4 %
-   ========  ===========  ================  ===============  ====================
+   ========  ===========  ================  ================  ====================
+   Corner    Codes        Error after trim  Drift             Error at code 8
+   ========  ===========  ================  ================  ====================
+   tt        6 to 9       0.06 to 2.28 %    0 %               0.4 to 5.9 %
+   ss_hot    10 to 13     0.18 to 1.67 %    +14.6 to +16.8 %  6.8 to 14.3 %
+   ss_cold   10 to 13     0.18 to 1.67 %    -18.9 to -16.3 %  6.8 to 14.3 %
+   ff_cold   2 to 6       0.29 to 2.36 %    -21.4 to -19.4 %  8.0 to 21.5 %
+   ========  ===========  ================  ================  ====================
 
-The ss die is up to 16 % low at code 8 and still reaches code 15 on some samples, so the upper
-end of the range has little to spare.
+The ss die at IREF of 8.5 uA reaches code 15 on some samples (crossings configuration, corner
+ss_iref_low), so the upper end of the range has little to spare.
 
 3. Noise at 1 GHz
 =================
 
-The table gives each term's share of the output noise power at 1 GHz at tt, from the .noise
+The table gives each term's share of the output noise power at 1 GHz, from the .noise
 contributions of the noise testbench on the schematic netlists (``signoff sim
-signoff/nyala_front.toml noise --corner tt --samples 0 --schematic``, benches/noise.tcl), where
-the noise figure is 4.57 dB. The extracted core renumbers its devices, so its terms cannot be
-grouped by name. It gives 4.77 dB at tt.
+signoff/nyala_front.toml noise --corner tt,ss_hot --samples 0 --schematic``, benches/noise.tcl),
+where the noise figure is 4.43 dB at tt and 4.70 dB at ss_hot. The extracted core renumbers its
+devices, so its terms cannot be grouped by name. It gives 4.59 dB at tt and 4.86 dB at ss_hot.
 
-.. table:: Output noise terms at 1 GHz, tt, schematic
+.. table:: Output noise terms at 1 GHz, schematic
 
-   =====================================  ========
-   Term (both halves)                     Share
-   =====================================  ========
-   M2, PMOS booster                       33.0 %
-   RT                                     22.3 %
-   M1, common gate                        15.6 %
-   R1 load                                11.0 %
-   Buffer current sources M3, M4          9.2 %
-   Everything else                        8.9 %
-   =====================================  ========
+   =====================================  ========  ========
+   Term (both halves)                     tt        ss_hot
+   =====================================  ========  ========
+   M2, PMOS booster                       35.3 %    39.3 %
+   RT                                     23.5 %    22.8 %
+   M1, common gate                        15.3 %    13.3 %
+   R1 load                                11.0 %    9.4 %
+   Buffer current sources M3, M4          7.5 %     7.7 %
+   Everything else                        7.4 %     7.5 %
+   =====================================  ========  ========
 
-The noise figure is 5.29 dB at ss_hot trimmed (5.58 dB at code 8), above the specification's
-5 dB, and stays in signoff/pending. Current sources of 0.6 um lowered the noise figure by
-0.18 dB at ss_hot in one trial, at the cost of the supply rejection (doc/failures.rst 2.8).
+The nf row is met at every locked corner, 4.86 dB worst at ss_hot with trim code 12 (5.10 dB at
+code 8). The hold of gm over temperature, the wider buffer current sources and the larger CAC
+closed it (doc/failures.rst 1.3). The aim of 4.85 dB at ss_hot was missed by 0.01 dB.
+
+The noise testbench was also run at the hot crossings and at the ends of the IREF range on
+corners of the crossings configuration (``signoff sim crossings/crossings.toml noise ac --corner
+ss_bcs_hot,ff_wcs_hot,lo33_hi12_hot,hi33_lo12_hot,ss_iref_low,ff_iref_high --samples 0``,
+extracted). The table gives the figures. The hot crossings still miss 5 dB and stand in
+signoff/pending.
+
+.. table:: Noise figure and S11 at crossings, extracted
+
+   ===============  ====  ============  ============
+   Crossing         Code  NF at 1 GHz   S11, worst
+   ===============  ====  ============  ============
+   ss_bcs_hot       7     5.08 dB       -14.52 dB
+   ff_wcs_hot       11    5.08 dB       -12.21 dB
+   lo33_hi12_hot    8     5.09 dB       -14.84 dB
+   hi33_lo12_hot    8     5.10 dB       -14.69 dB
+   ss_iref_low      14    4.92 dB       -13.94 dB
+   ff_iref_high     3     4.17 dB       -15.54 dB
+   ===============  ====  ============  ============
 
 4. Compression and supply rejection
 ===================================
 
 The p1db testbench finds the compression point on a staircase of 8 ns levels, then holds a
-tone 1.5 dB below it for 2 us and 2 dB higher for 0.5 us, and interpolates. The held figure is
-the row. The code 8 figure is the staircase's. The held levels were 0.5 dB either side of the
-staircase's point in the run of the table below, and were moved after a crossing where both
-compressed by more than 1 dB (doc/failures.rst, section 4.5). README.md and doc/datasheet.rst
-give the figures of the final levels.
+tone 1.5 dB below it for 2 us and 0.5 dB above it for 0.5 us, and interpolates. The held figure
+is the row. The code 8 figure is the staircase's.
 
 .. table:: Input 1 dB compression point, extracted
 
    ========  ===========  ============  =============  ====
    Corner    Held, trim   Staircase     Code 8         Code
    ========  ===========  ============  =============  ====
-   tt        -16.48 dBm   -15.69 dBm    -15.69 dBm     8
-   ss_hot    -18.98 dBm   -18.51 dBm    -17.08 dBm     13
-   ss_cold   -21.09 dBm   -21.06 dBm    -19.38 dBm     13
-   ff_cold   -15.02 dBm   -14.14 dBm    -14.70 dBm     4
+   tt        -16.73 dBm   -15.72 dBm    -15.72 dBm     8
+   ss_hot    -20.98 dBm   -20.88 dBm    -18.77 dBm     12
+   ss_cold   -19.43 dBm   -19.16 dBm    -18.08 dBm     12
+   ff_cold   -15.04 dBm   -13.53 dBm    -14.00 dBm     4
    ========  ===========  ============  =============  ====
+
+The core current that holds gm at ss_hot also takes room under R1, so ss_hot is the worst corner.
+It holds 1.02 dB above the limit with VDDC raised by the narrower filter replica, against 0.39 dB
+before (doc/failures.rst 1.7), and ss_cold gained 1.7 dB against the flat bias (-21.09 dBm held).
+The model's IIP3 follows it, -9.85 dBm at ss_hot.
 
 The rejection rows run 16 mismatch samples at every corner, each trimmed on its own. The table
 gives the worst sample of each corner and the output offset over the samples.
@@ -126,75 +158,82 @@ gives the worst sample of each corner and the output offset over the samples.
    ========  ============  ============  ====================
    Corner    From VDD33    From VDD      OUTP less OUTN
    ========  ============  ============  ====================
-   tt        77.7 dB       47.2 dB       -3.8 to +4.3 mV
-   ss_hot    76.6 dB       47.4 dB       -2.3 to +1.9 mV
-   ss_cold   78.1 dB       49.1 dB       -2.2 to +1.7 mV
-   ff_cold   77.3 dB       47.4 dB       -4.4 to +5.3 mV
+   tt        75.9 dB       46.4 dB       -4.4 to +5.7 mV
+   ss_hot    73.1 dB       46.2 dB       -2.6 to +3.1 mV
+   ss_cold   76.7 dB       47.8 dB       -1.1 to +1.4 mV
+   ff_cold   76.1 dB       47.3 dB       -5.2 to +7.0 mV
    ========  ============  ============  ====================
 
 A run of 100 samples at ss_hot outside CI (``signoff sim signoff/nyala_front.toml psrr --corner
 ss_hot --samples 100``, extracted) gave 45.5 dB from VDD at 500 MHz on sample 85, and 71.8 dB
-from VDD33 at 8.3 MHz on sample 97. Of the 100 worst frequencies from VDD, 46 lie at 500 MHz and 18 at
-1 MHz.
+from VDD33 at 8.3 MHz on sample 97. It was made before the buffer current sources were widened
+and the temperature term was added, and was not repeated.
 
 5. Output side
 ==============
 
 The figures below come from the buffer testbench (out_buffer, cm_sense and cm_ota with a bench
-stand-in for the core output, schematic) at tt, and from the core testbench of lna_core's own
-configuration (``signoff sim signoff/lna_core.toml core --corner tt``, extracted).
+stand-in for the core output, schematic, ``signoff sim signoff/nyala_front.toml buffer --samples
+0 --schematic``) and from the core testbench of lna_core's own configuration
+(``signoff run signoff/lna_core.toml``, extracted).
 
 .. table:: Output side at tt
 
    ===================================  ==========
    Quantity                             Value
    ===================================  ==========
-   Buffer gain at 1 GHz                 -2.63 dB
-   Buffer gain at 1.5 GHz               -3.89 dB
-   Buffer load on one core output       95.1 fF
-   Core cell's own capacitance at COP   122.4 fF
-   Output common mode, VREF             0.853 V, 0.857 V
-   Buffer supply current                3.30 mA
-   HD3 at 0.29 V peak differential      -41.6 dBc
+   Buffer gain at 1 GHz                 -2.35 dB
+   Buffer gain at 1.5 GHz               -3.41 dB
+   Buffer load on one core output       92.9 fF
+   Core cell's own capacitance at COP   121.8 fF
+   Output common mode, VREF             0.854 V, 0.857 V
+   Buffer supply current                4.27 mA
+   HD3 at 0.30 V peak differential      -42.4 dBc
    ===================================  ==========
 
-One core output therefore carries about 218 fF, against the plan's target of 50 fF. With R1 of
-950 ohm that puts a pole near 0.8 GHz, so the gain falls from 21.2 dB at 54 MHz to 14.3 dB at
-1.5 GHz at tt. The gain row holds with 3.1 dB to spare at ss_hot. The cell's own share is
-M1's drain and overlap, R1 and 16.7 fF of wiring. The inter-cell routes are not drawn yet.
+One core output therefore carries about 215 fF, against the plan's target of 50 fF. With R1 of
+950 ohm that puts a pole near 0.8 GHz, so the gain falls from 21.9 dB at 54 MHz to 14.7 dB at
+1.5 GHz at tt. The gain row holds with 3.2 dB to spare at ff_cold. Over the four corners the
+buffer's HD3 lies between -39.7 dBc (ss_hot) and -46.0 dBc (ff_cold) and its load on a core output
+between 91.9 and 94.0 fF. The cell's own share is M1's
+and M2's drain and overlap, R1 and 19.6 fF of wiring. The inter-cell routes are not drawn yet.
 
 The common-mode loop senses OUTP and OUTN, compares the average with VREF in cm_ota and drives
 the follower gates through an NMOS level shifter and rhigh resistors. The cmloop testbench
-(Tian probe between VCMFBO and VCMFBI) gives a phase margin of 63.1 deg at tt, 67.5 deg at
-ss_hot, 54.6 deg at ss_cold and 60.0 deg at ff_cold.
+(Tian probe between VCMFBO and VCMFBI) gives a phase margin of 63.2 deg at tt, 68.1 deg at
+ss_hot, 54.5 deg at ss_cold and 59.8 deg at ff_cold. The replica testbench opens the servo loop
+of cg_replica between SERVO and FOLLOWER with the same probe and gives 66.3, 70.5, 64.1 and
+61.9 deg at the same corners.
 
 6. Bias and supply
 ==================
 
 The figures below come from the dac and filter testbenches (schematic, ``signoff sim
-signoff/nyala_front.toml dac filter --samples 0``). The filter testbench loads VDDC with
-1.55 kohm, which draws the core's current.
+signoff/nyala_front.toml dac filter --samples 0 --schematic``). The filter testbench loads VDDC
+with 1.55 kohm, which draws the core's current at 27 C but not its rise with temperature, and it
+sets fixed codes for the IREF ends (13 at 8.5 uA, 4 at 11.5 uA), which no longer are the trimmed
+codes since IREF sets only 30 % of the unit. Its VDDC figures therefore stand for the block and
+not the macro. The op testbench of section 1 gives VDDC in the macro.
 
 .. table:: Bias and supply figures
 
    ==============================  ========  ========  ========  ========
    Quantity                        tt        ss_cold   ss_hot    ff_cold
    ==============================  ========  ========  ========  ========
-   IREF pin voltage (V)            0.437     0.483     0.490     0.391
-   IBR at code 0 (uA)              18.56     18.19     18.05     18.92
-   IBR at code 8 (uA)              25.26     24.79     24.53     25.77
-   IBR at code 15 (uA)             31.10     30.55     30.17     31.75
-   VDDC less VDD (mV)              37.2      32.6      38.3      31.8
-   Same, 8.5 uA at code 13 (mV)    36.8      31.6      37.7      31.5
-   Same, 11.5 uA at code 4 (mV)    36.4      32.4      37.6      30.9
-   Filter RC corner (kHz)          29.6      18.5      24.5      37.5
-   VDD33 to VDDC rejection (dB)    60.4      54.4      48.1      60.8
+   IREF pin voltage (V)            0.319     0.394     0.344     0.298
+   IBR at code 0 (uA)              18.52     13.94     19.37     16.83
+   IBR at code 8 (uA)              25.21     19.01     26.33     22.93
+   IBR at code 15 (uA)             31.04     23.43     32.39     28.27
+   Filter RC corner (kHz)          29.6      18.5      24.4      37.5
+   VDD33 to VDDC rejection (dB)    59.6      55.1      42.5      60.7
    Core rail over ITEST            11.00     11.00     11.00     11.00
    ==============================  ========  ========  ========  ========
 
-The filter replica takes 12.6 uA at code 8 from a third hv PMOS on the trim mirror's gate, so
-its density follows the trimmed core current, and VDDC stays within 1 mV of its code 8 value at
-both ends of the IREF range.
+In the macro, with the trimmed code, VDDC stays within 0.7 mV of its value at 10 uA at both ends
+of the IREF range on tt, ss and ff dice (op testbench of the crossings configuration, corners
+iref_low, iref_high, ss_iref_low and ff_iref_high). The filter replica takes its current from a
+third hv PMOS on the trim mirror's gate, so its density follows the trimmed core current and its
+temperature slope.
 
 7. Layout
 =========
@@ -208,18 +247,19 @@ The table gives the figures of ``signoff run`` on each.
    ==========  ==========  ==============  ===========================================
    Cell        Area        Wiring          Matching
    ==========  ==========  ==============  ===========================================
-   lna_core    2116 um2    184.5 fF        M1 and M2 P N P columns with dummies, R1, RT
-                                           and the rhigh pairs interleaved with dummies
-   lna_xcap    5704 um2    78.1 fF         point-symmetric quad, halves equal in every
+   lna_core    3388 um2    238.9 fF        cross-coupled quad, each half two columns
+                                           on one centroid and mirror images of the
+                                           other half's, dummy fingers at each row end,
+                                           R1 between dummies
+   lna_xcap    6047 um2    83.5 fF         point-symmetric quad, halves equal in every
                                            extracted capacitance
    cm_sense    756 um2     64.2 fF         averaging pair and reference string
                                            interleaved with dummies
    ==========  ==========  ==============  ===========================================
 
-The extracted wiring at one half of lna_core is 16.7 fF at COP, 46.5 fF at INP, 34.2 fF at TP,
-14.8 fF at G1P and 29.6 fF at G2P, and the N half is 2 to 6 fF lighter. The bottom plates of
-lna_xcap add 18.4 fF at each input and 7.8 fF at each M1 gate. The pictures are in doc/img,
-made from the GDS by ``make pictures``.
+The extracted wiring of lna_core's pairs, printed by ``make pair-caps``, is 19.6 fF at COP,
+29.8 fF at TP, 16.4 fF at G1P, 23.8 fF at G2P and 46.6 fF at INP, and each N net lies within 1.8 %
+of its P partner. The pictures are in doc/img, made from the GDS by ``make pictures``.
 
 8. Trim register
 ================

@@ -6,10 +6,11 @@ Findings R1 to R12 come from the review of the plan's first revision, which work
 and hand calculation against the specification and the plan alone, and case S1 from a second
 reading of the plan. Neither simulated anything. Findings R13 to R15 come from the review of the
 first cut as built, which read its netlists, testbenches and notes and checked its findings with
-short runs. Each row gives the failing case, its severity, the fix and the test or run that
-covers it now. "Not yet covered" names the part of the work that will cover it. Figures are
-trimmed, with lna_core, lna_xcap and cm_sense extracted and the other cells from their
-schematics, from ``make signoff`` of 2026-12-23 unless a row names another run.
+short runs. Findings R16 to R20 come from the review of the plan's revision 4, which read the
+noise budget and the what-if runs of its section 13. Each row gives the failing case, its
+severity, the fix and the test or run that covers it now. Figures are trimmed, with lna_core,
+lna_xcap and cm_sense extracted and the other cells from their schematics, from ``signoff run
+signoff/nyala_front.toml`` of 2026-12-24 unless a row names another run.
 
 1. Findings
 ===========
@@ -30,37 +31,38 @@ The table below lists every finding with its coverage at the state of this relea
      - blocks nf, s11
      - Ic, gm2, RT and R1 sized from the match and noise together
      - ``make frontier`` (doc/frontier.rst, first-cut schematics), ac and noise testbenches at
-       every corner; S11 is -15.3 dB at tt and -12.2 dB worst (ss_cold)
+       every corner; S11 is -14.9 dB at tt and -12.5 dB worst (ss_cold)
    * - R2
      - NF budget not derived, bleeders and load noise exceed it
      - blocks nf
      - bleeders removed, per-term noise table kept
-     - noise testbench and the per-term table of doc/design.rst; the nf row is still missed at
-       ss_hot (5.29 dB) and stays in signoff/pending
+     - noise testbench and the per-term table of doc/design.rst; the nf row is met at every
+       corner, 4.86 dB worst (ss_hot)
    * - R3
      - NF at ss_hot not budgeted (about 0.6 dB above tt)
      - costs nf margin
      - NF budgeted at ss_hot
-     - noise testbench at ss_hot in every ``signoff run`` (5.29 dB against 4.77 dB at tt)
+     - noise testbench at ss_hot in every ``signoff run`` (4.86 dB against 4.59 dB at tt)
    * - R4
      - Compression ignores the boosted gate swing and the current limit
      - blocks p1db, iip3
      - room below the core output and Ic above the signal current as sizing rows
-     - p1db testbench at every corner, on held tones (-21.09 dBm at ss_cold); model testbench
-       for iip3 (-8.54 dBm from the model at ss_cold, trim code 13, model run of ``make
-       twotone``, against -9.12 dBm from the transistors' own two tones)
+     - p1db testbench at every corner, on held tones (-20.98 dBm at ss_hot); model testbench
+       for iip3 (-9.85 dBm from the model at ss_hot, trim code 12) and the transistors' own
+       two tones of ``make twotone`` at tt, ss_hot and ss_cold (doc/model_compare.rst)
    * - R5
      - Common-mode reference drives the output to VDDC
      - blocks gain
      - loop senses OUTP/OUTN and biases the AC-coupled followers, explicit VREF tap
-     - cmloop testbench (phase margin at every corner, 54.6 deg worst) and buffer testbench
-       (VREF 0.857 V, output common mode 0.853 V at tt)
+     - cmloop testbench (phase margin at every corner, 54.5 deg worst) and buffer testbench
+       (VREF 0.857 V, output common mode 0.854 V at tt)
    * - R6
      - Core output capacitance makes a pole near 1 GHz
      - costs gain margin
      - followers AC coupled through 2 pF
-     - buffer testbench and the extracted lna_core; one core output carries about 218 fF, above
-       the 50 fF target (doc/design.rst section 5), and the gain row holds with 3.1 dB to spare at ss_hot
+     - buffer testbench and the extracted lna_core; one core output carries about 215 fF, above
+       the 50 fF target (doc/design.rst section 5), and the gain row holds with 3.2 dB to spare
+       at ff_cold
    * - R7
      - Match equation boosts gmb1 and assumes A = 1
      - costs s11 margin
@@ -77,79 +79,163 @@ The table below lists every finding with its coverage at the state of this relea
      - defeats the trim
      - K of 10 from identical long-L unit fingers, repeated instances
      - filter testbench (core rail over ITEST is 11.00 at every corner) and the trim row of the
-       project's configuration (trim testbench, 16 samples at every corner, limit 2.5 %)
+       project's configuration (trim testbench, 16 samples at every corner, limit 2.5 %, 2.36 %
+       worst)
    * - R10
      - IREF pin compliance at ss_cold
      - blocks every row on silicon
      - low-voltage cascoded input, benches feed IREF through a PMOS mirror
-     - dac testbench (0.49 V at ss_hot) and power testbench (iref_pin_v 0.44 V at tt)
+     - dac testbench (0.39 V at ss_cold) and power testbench (iref_pin_v 0.32 V at tt)
    * - R11
      - Filter RC corner too low for start-up at ss_cold
      - blocks startup
      - RC corner 28 to 30 kHz at tt
-     - filter testbench (29.6 kHz at tt) and startup testbench (54.6 us at ss_cold)
+     - filter testbench (29.6 kHz at tt) and startup testbench (55.6 us at ss_cold)
    * - R12
      - CPU time of the transient testbenches
      - costs the CI time aim
      - start-up in its own testbench, whole testbench from the operating point
-     - every testbench states its CPU time; ``make test`` took 19 to 20 minutes on 8 cores in a clean clone on 2026-12-23, most of it in the held tones of the p1db testbench
+     - every testbench states its CPU time; ``make test`` in a clean clone on 8 cores took the
+       time that README.md gives, most of it in the held tones of the p1db testbench
    * - S1
      - A cubic fitted to the whole compression sweep hides the cubic term behind fifth-order
        compression, so the model can pass the IIP3 row that the transistors miss
      - blocks iip3
      - a3 from the low-power end of the sweep, where gain change is proportional to input
        power, and a failure when adjacent levels disagree
-     - model testbench at every corner. It fits a3 on the levels of -37, -34 and -31 dBm
-       against a reference of -50 dBm held twice, and fails when adjacent levels give
-       cubic-equivalent IIP3 figures more than 0.25 dB apart or when the reference's repeat
-       moves its gain by more than 5 % of the smallest compression. At ss_cold (trim code 13,
-       model run of ``make twotone``, transistors) the three levels give -8.23, -8.31 and
-       -8.50 dBm and the repeat moves the gain by 2.7e-6, while the levels above the window
-       give -8.92 and -9.85 dBm at -28 and -25 dBm. The fit gives a3 = -46.7 per V squared
-       and the model's two-tone IIP3 is -8.54 dBm. The -40 dBm level is run but left out,
-       because at ff_cold it read 0.33 dB below the next level from the step's own settling
+     - model testbench at every corner. It fits a3 on the levels of -37, -34 and -31 dBm against
+       a reference of -50 dBm held twice, and fails when adjacent levels give cubic-equivalent
+       IIP3 figures more than 0.25 dB apart or when the reference's repeat moves its gain by
+       more than 5 % of the smallest compression. At ss_hot (trim code 12, extracted core) the
+       three levels give -9.56, -9.63 and -9.78 dBm and the repeat moves the gain by 2.1e-7,
+       while the levels above the window give -10.08 and -10.62 dBm at -28 and -25 dBm. The fit
+       gives a3 = -62.9 per V squared and the model's two-tone IIP3 is -9.85 dBm, against -10.18
+       dBm from the transistors' own two tones (``make twotone``). The -40 dBm level is run but
+       left out, because at ff_cold it read 0.33 dB below the next level from the step's own
+       settling
    * - R13
      - Filter replica fed from an untrimmed leg, so a die trimmed away from code 8 runs VDDC off
        VDD and loses about 0.4 dB of P1dB at ss_cold
      - costs p1db margin
      - the replica is fed by a third hv PMOS on the trim mirror's gate (MP3 in trim_dac)
-     - filter testbench at IREF 8.5 uA with code 15 and 11.5 uA with code 3 (VDDC within 3 mV
-       of its code 8 value at every locked corner) and the IREF crossings of ``make crossings``
+     - op testbench of the crossings configuration at IREF 8.5 uA and 11.5 uA, each trimmed, on
+       tt, ss and ff dice: VDDC within 0.7 mV of its value at 10 uA (``signoff sim
+       crossings/crossings.toml op --corner iref_low,iref_high,ss_iref_low,ff_iref_high
+       --samples 0 --schematic``). The planted wide filter replica is refused by the model
+       testbench and not failed, and stands in signoff/pending
    * - R14
      - Rejection from VDD set by mismatch, met only on the drawn samples
      - costs psrr margin
      - bias resistor pairs at four times the area; followers of three times the area, because
        the common-mode ripple came through the buffer current sources (doc/failures.rst 2.8)
-     - psrr testbench, 16 samples at every corner (47.2 dB worst); a 100-sample run at ss_hot
-       (doc/design.rst section 4) gives 45.5 dB at 500 MHz
+     - psrr testbench, 16 samples at every corner (46.2 dB worst, ss_hot); a 100-sample run at
+       ss_hot before the buffer and bias changes (doc/design.rst section 4) gave 45.5 dB at 500
+       MHz and was not repeated
    * - R15
      - Compression measured on a staircase of 8 ns levels, not shown to be steady
      - costs p1db margin
      - the p1db testbench reads the compression point on held tones, 2 us at 1.5 dB below the
        staircase's estimate and 0.5 us 0.5 dB above it
-     - p1db testbench at every corner; the held point lies 0.79 dB below the staircase at tt and
-       0.03 dB below it at ss_cold
+     - p1db testbench at every corner; the held point lies 1.01 dB below the staircase at tt and
+       0.10 dB below it at ss_hot
+   * - R16
+     - What-if runs moved IREF, which also feeds the buffer, and hid the real common-mode
+       loop, so the levers were overstated
+     - costs nf margin
+     - levers measured one at a time with the trim code held; core current rising with
+       temperature, buffer current sources 30 % wider, judged together in one run before
+       the redraw
+     - noise testbench at every corner, 4.86 dB at ss_hot (trim code 12) and 4.59 dB at tt,
+       0.01 dB short of the 4.85 dB aim; attempts 5 to 8 of doc/failures.rst 1.3; noise testbench at
+       the hot crossings and the IREF crossings of the crossings configuration (doc/design.rst
+       section 3), with the whole crossings run left to the next release
+   * - R17
+     - Compression at ss_hot not budgeted against a core current that rises with temperature,
+       and a slope in the core replica alone moves VDDC
+     - costs p1db margin
+     - temperature term inside trim_dac, ahead of the hv mirror, so the core replica's and the
+       filter replica's feeds carry the same slope; VDDC raised about 30 mV for room under R1
+       (doc/failures.rst 1.7)
+     - trim testbench (core current +14.6 to +16.8 % from 27 to 85 C on the ss die, -16.3 to
+       -18.9 % at -40 C); p1db testbench, -20.98 dBm at ss_hot and -19.43 dBm at ss_cold, each
+       more than 0.5 dB above the limit; op testbench, VDDC 59 to 73 mV above VDD at the four
+       corners
+   * - R18
+     - A lighter core output undoes the rejection fix, and an output common mode of VDD/2
+       stalls the loop at ss_cold
+     - costs psrr and gain margin
+     - followers kept at 168 um, lightening sought inside lna_core, output common mode left
+       at VREF
+     - psrr testbench (46.2 dB worst of 64 samples); cmloop testbench (54.5 deg at ss_cold);
+       ``make pair-caps`` and the core testbench of lna_core's configuration (121.8 fF at COP).
+       The redraw did not lighten the nodes (doc/failures.rst 2.10), and no 100-sample run was
+       made because the followers were not narrowed
+   * - R19
+     - A self-biased loop can rest at zero current, and the startup testbench watched only
+       VDDC and the output common mode
+     - blocks every row on silicon
+     - start-up kick on the beta multiplier of trim_dac (MSK, MSU, MSN); the startup testbench
+       also waits for ITEST within 2 % of its final value and fails on a record that ends with
+       no core current
+     - startup testbench at every corner, 55.6 us worst (ss_cold)
+   * - R20
+     - The trim cannot recover IREF at the ends of its range on slow and fast dice, because
+       the diode replica ran at a different Vds from the core
+     - blocks the trim at a crossing
+     - servo replica at 1/8 of one half, R1 included, which holds M1R within 30 mV of the core's
+       Vds; ss at 8.5 uA and ff at 11.5 uA as corners of the crossings configuration
+     - trim testbench on those corners (``signoff sim crossings/crossings.toml trim --corner
+       ss_iref_low,ff_iref_high,iref_high``): 1.82 % worst on the ss die at 8.5 uA (codes 12
+       to 15), 2.08 % at tt with 11.5 uA and 2.46 % on the ff die at 11.5 uA (codes 1 to 4),
+       each within the 2.5 % row; noise and ac testbenches on the same corners (doc/design.rst
+       section 3)
 
 2. Changes to the plan awaiting review
 ======================================
 
 The three changes of the first cut (the level shifter, the hv cascodes and the core current with
-its replica) were taken into revision 3 of the plan. The work since then departs from revision 3
-in the points below. None of them has been through a review of its own yet.
+its replica) were taken into revision 3 of the plan. The work since then departs from the plan in
+the points below. None of them has been through a review of its own yet.
 
+- The temperature term is added to the IREF-derived current, not applied as a ratio to it. Each
+  DAC unit takes 0.25 uA from IREF and 0.59 uA from a beta multiplier on rppd at 27 C, so the
+  unit carries 70 % of its current from the generator and rises with it. Both sit upstream of
+  the hv mirror, so the core replica's and the filter replica's feeds carry the same slope, as
+  the plan asks. IREF, however, sets only 30 % of the core current at 27 C, and an IREF of 8.5 or
+  11.5 uA moves the trimmed code by one to three steps. The generator's own spread with the rppd
+  and MOS corners is taken up by the trim (doc/failures.rst 3.8 to 3.10). The beta multiplier
+  has its own start-up kick (R19).
+- cg_replica is a servo replica at 1/8 of one core half with R1 included, in place of the 1/16
+  diode replica. An amplifier drives VB1 through a PMOS follower until the copy carries 15/8 of
+  IBR, so M1R sits within 30 mV of the core's Vds (doc/failures.rst 1.6 and 1.7). The block
+  gains the ports VDD, VBN, SERVO and FOLLOWER. SERVO and FOLLOWER are joined in the assembly,
+  so the replica testbench can open the loop there. Its phase margin is a row of the project's
+  configuration (replica_loop_pm, at least 45 deg, 61.9 deg worst).
+- A code step now moves the core current by 3.3 %, the DAC's own step, because the servo replica
+  follows the DAC exactly. The trim target is 70.395 uA of ITEST, printed again from the design
+  as built.
+- The buffer current sources M3 and M4 are 416 um wide, 30 % wider at the same density, with a
+  second 7.4 pF gate cap to VDD so that the rejection from VDD keeps its margin
+  (doc/failures.rst 2.9). The buffer draws 4.27 mA at tt.
+- The active boost caps CAC are 24 um, from 20 um, so more of the booster node reaches the M1
+  gates.
+- lna_core is drawn as a cross-coupled quad with mirror-image halves, and the extracted wiring
+  of each pair of nets agrees within 1.8 % (``make pair-caps``). The nodes did not get lighter
+  (doc/failures.rst 2.10).
 - The output followers are 168 um wide, three times the first cut, for supply rejection. The
-  buffer now loads each core output with 95 fF, and one core output carries about 218 fF in
-  total against the plan's target of 50 fF (doc/failures.rst 2.8, doc/design.rst section 5).
-- VDDC is set about 35 mV above VDD by the filter replica's width (5 um), because after trim the
-  ss corners run at the typical current and the compression point at ss_cold fell to -22.3 dBm
-  with VDDC at VDD (doc/failures.rst 1.5). The core rail is 1.24 V at tt.
-- trim_dac has a 22-unit base over a 12-unit reference, so a code step is 3.3 % of the code 8
-  current and the range runs from -27 % to +23 %, in place of 32 units and 2.5 %. At the ss
-  corners the code 8 current is up to 16 % low, which the plan's range could not reach on every
-  mismatch sample (doc/failures.rst 3.6).
+  buffer loads each core output with 93 fF, and one core output carries about 215 fF in total
+  against the plan's target of 50 fF (doc/failures.rst 2.8, doc/design.rst section 5).
+- VDDC is set 59 to 73 mV above VDD by the filter replica's width (4 um), because the
+  compression point needs the room under R1, first at ss_cold with the flat bias
+  (doc/failures.rst 1.5) and then at ss_hot with the core current rising with temperature
+  (doc/failures.rst 1.7). The core rail is 1.273 V at tt and 1.319 V at ff_cold, where the plan
+  has it at VDD.
+- trim_dac has a 22-unit base, so a code step is 3.3 % of the code 8 current and the range runs
+  from -27 % to +23 %, in place of 32 units and 2.5 % (doc/failures.rst 3.6).
 - IREF at 11.5 uA is trimmed by the nearest code and not by code 0, as the plan's section 6 has
-  it, because 15 % more reference current needs 13 % less DAC current.
-- The supply filter's own PMOS mirror is gone, because trim_dac now sources the replica current.
+  it.
+- The supply filter's own PMOS mirror is gone, because trim_dac sources the filter replica's
+  current.
 - The TRIM pins are driven in the macro testbenches by kit inverter pairs on the VDD net and
   1 kohm, which stand for the register's output stage. In the whole-circuit testbench nyala_ctrl
   itself drives those inverters through d_cosim, and writes the trimmed code after reset. Icarus
@@ -159,8 +245,7 @@ in the points below. None of them has been through a review of its own yet.
   one ngspice session per sample, driven from Tcl, so that the readings and the trimmed current
   see the same mismatch draw.
 - The model applies its cubic term to the input, ahead of two real poles fitted to the ac
-  magnitude, in place of a pole pair. Its IIP3 reads 0.6 to 0.7 dB above the transistors' own
-  two-tone figure (doc/model_compare.rst).
+  magnitude, in place of a pole pair (doc/model_compare.rst).
 - lna_xcap is drawn point-symmetric about its centre, each cross-coupled net crossing the centre
   line once on TopMetal1, in place of wire cross-overs.
 - VREF stays a divider of VDD. Feeding it from VDDC gained 0.2 dB of rejection, because the

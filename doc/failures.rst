@@ -62,11 +62,13 @@ ss_hot and the p1db row at ss_cold.
 Attempt 6 matched the pairs' wiring to within 2 % but did not lighten the nodes, because most of
 each node's capacitance is the drain and source metal inside the devices (section 2.10).
 Attempt 7 met the noise figure halfway and broke the trim range at ss_hot (section 3.8).
-Attempt 8 closes the row. The core current rises 15.9 % from 27 to 85 C on the ss die and falls
-17.5 % at -40 C, so gm is held where the noise is judged and the room under R1 grows where the
-compression is judged (trim testbench, ``signoff sim ... trim noise ac --corner
-tt,ss_hot,ss_cold,ff_cold``, extracted core, trim code 12 at ss_hot). The untrimmed figure at
-ss_hot is 5.18 dB at code 8.
+Attempt 8 closes the row. The core current rises 14.6 to 16.8 % from 27 to 85 C on the ss die
+and falls 16.3 to 18.9 % at -40 C over 16 mismatch samples, so gm is held where the noise is
+judged and the room under R1 grows where the compression is judged. In the sign-off run of
+2026-12-23 (``signoff run signoff/nyala_front.toml``, extracted core) the row read 4.90 dB at
+ss_hot with trim code 12, and P1dB at ss_hot fell to -21.61 dBm, which section 1.7 mends. After
+that change the sign-off run of 2026-12-24 reads 4.86 dB at ss_hot (code 12), 5.10 dB there at
+code 8 and 4.59 dB at tt. The aim of 4.85 dB at ss_hot was missed by 0.01 dB.
 
 1.4 Compression at ss_cold
 --------------------------
@@ -100,9 +102,25 @@ mismatch). An rppd resistor of about 6 kohm between VB1 and the M1R drain matche
 under R1, so its Vds falls as Vgs rises (0.26 V at ss, 0.55 V at ff), while any drain tied to
 VB1 moves the other way. Fix: a servo replica. A 1/8 copy of one half, R1 included, runs from
 VDD, and an amplifier drives VB1 through a PMOS follower until the copy carries 15/8 of IBR.
-M1R now sits within 6 mV of the core's Vds at every corner, and the code 8 current is -3.2 %
+M1R then sat within 6 mV of the core's Vds at every corner, and the code 8 current is -3.2 %
 (ss, wcs), +5.5 % (ff, bcs) and +0.8 % (tt) from target before the temperature term was added.
 The servo loop's phase margin is a row of the project's configuration (replica testbench).
+
+1.7 Compression at ss_hot after the temperature term
+-----------------------------------------------------
+
+With the core current 15 % above its 27 C value at ss_hot, the core output sat 0.47 V below VDDC
+and M1 kept only 0.20 V of Vds, so the held P1dB at ss_hot fell to -21.61 dBm, 0.39 dB above the
+limit, and the model's IIP3 there to -11.13 dBm (sign-off run of 2026-12-23). Fix: the filter
+replica MR narrowed from 5 to 4 um, which lifts VDDC by about 30 mV at every corner (59 to 73 mV
+above VDD) and gives M1 that much more room. Measured on a copy with that one change (``signoff
+sim signoff/nyala_front.toml p1db noise --corner ss_hot,ss_cold --samples 0``) the held P1dB at
+ss_hot rose to -20.49 dBm and the noise figure moved by 0.02 dB, with the earlier trim target,
+which then chose code 11 in place of 12. The higher rail raises the typical core current by 1.5
+% through M1's output conductance, because the servo replica runs from VDD and its M1R now sits
+about 30 mV below the core's Vds, so the trim target was printed again (70.395 uA). In the sign-
+off run of 2026-12-24 P1dB is -20.98 dBm at ss_hot and -19.43 dBm at ss_cold, and IIP3 from the
+model -9.85 dBm at ss_hot. VDDC reaches 1.319 V at ff_cold.
 
 2. Output side
 ==============
@@ -261,9 +279,15 @@ margin is small.
 
 At IREF of 11.5 uA (``make crossings`` of 2026-12-23, extracted) one of 16 samples missed the
 trim row of the project's configuration, 2.58 % against 2.5 % at code 2. The nearest code leaves
-up to half a step (1.65 %) in ITEST, and the mismatch between the ITEST copy and the pass devices
-adds to it at the core rail. No fix was made. The case stays in signoff/pending with its
-figure.
+up to half a step in ITEST, and the mismatch between the ITEST copy and the pass devices adds to
+it at the core rail. After the servo replica and the temperature term, with the target of the
+final design, the trim testbench on the crossings configuration (``signoff sim
+crossings/crossings.toml trim --corner ss_iref_low,ff_iref_high,iref_high``, 2026-12-24) gives
+2.08 % worst at tt with 11.5 uA, 1.82 % on the ss die at 8.5 uA (codes 12 to 15) and 2.46 % on
+the ff die at 11.5 uA (codes 1 to 4). The row is met, but on the ff die with little to spare,
+because there a code step is about 3.7 % of the target reading and half a step alone is 1.85 %.
+With the earlier target (69.356 uA) the same ff case missed on 2 of 16 samples (3.20 % worst).
+No change was made for this case.
 
 3.8 Temperature term out of the trim range at ss_hot
 ----------------------------------------------------
@@ -383,3 +407,15 @@ rising edges of sclk. Fix: the host bridge switches at half the rail with no ban
 The first fit window of the model testbench began at -40 dBm and failed the adjacency rule at
 ff_cold. That level read 0.33 dB low from the settling of the staircase's first step, which the
 repeated reference level does not show. Fix: the window runs from -37 to -31 dBm.
+
+4.10 Planted wide filter replica refused, not failed
+----------------------------------------------------
+
+In the sign-off runs of 2026-12-23 and 2026-12-24 the planted fault that widens the filter
+replica was not counted as caught. With the core current rising with temperature, the faulted
+design trims to code 15 at the ss corners and compresses early, and the model testbench refused
+its fit there (-11.12 and -10.72 dBm from the levels at -37 and -34 dBm at ss_hot, -13.72 and
+-14.05 dBm from -34 and -31 dBm at ss_cold). The refusal ends the testbench with an error, which
+signoff does not count as a failed row, although every level's figure at ss_cold lies below the
+-12 dBm limit. No fix was made, because the fit rule must not be loosened and the fault must not
+be changed to suit the check. The case stays in signoff/pending.

@@ -5,16 +5,16 @@
 // The default parameters are the tt fit (trim code 8) of `signoff sim
 // signoff/nyala_front.toml model --corner tt`, with lna_core, lna_xcap and
 // cm_sense extracted from their layouts and the other cells from their
-// schematics. Its two-tone IIP3 is -3.92 dBm.
+// schematics. Its two-tone IIP3 is -4.08 dBm.
 
 `timescale 1ps / 1fs
 
 module nyala_front_model #(
-    parameter real    GAIN_DB  = 21.235,
-    parameter real    POLE1_HZ = 0.93183e9,
-    parameter real    POLE2_HZ = 2.4081e9,
-    parameter real    A3       = -16.166,
-    parameter real    STEP_DB  = 0.06122,
+    parameter real    GAIN_DB  = 21.931,
+    parameter real    POLE1_HZ = 0.86772e9,
+    parameter real    POLE2_HZ = 2.5748e9,
+    parameter real    A3       = -16.760,
+    parameter real    STEP_DB  = 0.07130,
     parameter integer CODE_FIT = 8,
     parameter real    SAMPLE_S = 5.0e-12
 ) (

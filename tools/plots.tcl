@@ -217,7 +217,7 @@ proc plots::compression_plot {context} {
     set lines {}
     set index 0
     set data [file join $build compression.dat]
-    foreach corner {tt ss_cold} {
+    foreach corner {tt ss_hot ss_cold} {
         if {![dict exists $folders $corner]} {
             error "the run $run holds no p1db folder at $corner"
         }
@@ -234,7 +234,7 @@ proc plots::compression_plot {context} {
     }
     plots::write_blocks $data $blocks
     plots::draw $build [file join $images compression.png] \
-        "Compression at 1 GHz, trimmed staircase, tt and ss_cold" \
+        "Compression at 1 GHz, trimmed staircase, tt, ss_hot and ss_cold" \
         "tools/plots.tcl, bench p1db of $label, [plots::netlist_label [file join $folder cells.spice]]" \
         "set xlabel 'available input power (dBm)'\nset ylabel 'input power plus gain (dBm)'\nset y2label 'gain (dB)'\nset y2tics\nset ytics nomirror\nset key at graph 0.02, graph 0.72 left top Left reverse\nplot [join $lines {, }]"
 }

@@ -8,7 +8,7 @@ namespace eval twotone {
     variable config    signoff/nyala_front.toml
     variable folder    build/model
     variable doc_path  doc/model_compare.rst
-    variable corners   {tt ss_cold}
+    variable corners   {tt ss_hot ss_cold}
 }
 
 # ==========================================================================

@@ -13,7 +13,7 @@ C {iopin.sym} 360 -180 0 0 {name=p4 lab=VBN}
 C {iopin.sym} 480 -180 0 0 {name=p5 lab=SERVO}
 C {iopin.sym} 600 -180 0 0 {name=p6 lab=FOLLOWER}
 T {replica half: the core half's devices at 1/8, drain load included} 0 -80 0 0 0.3 0.3 {}
-T {R1R: 7 R1 units, not 8, because VDD sits about 35 mV below VDDC; M1R then sees the core's Vds} 300 -20 0 0 0.2 0.2 {}
+T {R1R: 7 R1 units, not 8, because VDD sits below VDDC; M1R then sits within 30 mV of the core's Vds} 300 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 40 0 0 {name=R1R1 w=2e-6 l=7.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 10 0 0 {name=l1001 lab=VDD}
 C {lab_pin.sym} 300 70 0 0 {name=l1002 lab=RA1}

@@ -12,8 +12,10 @@ Active and Passive Gm-Enhancement for Cognitive Radio" (translated title):
   (passive boost).
 
 The core runs from a 1.2 V rail (VDDC) that a capacitance multiplier makes from the 3.3 V rail.
-A 4-bit trim DAC sets the core current through a diode replica, and AC-coupled PMOS source
-followers with a common-mode loop drive the mixer input. The trim code is held by nyala_ctrl, a
+A 4-bit trim DAC sets the core current at 27 C through a servo replica of one core half, and a
+temperature term in the DAC makes the current rise about 15 % from 27 to 85 C, so the noise
+figure holds at the hot corners. AC-coupled PMOS source followers with a common-mode loop drive
+the mixer input. The trim code is held by nyala_ctrl, a
 serial register taken through the kit's stock OpenROAD flow, and chosen at wafer sort by a Tcl
 script. A real-number SystemVerilog model stands for the macro in chip simulations. The datasheet
 is doc/datasheet.rst.
@@ -26,7 +28,7 @@ The blocks and their connections are shown below.
  VDD33 --> supply_filter ------------------------------> VDDC (core rail)
              | ITEST (1/11 of the core rail current)
  IREF ---> trim_dac <-- TRIM3..TRIM0 <-- nyala_ctrl <-- serial host
-             | IBR (hv PMOS mirror on VDD33)
+             | IBR (IREF share plus temperature term, hv PMOS mirror on VDD33)
              +--> cg_replica --VB1--> lna_core <--> lna_xcap (CC, CAC)
  INP/INN ----------------------------> lna_core --COP/CON--> out_buffer --> OUTP/OUTN
                                          VCMFB from cm_ota <-- cm_sense <-- OUTP/OUTN
@@ -36,8 +38,8 @@ The blocks and their connections are shown below.
 |---|---|---|
 | lna_core | M1, M2, R1, RT and the gate bias resistors of both halves | xschem/lna_core.sch, layout/lna_core.tcl |
 | lna_xcap | the four cross-coupled boost capacitors (CC, CAC) | xschem/lna_xcap.sch, layout/lna_xcap.tcl |
-| cg_replica | 1/16 diode replica of one core half (current ratio 14.9), makes VB1 | xschem/cg_replica.sch |
-| trim_dac | IREF input, 22 base units plus binary legs, hv output mirrors, VBN and IFR | xschem/trim_dac.sch |
+| cg_replica | 1/8 servo replica of one core half with R1, drives VB1 through a follower | xschem/cg_replica.sch |
+| trim_dac | IREF input and beta-multiplier temperature term, 22 base units plus binary legs, hv output mirrors, VBN and IFR | xschem/trim_dac.sch |
 | supply_filter | hv NMOS capacitance multiplier from VDD33, replica-set gate, ITEST sense copy | xschem/supply_filter.sch |
 | out_buffer | AC-coupled PMOS followers with their current sources and bias shifter | xschem/out_buffer.sch |
 | cm_sense | rppd averaging divider on OUTP/OUTN and reference divider on VDD | xschem/cm_sense.sch, layout/cm_sense.tcl |
@@ -58,15 +60,15 @@ The macro has the ports below.
 | VSS | ground | 0 V | ground and substrate |
 | INP, INN | input | self-biased near 0.47 V | 100-ohm differential RF input, DC coupled |
 | OUTP, OUTN | output | 0.85 V common mode (tt) | mixer input, 1 kohm and 200 fF per side |
-| IREF | input | 10 uA +-15 % pushed in, pin at 0.44 V (tt) | reference current |
+| IREF | input | 10 uA +-15 % pushed in, pin at 0.32 V (tt) | reference current, 30 % of the core current at 27 C |
 | TRIM3..TRIM0 | input | 0 / VDD | trim code, 8 untrimmed, a step of 3.3 % of the code 8 current |
 | ITEST | output | held at VDD33 | sense copy of the core rail current |
 
 ## 3. Results
 
 The table below gives every row of the specification at tt and at its worst locked corner,
-trimmed and at code 8. It comes from the sign-off run of `.ci/run` (`make test`) in a clean clone
-on 2026-12-23, with lna_core, lna_xcap and cm_sense extracted from their layouts and the other
+trimmed and at code 8. It comes from `signoff run signoff/nyala_front.toml` of 2026-12-24 on the
+circuits of this release, with build/ made afresh, and with lna_core, lna_xcap and cm_sense extracted from their layouts and the other
 cells from their schematics. The IIP3 and model rows come from the real-number model fitted to
 those netlists at each corner. `make sim` prints the rows of the transistor benches at tt alone.
 The code 8 compression point is read on the staircase and the trimmed one on held tones
@@ -74,34 +76,37 @@ The code 8 compression point is read on the staircase and the trimmed one on hel
 
 | Row | Limit | tt | Worst, trimmed | Worst, code 8 | Unit |
 |---|---|---|---|---|---|
-| gain, least from 54 MHz to 1.5 GHz | at least 11 | 14.30 | 14.12 (ss_hot) | 13.68 (ss_hot) | dB |
-| S11, greatest from 54 MHz to 1.5 GHz | at most -10 | -15.25 | -12.19 (ss_cold) | -12.89 (ff_cold) | dB |
-| noise figure at 1 GHz | at most 5 | 4.77 | 5.29 (ss_hot, missed) | 5.58 (ss_hot) | dB |
-| input 1 dB compression at 1 GHz | at least -22 | -16.67 | -21.14 (ss_cold) | -19.38 (ss_cold) | dBm |
-| IIP3, 1.00 and 1.02 GHz (model) | at least -12 | -3.92 | -8.54 (ss_cold) | -6.42 (ss_cold) | dBm |
+| gain, least from 54 MHz to 1.5 GHz | at least 11 | 14.69 | 14.20 (ff_cold) | 14.49 (ss_hot) | dB |
+| S11, greatest from 54 MHz to 1.5 GHz | at most -10 | -14.87 | -12.49 (ss_cold) | -13.82 (ff_cold) | dB |
+| noise figure at 1 GHz | at most 5 | 4.59 | 4.86 (ss_hot) | 5.10 (ss_hot) | dB |
+| input 1 dB compression at 1 GHz | at least -22 | -16.73 | -20.98 (ss_hot) | -18.77 (ss_hot) | dBm |
+| IIP3, 1.00 and 1.02 GHz (model) | at least -12 | -4.08 | -9.85 (ss_hot) | -6.61 (ss_hot) | dBm |
 | model's gain at 1 GHz less the transistors' | at most 0.5 | 0.0005 | 0.0006 (ff_cold) | | dB |
-| rejection from VDD33, worst of 16 samples | at least 40 | 77.7 | 76.5 (ss_hot) | 77.3 (ff_cold) | dB |
-| rejection from VDD, worst of 16 samples | at least 40 | 47.2 | 47.2 (tt) | 47.2 (tt) | dB |
-| power from both rails | at most 20 | 7.67 | | | mW |
-| whole circuit, gain of a 1 GHz tone, code written through nyala_ctrl | at least 11 | 17.16 | 17.08 (ff_cold) | 16.89 (ss_hot) | dB |
-| common-mode loop phase margin | at least 45 | 63.1 | 54.6 (ss_cold) | 54.6 (ss_cold) | deg |
-| start-up settling | at most 100 | 38.1 | 54.6 (ss_cold) | 55.0 (ss_cold) | us |
+| rejection from VDD33, worst of 16 samples | at least 40 | 75.9 | 73.1 (ss_hot) | 74.5 (ss_hot) | dB |
+| rejection from VDD, worst of 16 samples | at least 40 | 46.4 | 46.2 (ss_hot) | 46.2 (ss_hot) | dB |
+| power from both rails | at most 20 | 8.94 | | | mW |
+| whole circuit, gain of a 1 GHz tone, code written through nyala_ctrl | at least 11 | 17.59 | 16.95 (ff_cold) | 17.42 (ff_cold) | dB |
+| common-mode loop phase margin | at least 45 | 63.2 | 54.5 (ss_cold) | 54.5 (ss_cold) | deg |
+| start-up settling, core current within 2 % | at most 100 | 38.2 | 55.6 (ss_cold) | 56.0 (ss_cold) | us |
 | nyala_ctrl testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
 | nyala_ctrl stock flow: routing violations | 0 | 0 | | | |
 | nyala_ctrl setup and hold slack, slow corner, 5 % derate | at least 0 | 23.13, 1.026 | | | ns |
 | nyala_ctrl setup and hold slack, fast corner, 5 % derate | at least 0 | 23.96, 0.146 | | | ns |
-| core current from target after trim, 16 samples (own row) | at most 2.5 | 1.91 | 2.23 (ss_cold) | 19.4 (ff_cold) | % |
-| stretch: noise figure at tt | at most 3.5 | 4.77 (missed) | | | dB |
-| stretch: S11 at tt | at most -12 | -15.25 | | | dB |
+| replica servo loop phase margin (own row) | at least 45 | 66.3 | 61.9 (ff_cold) | 60.1 (ff_cold) | deg |
+| core current from target after trim, 16 samples (own row) | at most 2.5 | 2.28 | 2.36 (ff_cold) | 21.5 (ff_cold) | % |
+| stretch: noise figure at tt | at most 3.5 | 4.59 (missed) | | | dB |
+| stretch: S11 at tt | at most -12 | -14.87 | | | dB |
 
-The noise figure misses the specification at ss_hot and at the hot crossings, and stays in
-signoff/pending with its best figure and the attempts of doc/failures.rst. That list also holds
-every other open item. The drawn cells each have a configuration of their own
-(signoff/lna_core.toml, lna_xcap.toml, cm_sense.toml), which checks DRC, LVS and extraction and
-holds one row on the cell alone. The block testbenches (op, dac, filter, buffer, cmblock) and
-the two-tone testbench carry no row, so `signoff run` leaves them out and they are run with
-`signoff sim`. The datasheet, doc/datasheet.rst, gives these figures with the pins, the trim
-procedure, the register and the model.
+Every row of the specification is met at the four locked corners. The run is SIGNOFF OPEN and
+not signed off, because signoff/pending still lists open items: the planted wide filter replica
+is refused by the model testbench rather than failed by the iip3 row (doc/failures.rst 4.10),
+and the noise figure reads 5.08 to 5.10 dB at the hot crossings of the specification's ranges.
+The drawn cells each have a configuration of their own (signoff/lna_core.toml, lna_xcap.toml,
+cm_sense.toml), which checks DRC, LVS and extraction and holds one row on the cell alone. The
+block testbenches (op, dac, filter, buffer, cmblock) and the two-tone testbench carry no row, so
+`signoff run` leaves them out and they are run with `signoff sim`. The datasheet,
+doc/datasheet.rst, gives these figures with the pins, the trim procedure, the register and the
+model.
 
 ## 4. Use
 
@@ -118,7 +123,7 @@ run` on every configuration in signoff/ and prints signoff/pending. It took 19 t
 cores on 2026-12-23. Four more targets stay outside CI. `make crossings` runs each block's testbenches
 at the crossings of the specification's ranges, writes doc/crossings.rst and exits non-zero when
 a row misses there. `make pictures` writes the layout pictures in doc/img from the GDS. `make twotone` runs two
-tones on the transistors and on the model at tt and ss_cold, writes doc/model_compare.rst and
+tones on the transistors and on the model at tt, ss_hot and ss_cold, writes doc/model_compare.rst and
 leaves the model's two-tone and multitone spectra in build/model. `make
 frontier` sweeps the trim code, RT and R1 on the schematic netlists and writes doc/frontier.rst,
 whose committed table is still that of the first cut. `make plots` draws the datasheet curves in

@@ -50,6 +50,11 @@ The trim range runs from the lowest reading to the highest, widened at each end 
 step, where the mean step is the span of the readings divided by 15. A target outside this range
 means that no code brings the die within half a step, and the die is rejected.
 
+The readings follow the core current with temperature, 0.30 % per kelvin near 27 C at tt and
+code 8 (power testbench at 24, 27 and 30 C). A chuck 3 K off 27 C moves every reading by about
+0.9 %, a quarter of a code step, so the chuck must be held within 1 K of 27 C for the error to
+stay under a tenth of a step.
+
 ## 4. Errors
 
 The script prints nothing on stdout and exits with status 1, with a message on stderr, in each of
