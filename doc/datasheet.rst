@@ -324,8 +324,8 @@ fails.
 =========
 
 lna_core, lna_xcap and cm_sense are drawn by Magic scripts on the kit's device generators, and
-each passes DRC, LVS and extraction (``signoff run`` of each cell's configuration, 2026-12-23).
-The other cells are not drawn yet, so the macro's area is not given.
+each passes DRC, LVS and extraction (``signoff run`` of each cell's configuration in the CI run
+of 2026-12-24). The other cells are not drawn yet, so the macro's area is not given.
 
 .. table:: Drawn cells
 

@@ -95,8 +95,9 @@ The table below lists every finding with its coverage at the state of this relea
      - CPU time of the transient testbenches
      - costs the CI time aim
      - start-up in its own testbench, whole testbench from the operating point
-     - every testbench states its CPU time; ``make test`` in a clean clone on 8 cores took the
-       time that README.md gives, most of it in the held tones of the p1db testbench
+     - every testbench states its CPU time; ``.ci/run`` in a clean clone took 27 minutes on 8
+       cores on 2026-12-24, set by the held tones of the p1db testbench (about 18 minutes a
+       corner)
    * - S1
      - A cubic fitted to the whole compression sweep hides the cubic term behind fifth-order
        compression, so the model can pass the IIP3 row that the transistors miss

@@ -67,12 +67,12 @@ The macro has the ports below.
 ## 3. Results
 
 The table below gives every row of the specification at tt and at its worst locked corner,
-trimmed and at code 8. It comes from `signoff run signoff/nyala_front.toml` of 2026-12-24 on the
-circuits of this release, with build/ made afresh, and with lna_core, lna_xcap and cm_sense extracted from their layouts and the other
-cells from their schematics. The IIP3 and model rows come from the real-number model fitted to
-those netlists at each corner. `make sim` prints the rows of the transistor benches at tt alone.
-The code 8 compression point is read on the staircase and the trimmed one on held tones
-(doc/design.rst, section 4).
+trimmed and at code 8. It comes from the sign-off run of `.ci/run` (`make test`) in a clean
+clone on 2026-12-24, with lna_core, lna_xcap and cm_sense extracted from their layouts and the
+other cells from their schematics. The IIP3 and model rows come from the real-number model
+fitted to those netlists at each corner. `make sim` prints the rows of the transistor benches at
+tt alone. The code 8 compression point is read on the staircase and the trimmed one on held
+tones (doc/design.rst, section 4).
 
 | Row | Limit | tt | Worst, trimmed | Worst, code 8 | Unit |
 |---|---|---|---|---|---|
@@ -119,16 +119,18 @@ make sim        # the main job: netlists and layouts from source, then the rows 
 ```
 
 `make test` builds every netlist and layout from source, runs the Tcl unit tests, runs `signoff
-run` on every configuration in signoff/ and prints signoff/pending. It took 19 to 20 minutes on 8
-cores on 2026-12-23. Four more targets stay outside CI. `make crossings` runs each block's testbenches
-at the crossings of the specification's ranges, writes doc/crossings.rst and exits non-zero when
-a row misses there. `make pictures` writes the layout pictures in doc/img from the GDS. `make twotone` runs two
-tones on the transistors and on the model at tt, ss_hot and ss_cold, writes doc/model_compare.rst and
-leaves the model's two-tone and multitone spectra in build/model. `make
-frontier` sweeps the trim code, RT and R1 on the schematic netlists and writes doc/frontier.rst,
-whose committed table is still that of the first cut. `make plots` draws the datasheet curves in
-doc/img from a run's own output (PLOTS_RUN, by default build/signoff/nyala_front) and needs
-gnuplot.
+run` on every configuration in signoff/ and prints signoff/pending. Through `.ci/run` in a clean
+clone with an empty HOME it took 27 minutes on 8 cores on 2026-12-24. The held tones of the p1db
+testbench, about 18 minutes a corner in one ngspice thread, set that time. Six more targets stay
+outside CI. `make pair-caps` prints the extracted wiring capacitance of each pair of lna_core's
+nets. `make crossings` runs each block's testbenches at the crossings of the specification's
+ranges, writes doc/crossings.rst and exits non-zero when a row misses there. `make pictures`
+writes the layout pictures in doc/img from the GDS. `make twotone` runs two tones on the
+transistors and on the model at tt, ss_hot and ss_cold, writes doc/model_compare.rst and leaves
+the model's two-tone and multitone spectra in build/model. `make frontier` sweeps the trim code,
+RT and R1 on the schematic netlists and writes doc/frontier.rst, whose committed table is still
+that of the first cut. `make plots` draws the datasheet curves in doc/img from a run's own
+output (PLOTS_RUN, by default build/signoff/nyala_front) and needs gnuplot.
 
 The project needs `signoff`, the project's sign-off tool, installed on the machine. It judges
 every row of the specification at every corner. Only a run whose last line is SIGNOFF PASS is
