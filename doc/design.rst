@@ -108,6 +108,28 @@ The nf row is met at every locked corner, 4.86 dB worst at ss_hot with trim code
 code 8). The hold of gm over temperature, the wider buffer current sources and the larger CAC
 closed it (doc/failures.rst 1.3). The aim of 4.85 dB at ss_hot was missed by 0.01 dB.
 
+The smaller levers of the plan were weighed on a copy of the ss_hot run folder of the noise
+testbench, with trim code 12 held and one change at a time in its extracted netlist (``ngspice
+-b run.sp``). The table gives the figures. RT was scaled in lna_core and in the replica
+together, and M1 was lengthened in lna_core and in M1R together. None of them was taken into the
+design.
+
+.. table:: Smaller levers at ss_hot, noise figure at 1 GHz, code 12 held
+
+   ============================  ============
+   Change                        NF at 1 GHz
+   ============================  ============
+   none                          4.86 dB
+   M1 length 0.15 um (0.13 um)   4.92 dB
+   RT 10 % lower                 4.76 dB
+   RT 10 % higher                5.01 dB
+   ============================  ============
+
+The longer M1 costs noise here, against the review's estimate of a small gain. A lower RT is the
+one lever that helps. Copies of the ac testbench's run folders with RT 10 % lower and code 12
+held gave S11 of -12.09 dB at ss_cold and -12.69 dB at ss_hot, against -12.49 and -14.01 dB, so
+it spends S11 margin at both ends. Its effect on P1dB was not run.
+
 The noise testbench was also run at the hot crossings and at the ends of the IREF range on
 corners of the crossings configuration (``signoff sim crossings/crossings.toml noise ac --corner
 ss_bcs_hot,ff_wcs_hot,lo33_hi12_hot,hi33_lo12_hot,ss_iref_low,ff_iref_high --samples 0``,

@@ -146,10 +146,11 @@ The table below lists every finding with its coverage at the state of this relea
      - levers measured one at a time with the trim code held; core current rising with
        temperature, buffer current sources 30 % wider, judged together in one run before
        the redraw
-     - noise testbench at every corner, 4.86 dB at ss_hot (trim code 12) and 4.59 dB at tt,
-       0.01 dB short of the 4.85 dB aim; attempts 5 to 8 of doc/failures.rst 1.3; noise testbench at
-       the hot crossings and the IREF crossings of the crossings configuration (doc/design.rst
-       section 3), with the whole crossings run left to the next release
+     - noise testbench at every corner, 4.86 dB at ss_hot (trim code 12) and 4.59 dB at tt, 0.01
+       dB short of the 4.85 dB aim; attempts 5 to 8 of doc/failures.rst 1.3; the smaller levers
+       (M1 length, RT) on copies of the run folders (doc/design.rst section 3); noise testbench
+       at the hot crossings and the IREF crossings of the crossings configuration
+       (doc/design.rst section 3), with the whole crossings run left to the next release
    * - R17
      - Compression at ss_hot not budgeted against a core current that rises with temperature,
        and a slope in the core replica alone moves VDDC
