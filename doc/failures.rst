@@ -419,3 +419,15 @@ its fit there (-11.12 and -10.72 dBm from the levels at -37 and -34 dBm at ss_ho
 signoff does not count as a failed row, although every level's figure at ss_cold lies below the
 -12 dBm limit. No fix was made, because the fit rule must not be loosened and the fault must not
 be changed to suit the check. The case stays in signoff/pending.
+
+4.11 Filter testbench no longer stands for the macro's core rail
+-----------------------------------------------------------------
+
+With the temperature term the filter testbench (``signoff sim signoff/nyala_front.toml filter
+--samples 0 --schematic``, 2026-12-24) printed VDDC 28 mV above VDD at ss_cold and 76 mV at
+ss_hot, and 80 and 53 mV at tt for the two IREF ends, while the macro holds 59 to 73 mV at the
+corners and moves by under 1 mV at the IREF ends (op testbench). Cause: the testbench loads VDDC
+with a fixed 1.55 kohm, which does not follow the core current's temperature slope, and sets
+codes 13 and 4 for the IREF ends, which are no longer the trimmed codes now that IREF sets only
+30 % of the DAC unit. No fix was made to the testbench. Its VDDC figures are marked in
+doc/design.rst section 6 as those of the block, and the op testbench gives the macro's.
