@@ -1,5 +1,5 @@
 * ac.sp  nyala_front gain and input match over the band
-* CPU time at tt: 9.9 s with trim search and code 8 run, lna_core, lna_xcap and cm_sense extracted (one ngspice thread)
+* CPU time at tt: 17 s with trim search, code 8 run and the band records to 1.7 GHz, lna_core, lna_xcap and cm_sense extracted (one ngspice thread, signoff sim)
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 
@@ -35,6 +35,22 @@ let gain_min_db = min(min(gain_inside, gain_54m), gain_1g5)
 let s11_max_db = max(max(s11_inside, s11_54m), s11_1g5)
 echo "gain_min_db = $&gain_min_db"
 echo "s11_max_db = $&s11_max_db"
+
+* records over the band to 1.7 GHz, no limit
+meas ac gain_1g7_db find gain at=1.7e9
+meas ac gain_inside_1g7 min gain from=54e6 to=1.7e9
+meas ac s11_inside_1g7 max s11 from=54e6 to=1.7e9
+meas ac s11_1g7 find s11 at=1.7e9
+let gain_54m_db = gain_54m
+let gain_1g5_db = gain_1g5
+let tilt_db = gain_54m - gain_1g5
+let gain_min_1g7_db = min(min(gain_inside_1g7, gain_54m), gain_1g7_db)
+let s11_max_1g7_db = max(max(s11_inside_1g7, s11_54m), s11_1g7)
+echo "gain_54m_db = $&gain_54m_db"
+echo "gain_1g5_db = $&gain_1g5_db"
+echo "tilt_db = $&tilt_db"
+echo "gain_min_1g7_db = $&gain_min_1g7_db"
+echo "s11_max_1g7_db = $&s11_max_1g7_db"
 
 * trimmed curves for the datasheet plots
 set wr_singlescale

@@ -1,5 +1,5 @@
-* noise.sp  nyala_front noise figure at 1 GHz
-* CPU time at tt: 16.7 s with trim search, code 8 run and the 10 MHz to 2 GHz curve, lna_core, lna_xcap and cm_sense extracted (one ngspice thread)
+* noise.sp  nyala_front noise figure at 1 GHz and band records
+* CPU time at tt: 29 s with trim search, code 8 run, the 10 MHz to 2 GHz curve and the three band records, lna_core, lna_xcap and cm_sense extracted (one ngspice thread, signoff sim)
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 
@@ -47,6 +47,17 @@ noise v(outp,outn) vs dec 5 10meg 2g
 setplot previous
 let nf = 10*log10(1 + inoise_spectrum*inoise_spectrum/(4*1.380649e-23*290*100))
 wrdata noise_curve.dat nf
+
+* records at the band's ends, no limit, from the input-referred density
+noise v(outp,outn) vs lin 1 54e6 54e6 1
+let nf_54m_db = 10*log10(1 + inoise_spectrum*inoise_spectrum/(4*1.380649e-23*290*100))
+echo "nf_54m_db = $&nf_54m_db"
+noise v(outp,outn) vs lin 1 1.5e9 1.5e9 1
+let nf_1g5_db = 10*log10(1 + inoise_spectrum*inoise_spectrum/(4*1.380649e-23*290*100))
+echo "nf_1g5_db = $&nf_1g5_db"
+noise v(outp,outn) vs lin 1 1.7e9 1.7e9 1
+let nf_1g7_db = 10*log10(1 + inoise_spectrum*inoise_spectrum/(4*1.380649e-23*290*100))
+echo "nf_1g7_db = $&nf_1g7_db"
 
 * untrimmed, code 8
 set trim_set = 8
