@@ -8,11 +8,11 @@
 # every wire of one half is the mirror image of its partner's about x = 0.
 # A column, from the cell's middle line outwards:
 #   INP bus 2 | M2 row 2 (24) | TP bus | M2 row 1 (24) | INP bus 1 |
-#   M1 row (24) | COP bus | R1 stripe between dummies
-# (nf 26 units, one dummy finger each end). The M2 rows face each other on
-# one drain bus, so T needs no strap and never runs over an INP bus. RT sits
-# beside the M2 rows and the half's own RB/RG rhigh array beyond it, top
-# half only. The two columns of a half meet through the spine at x = 0, one
+#   M1 row (nf1 - 2) | COP bus | R1 stripe between dummies
+# (M2 units of nf 26, M1 units of nf1, one dummy finger each end). The M2
+# rows face each other on one drain bus, so T needs no strap and never runs
+# over an INP bus. RT sits beside the M2 rows and the half's own RB/RG rhigh
+# array beyond it, top half only. The two columns of a half meet through the spine at x = 0, one
 # lane of Metal5 risers and one Metal4 crossing for each net.
 
 file delete -force lna_core.mag
@@ -63,15 +63,17 @@ proc tie {kind x1 y1 x2 y2} {
 
 # ---------------------------------------------------------------- cells --
 set P 0.51                    ;# finger pitch of a 0.13 um, 2 um finger
-set nf 26
+set nf 26                     ;# M2 rows
+set nf1 18                    ;# M1 rows, 16 fingers
+set r1 6.65                   ;# R1 stripe length, two stripes a side
 set mos {w 2 l 0.13 guard 0 conn_gates 0 viagate 0 viasrc 0 diffcov 50}
-foreach {key type top} {nU sg13_lv_nmos 1  nD sg13_lv_nmos 0
-                        pU sg13_lv_pmos 1  pD sg13_lv_pmos 0} {
-    set cell($key) [magic::gencell_makecell sg13g2::$type {*}$mos nf $nf \
+foreach {key type top n} [list nU sg13_lv_nmos 1 $nf1  nD sg13_lv_nmos 0 $nf1 \
+                                pU sg13_lv_pmos 1 $nf   pD sg13_lv_pmos 0 $nf] {
+    set cell($key) [magic::gencell_makecell sg13g2::$type {*}$mos nf $n \
                         topc $top botc [expr {1 - $top}] viadrn [lindex {+40 -40} $top]]
 }
 set res {w 1 guard 0 bar 0}
-set cell(r1) [magic::gencell_makecell sg13g2::rppd {*}$res l 7.04]
+set cell(r1) [magic::gencell_makecell sg13g2::rppd {*}$res l $r1]
 set cell(rt) [magic::gencell_makecell sg13g2::rppd {*}$res l 4.35]
 set cell(rh) [magic::gencell_makecell sg13g2::rhigh {*}$res l 10.5]
 load lna_core
@@ -124,7 +126,8 @@ set vS1  8.745
 set vG2  7.1
 set vT   5.35
 set vS2  1.75
-set vR1  17.25                ;# R1 stripe centre, contacts at +-3.76
+set vR1  17.25                ;# R1 stripe centre
+set rc   [expr {$r1 / 2 + 0.24}]   ;# R1 contact centres from vR1
 set vRT  2.935                ;# RT stripe centre, contacts at +-2.415
 set vH   6.6                  ;# rhigh centre, contacts at +-5.49
 set vTop 23.0
@@ -158,12 +161,13 @@ proc quadrant {name sx sy rhigh} {
     set n [expr {$sy > 0 ? "nU" : "nD"}]
     set pout [expr {$sy > 0 ? "pD" : "pU"}]
     set pin [expr {$sy > 0 ? "pU" : "pD"}]
-    unit $n xm1_$name $cx [Y $::vM1] $nf $sy [Y [expr {$::vM1 + 1.95}]] [Y [expr {$::vS1 + 0.2}]]
+    unit $n xm1_$name $cx [Y $::vM1] $::nf1 $sy [Y [expr {$::vM1 + 1.95}]] [Y [expr {$::vS1 + 0.2}]]
     unit $pout xm2a_$name $cx [Y $::vM2a] $nf [expr {-$sy}] [Y [expr {$::vM2a - 1.95}]] [Y [expr {$::vS1 - 0.2}]]
     unit $pin xm2b_$name $cx [Y $::vM2b] $nf $sy [Y [expr {$::vM2b + 1.95}]] [Y [expr {$::vS2 + 0.2}]]
     set ud [expr {$::uc - ($nf / 2 - 2) * $::P - 0.1}]
-    foreach v [list $::vCOP $::vT] {
-        Rq m2 $ud [expr {$v - 0.2}] [expr {2 * $::uc - $ud}] [expr {$v + 0.2}]
+    set ud1 [expr {$::uc - ($::nf1 / 2 - 2) * $::P - 0.1}]
+    foreach {v u} [list $::vCOP $ud1 $::vT $ud] {
+        Rq m2 $u [expr {$v - 0.2}] [expr {2 * $::uc - $u}] [expr {$v + 0.2}]
     }
     foreach v [list $::vS1 $::vS2] {
         Rq m1 $ul [expr {$v - 0.2}] $ur [expr {$v + 0.2}]
@@ -185,14 +189,14 @@ proc quadrant {name sx sy rhigh} {
     via 3 $cx [Y $::vG1]
 
     # R1 over the column, dummies tied to VDDC
-    set vb [expr {$::vR1 - 3.76}]
+    set vb [expr {$::vR1 - $::rc}]
     foreach {i du} {0 -1.48 1 0 2 1.48} {
         place $::cell(r1) xr1_${name}_$i [X [expr {$::uc + $du}]] [Y $::vR1]
     }
     Rq m2 [expr {$::uc - 0.43}] $::vCOP [expr {$::uc + 0.43}] $vb
     foreach du {-1.48 1.48} {
         set u [expr {$::uc + $du}]
-        Rq m1 [expr {$u - 0.3}] [expr {$vb - 0.2}] [expr {$u + 0.3}] [expr {$::vR1 + 3.96}]
+        Rq m1 [expr {$u - 0.3}] [expr {$vb - 0.2}] [expr {$u + 0.3}] [expr {$::vR1 + $::rc + 0.2}]
     }
 
     # RT beside the M2 rows, its outer end and dummies to VSS on the middle line
@@ -218,7 +222,8 @@ proc quadrant {name sx sy rhigh} {
         set d [expr {$sx * $sy < 0 ? $d1 : $d2}]
         set vc [expr {$sx * $sy < 0 ? $e : -$e}]
         switch $net {
-            T  - CO { Rq m2 $d [expr {$h - 0.15}] $ud [expr {$h + 0.15}] }
+            T  { Rq m2 $d [expr {$h - 0.15}] $ud [expr {$h + 0.15}] }
+            CO { Rq m2 $d [expr {$h - 0.15}] $ud1 [expr {$h + 0.15}] }
             IN { Rq m1 $d [expr {$h - 0.2}] $ul [expr {$h + 0.2}] }
             G1 { hline m4 [Y $h] [X $d] [X $g1] }
             G2 { hline m4 [Y $h] [X $d] [X $g2] }
@@ -267,7 +272,7 @@ foreach sx {-1 1} {
 hline m4 [expr {$vTop - 0.7}] [expr {-($uH + 4 * 1.48)}] [expr {$uH + 4 * 1.48}]
 
 # ------------------------------------------------------- VDDC and VSS --
-set vd [expr {$vR1 + 3.76}]
+set vd [expr {$vR1 + $rc}]
 foreach sy {-1 1} {
     R m2 [expr {-$uV - 0.19}] [expr {$sy * $vd - 0.185}] [expr {$uV + 0.19}] [expr {$sy * $vd + 0.185}]
     foreach x [list -$uV $uV] { via 2 $x [expr {$sy * $vd}] 0 }

@@ -14,33 +14,33 @@ C {iopin.sym} 480 -180 0 0 {name=p5 lab=SERVO}
 C {iopin.sym} 600 -180 0 0 {name=p6 lab=FOLLOWER}
 T {replica half: the core half's devices at 1/8, drain load included} 0 -80 0 0 0.3 0.3 {}
 T {R1R: 7 R1 units, not 8, because VDD sits below VDDC; M1R then sits within 30 mV of the core's Vds} 300 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 40 0 0 {name=R1R1 w=2e-6 l=7.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 40 0 0 {name=R1R1 w=2e-6 l=6.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 10 0 0 {name=l1001 lab=VDD}
 C {lab_pin.sym} 300 70 0 0 {name=l1002 lab=RA1}
-C {sg13g2_pr/rppd.sym} 400 40 0 0 {name=R1R2 w=2e-6 l=7.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 40 0 0 {name=R1R2 w=2e-6 l=6.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 10 0 0 {name=l1003 lab=RA1}
 C {lab_pin.sym} 400 70 0 0 {name=l1004 lab=RA2}
-C {sg13g2_pr/rppd.sym} 500 40 0 0 {name=R1R3 w=2e-6 l=7.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 40 0 0 {name=R1R3 w=2e-6 l=6.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 10 0 0 {name=l1005 lab=RA2}
 C {lab_pin.sym} 500 70 0 0 {name=l1006 lab=RA3}
-C {sg13g2_pr/rppd.sym} 600 40 0 0 {name=R1R4 w=2e-6 l=7.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 40 0 0 {name=R1R4 w=2e-6 l=6.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 10 0 0 {name=l1007 lab=RA3}
 C {lab_pin.sym} 600 70 0 0 {name=l1008 lab=RA4}
-C {sg13g2_pr/rppd.sym} 700 40 0 0 {name=R1R5 w=2e-6 l=7.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 40 0 0 {name=R1R5 w=2e-6 l=6.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 10 0 0 {name=l1009 lab=RA4}
 C {lab_pin.sym} 700 70 0 0 {name=l1010 lab=RA5}
-C {sg13g2_pr/rppd.sym} 800 40 0 0 {name=R1R6 w=2e-6 l=7.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 40 0 0 {name=R1R6 w=2e-6 l=6.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 10 0 0 {name=l1011 lab=RA5}
 C {lab_pin.sym} 800 70 0 0 {name=l1012 lab=RA6}
-C {sg13g2_pr/rppd.sym} 900 40 0 0 {name=R1R7 w=2e-6 l=7.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 40 0 0 {name=R1R7 w=2e-6 l=6.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 10 0 0 {name=l1013 lab=RA6}
 C {lab_pin.sym} 900 70 0 0 {name=l1014 lab=D}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1R l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1R l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l29 lab=D}
 C {lab_pin.sym} -20 200 0 1 {name=l30 lab=VB1}
 C {lab_pin.sym} 20 230 0 0 {name=l31 lab=XR}
 C {lab_pin.sym} 20 200 0 0 {name=l32 lab=VSS}
-T {M1R: 6 of the 48 core fingers of 2 um} 50 180 0 0 0.2 0.2 {}
+T {M1R: 4 of the 32 core fingers of 2 um} 50 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M2R l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l33 lab=XR}
 C {lab_pin.sym} -20 400 0 1 {name=l34 lab=VSS}

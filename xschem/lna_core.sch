@@ -20,11 +20,11 @@ C {iopin.sym} 1200 -180 0 0 {name=p11 lab=TN}
 C {iopin.sym} 1320 -180 0 0 {name=p12 lab=COP}
 C {iopin.sym} 1440 -180 0 0 {name=p13 lab=CON}
 T {half P} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1P w=2e-6 l=7.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1P w=2e-6 l=6.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VDDC}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=COP}
 T {R1P: 950 ohm, 0.36 V drop at 0.38 mA} 30 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1P l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1P l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l3 lab=COP}
 C {lab_pin.sym} -20 200 0 1 {name=l4 lab=G1P}
 C {lab_pin.sym} 20 230 0 0 {name=l5 lab=INP}
@@ -49,10 +49,10 @@ C {lab_pin.sym} -200 370 0 0 {name=l15 lab=G2P}
 C {lab_pin.sym} -200 430 0 0 {name=l16 lab=VSS}
 T {RGP: 30 kohm, M2 gate held at ground; 1 um wide to match RGN} -420 440 0 0 0.2 0.2 {}
 T {half N} 900 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1N w=2e-6 l=7.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1N w=2e-6 l=6.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l21 lab=VDDC}
 C {lab_pin.sym} 900 30 0 0 {name=l22 lab=CON}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M1N l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M1N l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l23 lab=CON}
 C {lab_pin.sym} 880 200 0 1 {name=l24 lab=G1N}
 C {lab_pin.sym} 920 230 0 0 {name=l25 lab=INN}
