@@ -167,6 +167,34 @@ proc measure::compression_point {powers gains} {
     error "gain never fell 1 dB below its first step"
 }
 
+# Gain of each step and the compression point of one record, as a list of
+# the small-signal gain and the input power at 1 dB compression.
+proc measure::stepped_compression {path plan label} {
+    set data [measure::read_table $path {time vod vs}]
+    dict with plan {}
+    set times [dict get $data time]
+
+    set powers {}
+    set gains {}
+    for {set k 0} {$k < int($steps)} {incr k} {
+        set start [expr {$k * $step + $settle}]
+        set stop [expr {($k + 1) * $step}]
+        set output [measure::fundamental $times [dict get $data vod] $frequency $start $stop]
+        set source [measure::fundamental $times [dict get $data vs] $frequency $start $stop]
+        if {$source <= 0 || $output <= 0} {
+            error "$label step $k has no tone"
+        }
+
+        # available power of a 100 ohm source, and gain over Vs/2
+        set power [expr {10 * log10($source * $source / 800.0 / 1e-3)}]
+        set gain [expr {20 * log10($output / ($source / 2))}]
+        puts [format "%-9s step %2d  %7.2f dBm  %7.3f dB" $label $k $power $gain]
+        lappend powers $power
+        lappend gains $gain
+    }
+    list [lindex $gains 0] [measure::compression_point $powers $gains]
+}
+
 # Input power of 1 dB compression between two held levels, each given as
 # power and compression. The pair must rise, and the point may lie at most
 # half a dB outside it, because the levels sit 0.5 dB either side of the
@@ -305,12 +333,49 @@ proc measure::compose_deck {path root target header cells overrides} {
 proc measure::simulate {folder deck {extra {}}} {
     set log [file rootname $deck].log
     set status [catch {exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1"} result]
-    set channel [open [file join $folder $log] r]
-    set output [read $channel]
-    close $channel
     if {$status} {
         error "ngspice stopped on $deck: $result"
     }
+    measure::read_log $folder $deck $extra
+}
+
+# Runs several decks of one folder as parallel ngspice processes and returns
+# their logs in the same order. Every process is waited for before a failed
+# one is reported.
+proc measure::simulate_parallel {folder decks {extra {}}} {
+    if {[llength $decks] == 0} {
+        error "no deck to simulate"
+    }
+    set script "cd '$folder' || exit 1\nstatus=0\n"
+    set index 0
+    foreach deck $decks {
+        append script "ngspice -b '$deck' > '[file rootname $deck].log' 2>&1 &\npid$index=\$!\n"
+        incr index
+    }
+    for {set k 0} {$k < $index} {incr k} {
+        append script "wait \$pid$k || status=1\n"
+    }
+    append script "exit \$status\n"
+    set status [catch {exec sh -c $script} result]
+    set outputs {}
+    foreach deck $decks {
+        lappend outputs [measure::read_log $folder $deck $extra]
+    }
+    if {$status} {
+        error "ngspice stopped on one of $decks: $result"
+    }
+    return $outputs
+}
+
+# The log of one deck, refused where ngspice reported an error.
+proc measure::read_log {folder deck extra} {
+    set path [file join $folder [file rootname $deck].log]
+    if {![file readable $path]} {
+        error "no log of $deck"
+    }
+    set channel [open $path r]
+    set output [read $channel]
+    close $channel
     set pattern {^\s*error|simulation interrupted|timestep too small}
     if {$extra ne ""} {
         append pattern |$extra

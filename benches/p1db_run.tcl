@@ -38,10 +38,13 @@ measure::report {
     # held tones 1.5 dB below and 0.5 dB above the trimmed staircase estimate
     # A held tone compresses from about as much as the staircase shows (ss_cold)
     # to 1.1 dB more (hot corners at high VDD), so the pair spans 2 dB.
+    # The 100 MHz staircase, a record without a limit, runs beside them.
     measure::compose_deck [file join $root benches p1db_held.sp] $root \
         [file join $folder held.sp] {*}$files \
         [list code $code low [format %.3f [expr {$fast - 1.5}]]]
-    measure::simulate $folder held.sp
+    measure::compose_deck [file join $root benches p1db_low.sp] $root \
+        [file join $folder low.sp] {*}$files [list code $code]
+    measure::simulate_parallel $folder {held.sp low.sp}
     set plan [measure::read_plan [file join $folder p1db_held_plan.txt] \
                   {frequency reference_start reference_stop low_stop high_stop window}]
     dict with plan {}
@@ -54,7 +57,12 @@ measure::report {
         lappend points [list $power [expr {$small - $held}]]
     }
 
+    set plan [measure::read_plan [file join $folder p1db_low_plan.txt] {frequency step settle steps}]
+    lassign [measure::stepped_compression [file join $folder p1db_low.dat] $plan 100MHz] \
+        gain_low p1db_low
+
     list gain_small_db $small p1db_in_dbm [measure::held_compression_point {*}$points] \
+         gain_small_100m_db $gain_low p1db_100m_staircase_dbm $p1db_low \
          trim_code $code p1db_staircase_dbm $fast \
          gain_small_code8_db [measure::printed $stair gain_small_code8_db] \
          p1db_in_code8_dbm [measure::printed $stair p1db_in_code8_dbm]

@@ -682,6 +682,71 @@ test printed-1 {a printed figure, a missing one and a garbled one} -body {
 
 # ---------------------------------------------------------------- results --
 
+# ------------------------------------------------------- parallel decks --
+
+# A stand-in ngspice on PATH echoes its deck, whose first line is the exit
+# status that it returns.
+proc fake_ngspice_folder {name} {
+    set folder [fresh_folder $name]
+    set bin [file join $folder bin]
+    file mkdir $bin
+    set channel [open [file join $bin ngspice] w]
+    puts $channel "#!/bin/sh\ntail -n +2 \"\$2\"\nexit \$(head -n 1 \"\$2\")"
+    close $channel
+    file attributes [file join $bin ngspice] -permissions 0755
+    return $folder
+}
+
+proc write_deck {folder name status text} {
+    set channel [open [file join $folder $name] w]
+    puts $channel $status
+    puts $channel $text
+    close $channel
+}
+
+proc with_fake_ngspice {folder body} {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $folder bin]:$saved
+    set status [catch {uplevel 1 $body} result]
+    set ::env(PATH) $saved
+    return -code $status $result
+}
+
+test parallel-1 {two decks, logs returned in the order given} -body {
+    set folder [fake_ngspice_folder parallel_order]
+    write_deck $folder b.sp 0 "value = 2"
+    write_deck $folder a.sp 0 "value = 1"
+    with_fake_ngspice $folder {
+        set outputs [measure::simulate_parallel $folder {b.sp a.sp}]
+    }
+    list [measure::printed [lindex $outputs 0] value] [measure::printed [lindex $outputs 1] value]
+} -result {2 1}
+
+test parallel-2 {an error line in the second log} -body {
+    set folder [fake_ngspice_folder parallel_error]
+    write_deck $folder a.sp 0 "value = 1"
+    write_deck $folder b.sp 0 "Error: no such vector"
+    with_fake_ngspice $folder {
+        catch {measure::simulate_parallel $folder {a.sp b.sp}} message
+    }
+    string match {b.sp: Error*} $message
+} -result 1
+
+test parallel-3 {a process that stops with a clean log} -body {
+    set folder [fake_ngspice_folder parallel_status]
+    write_deck $folder a.sp 1 "value = 1"
+    write_deck $folder b.sp 0 "value = 2"
+    with_fake_ngspice $folder {
+        catch {measure::simulate_parallel $folder {a.sp b.sp}} message
+    }
+    string match {ngspice stopped*} $message
+} -result 1
+
+test parallel-4 {no deck} -body {
+    catch {measure::simulate_parallel [temporaryDirectory] {}} message
+} -result 1
+
+
 set failed $::tcltest::numTests(Failed)
 file delete -force [temporaryDirectory]
 cleanupTests
