@@ -5,9 +5,10 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval model {
-    # Adjacent levels of the fit window must give cubic-equivalent IIP3
-    # figures within this many dB, and the repeated reference must agree
-    # with itself within this share of the smallest compression.
+    # Adjacent levels of the fit window should give cubic-equivalent IIP3
+    # figures within this many dB (the model_fit_spread row holds the same
+    # bound), and the repeated reference must agree with itself within this
+    # share of the smallest compression.
     variable agreement_db   0.25
     variable floor_share    0.05
 
@@ -155,11 +156,13 @@ proc model::staircase_levels {data frequency step window count} {
 # Cubic coefficient from the low-power end of a staircase. The first two
 # levels are the same small reference, and window names the levels of the
 # fit. Each level's compression against the reference gives its own a3 as
-# c = 3/4 * a3 * (x^2 - xref^2). Adjacent levels must agree, because a
-# cubic fitted where fifth-order compression has begun reads a lower IIP3
-# than the small-signal one, and the reference's repeat must agree with
-# itself far better than the smallest compression, or the fit fails. The
-# result is the least-squares a3 over the window with the per-level figures.
+# c = 3/4 * a3 * (x^2 - xref^2). A cubic fitted where fifth-order
+# compression has begun reads a lower IIP3 than the small-signal one, so
+# the largest IIP3 difference between adjacent levels is returned as
+# spread_db, with agreed set when it is within agreement_db. The reference's
+# repeat must agree with itself far better than the smallest compression,
+# or the fit fails. The result is the least-squares a3 over the window with
+# the per-level figures.
 proc model::fit_cubic {levels window} {
     variable agreement_db
     variable floor_share
@@ -223,18 +226,21 @@ proc model::fit_cubic {levels window} {
         error [format "the reference's repeat moves its gain by %.2g, not well below the\
                 smallest compression %.2g" $floor $smallest]
     }
+    set spread_db 0.0
+    set pair [list [lindex $estimates 0 0] [lindex $estimates 1 0]]
     for {set k 1} {$k < [llength $estimates]} {incr k} {
         lassign [lindex $estimates [expr {$k - 1}]] p0 c0 a0 i0
         lassign [lindex $estimates $k] p1 c1 a1 i1
         if {$a0 * $a1 < 0} {
             error [format "the cubic term changes sign between %.2f and %.2f dBm" $p0 $p1]
         }
-        if {abs($i1 - $i0) > $agreement_db} {
-            error [format "levels at %.2f and %.2f dBm disagree: IIP3 %.2f and %.2f dBm,\
-                    more than %.2f dB apart" $p0 $p1 $i0 $i1 $agreement_db]
+        if {abs($i1 - $i0) > $spread_db} {
+            set spread_db [expr {abs($i1 - $i0)}]
+            set pair [list $p0 $p1]
         }
     }
-    dict create a3 [expr {$top / $bottom}] floor $floor estimates $estimates
+    dict create a3 [expr {$top / $bottom}] floor $floor estimates $estimates \
+        spread_db $spread_db pair $pair agreed [expr {$spread_db <= $agreement_db}]
 }
 
 # ==========================================================================

@@ -86,19 +86,35 @@ measure::report {
             puts $line
             incr index
         }
-        # A refused code 8 fit leaves the untrimmed figures unmeasured and
-        # says so, but a refused fit at the trimmed code ends the run.
-        if {$stair_code != $code} {
-            if {[catch {model::fit_cubic $levels $fit_window} result]} {
-                puts "code  8  fit refused, no untrimmed IIP3: $result"
-                continue
+        # A code 8 fit that fails or whose levels disagree leaves the
+        # untrimmed figures unmeasured and says so. At the trimmed code a
+        # failed fit ends the run, but disagreeing levels only raise
+        # fit_spread_db, which its own row judges. The model then keeps the
+        # least-squares a3 of the whole window, which lies between the
+        # levels' own figures, so iip3_dbm is still printed beside the
+        # spread.
+        if {[catch {model::fit_cubic $levels $fit_window} result]} {
+            if {$stair_code == $code} {
+                error $result
             }
-            dict set cubic $stair_code $result
-        } else {
-            dict set cubic $stair_code [model::fit_cubic $levels $fit_window]
+            puts "code  8  fit refused, no untrimmed IIP3: $result"
+            continue
+        }
+        dict set cubic $stair_code $result
+        set spread [dict get $result spread_db]
+        puts [format "code %2d  fit spread %.3f dB between %.2f and %.2f dBm, bound %.2f dB" \
+                  $stair_code $spread {*}[dict get $result pair] $model::agreement_db]
+        if {![dict get $result agreed]} {
+            if {$stair_code == $code} {
+                puts [format "code %2d  levels disagree, the model takes the window's\
+                        least-squares a3" $stair_code]
+            }
+            if {$stair_code == 8} {
+                puts "code  8  fit refused, no untrimmed IIP3: levels disagree"
+            }
         }
         puts [format "code %2d  reference repeat moves the gain by %.2e" $stair_code \
-                  [dict get $cubic $stair_code floor]]
+                  [dict get $result floor]]
     }
 
     # model records
@@ -110,10 +126,13 @@ measure::report {
     set two_tone [model_iip3 $folder two_tone $parameters $code]
     set untrimmed_figures {}
     if {[dict exists $cubic 8]} {
-        set untrimmed [dict replace $parameters A3 [dict get $cubic 8 a3]]
-        set two_tone8 [model_iip3 $folder two_tone_code8 $untrimmed 8]
-        set untrimmed_figures [list iip3_code8_dbm [dict get $two_tone8 iip3_dbm] \
-                                   a3_code8_per_v2 [dict get $cubic 8 a3]]
+        lappend untrimmed_figures fit_spread_code8_db [dict get $cubic 8 spread_db]
+        if {[dict get $cubic 8 agreed]} {
+            set untrimmed [dict replace $parameters A3 [dict get $cubic 8 a3]]
+            set two_tone8 [model_iip3 $folder two_tone_code8 $untrimmed 8]
+            lappend untrimmed_figures iip3_code8_dbm [dict get $two_tone8 iip3_dbm] \
+                a3_code8_per_v2 [dict get $cubic 8 a3]
+        }
     }
 
     set amplitude [model::source_amplitude $small_dbm]
@@ -122,6 +141,7 @@ measure::report {
     set model_1g_db [expr {20 * log10([model::tone $samples $sample_s 1e9] / ($amplitude / 2))}]
 
     list iip3_dbm [dict get $two_tone iip3_dbm] \
+         fit_spread_db [dict get $cubic $code spread_db] \
          gain_err_1g_db [expr {abs($model_1g_db - $ac_1g_db)}] \
          trim_code $code \
          {*}$untrimmed_figures \

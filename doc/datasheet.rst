@@ -283,21 +283,26 @@ then two real poles, then the gain of the trim code::
 
 The model testbench fits the parameters at each corner: the gain and poles from an ac run of the
 transistors at the trimmed code and at code 8, and A3 from a staircase of 1 GHz tones from -37
-to -31 dBm, where the gain change is proportional to input power. The fit fails when adjacent
-levels give cubic-equivalent IIP3 figures more than 0.25 dB apart, so fifth-order compression
-cannot pass for a cubic term. The model's defaults are the tt fit. The table gives the fitted
-model's figures (model testbench of the same run).
+to -31 dBm, where the gain change is proportional to input power. Each level of that window
+gives its own cubic-equivalent IIP3, and the largest difference between adjacent levels is
+printed as the fit spread. The model_fit_spread row holds it to 0.25 dB at every corner, so
+fifth-order compression cannot pass for a cubic term. Above the bound the model still takes the
+least-squares cubic term of the window and its IIP3 is printed, and the row fails. A fit that
+cannot run ends the testbench with an error. The model's defaults are the tt fit. The table
+gives the fitted model's figures (model testbench of the same run). The spread column comes from
+runs of the model testbench alone at each corner (``signoff sim signoff/nyala_front.toml model
+--corner CORNER``, extracted core, 2026-12-24), which gave the same figures in the other columns.
 
 .. table:: Model figures
 
-   ========  ====  ========  =========  =========  ===========  =============  ==============
-   Corner    Code  GAIN_DB   POLE1_HZ   POLE2_HZ   A3 (1/V^2)   IIP3 (dBm)     IIP3, code 8
-   ========  ====  ========  =========  =========  ===========  =============  ==============
-   tt        8     21.93     0.868 G    2.57 G     -16.8        -4.08          -4.08
-   ss_hot    12    22.71     0.795 G    2.47 G     -62.9        -9.85          -6.61
-   ss_cold   12    23.37     0.772 G    2.49 G     -27.2        -6.20          -5.38
-   ff_cold   4     20.75     0.955 G    2.68 G     -12.6        -2.82          -2.48
-   ========  ====  ========  =========  =========  ===========  =============  ==============
+   ========  ====  ========  =========  =========  ===========  =============  ==============  ===========
+   Corner    Code  GAIN_DB   POLE1_HZ   POLE2_HZ   A3 (1/V^2)   IIP3 (dBm)     IIP3, code 8    Spread (dB)
+   ========  ====  ========  =========  =========  ===========  =============  ==============  ===========
+   tt        8     21.93     0.868 G    2.57 G     -16.8        -4.08          -4.08           0.05
+   ss_hot    12    22.71     0.795 G    2.47 G     -62.9        -9.85          -6.61           0.15
+   ss_cold   12    23.37     0.772 G    2.49 G     -27.2        -6.20          -5.38           0.06
+   ff_cold   4     20.75     0.955 G    2.68 G     -12.6        -2.82          -2.48           0.11
+   ========  ====  ========  =========  =========  ===========  =============  ==============  ===========
 
 The model is a memoryless cubic ahead of linear poles, so it shows the two third-order products
 alike. A two-tone run of the transistors at -35 dBm a tone (``make twotone`` of 2026-12-24,
@@ -317,8 +322,7 @@ Every row of the specification is met at the four sign-off corners. The stretch 
 3.5 dB at tt is not met (4.59 dB). At the hot crossings of the specification's ranges the noise
 figure reads 5.08 to 5.10 dB against 5 dB (noise testbench of the crossings configuration,
 2026-12-24, extracted), and those crossings have not been run again with the other rows.
-signoff/pending lists these, and the planted fault that the sign-off run refuses rather than
-fails.
+signoff/pending lists these.
 
 9. Layout
 =========

@@ -415,10 +415,35 @@ In the sign-off runs of 2026-12-23 and 2026-12-24 the planted fault that widens 
 replica was not counted as caught. With the core current rising with temperature, the faulted
 design trims to code 15 at the ss corners and compresses early, and the model testbench refused
 its fit there (-11.12 and -10.72 dBm from the levels at -37 and -34 dBm at ss_hot, -13.72 and
--14.05 dBm from -34 and -31 dBm at ss_cold). The refusal ends the testbench with an error, which
+-14.05 dBm from -34 and -31 dBm at ss_cold). The refusal ended the testbench with an error, which
 signoff does not count as a failed row, although every level's figure at ss_cold lies below the
--12 dBm limit. No fix was made, because the fit rule must not be loosened and the fault must not
-be changed to suit the check. The case stays in signoff/pending.
+-12 dBm limit.
+
+Fix: levels that disagree no longer end the testbench. It prints the largest IIP3 difference
+between adjacent fit levels at the trimmed code as fit_spread_db, which the model_fit_spread row
+of the project's own configuration holds to the fit's unchanged 0.25 dB bound, and the model
+keeps the least-squares cubic term of the window, so iip3_dbm is printed beside it. A fit that
+cannot run (a sign change of the cubic term, a level without compression, a reference that does
+not repeat, unreadable data) still ends the testbench with an error, and the code 8 figures are
+still left out when their levels disagree. A second fault entry on the same patch names the new
+row. The model testbench was run at one corner at a time (``signoff sim signoff/nyala_front.toml
+model --corner CORNER``, lna_core, lna_xcap and cm_sense extracted, 2026-12-24) on the design and
+on a copy with the patch applied and the netlists rebuilt. The table below gives its figures.
+
+.. table:: Model testbench with the planted wide filter replica
+
+   ========  ===================  ===================  ==================  ==================
+   Corner    Spread, design (dB)  Spread, fault (dB)   IIP3, design (dBm)  IIP3, fault (dBm)
+   ========  ===================  ===================  ==================  ==================
+   tt        0.05                 0.09                 -4.08               -5.92
+   ss_hot    0.15                 0.41                 -9.85               -10.92
+   ss_cold   0.06                 0.33                 -6.20               -14.14
+   ff_cold   0.11                 0.13                 -2.82               -2.15
+   ========  ===================  ===================  ==================  ==================
+
+The fault now fails the model_fit_spread row at ss_hot and ss_cold and the iip3 row at ss_cold,
+so both of its entries are caught in these runs. The whole sign-off run with its fault entries
+was not repeated.
 
 4.11 Filter testbench no longer stands for the macro's core rail
 -----------------------------------------------------------------

@@ -79,8 +79,9 @@ test cubic-2 {expansion keeps its sign} -body {
 } -result 1
 
 test cubic-3 {fifth-order compression makes adjacent levels disagree} -body {
-    model::fit_cubic [staircase 7.0 -20.0 -30000.0] {2 3 4 5 6}
-} -returnCodes error -match glob -result {*disagree*}
+    set fit [model::fit_cubic [staircase 7.0 -20.0 -30000.0] {2 3 4 5 6}]
+    list [expr {[dict get $fit spread_db] > $model::agreement_db}] [dict get $fit agreed]
+} -result {1 0}
 
 test cubic-4 {a weaker fifth order passes in the window} -body {
     near [dict get [model::fit_cubic [staircase 7.0 -20.0 -6000.0] {2 3 4}] a3] -20.0 1.0
@@ -99,6 +100,63 @@ test cubic-6 {a level without a gain is refused} -body {
 test cubic-7 {a window beyond the staircase is refused} -body {
     model::fit_cubic [staircase 7.0 -20.0 0.0] {2 3 9}
 } -returnCodes error -match glob -result {*no level 9*}
+
+# -------------------------------------------------------------- fit spread --
+
+# The level files hold the -50 dBm reference twice, then levels at -37, -34
+# and -31 dBm whose gains give cubic-equivalent IIP3 figures chosen in
+# advance: -10.00, -10.40, -10.50 dBm (first), -10.00, -10.10, -9.70 dBm
+# (second) and -10.00, -10.25, -10.10 dBm (bound).
+proc read_levels {name} {
+    set table [measure::read_table [file join $::cases $name] {power x gain}]
+    set levels {}
+    foreach power [dict get $table power] x [dict get $table x] gain [dict get $table gain] {
+        lappend levels [list $power $x $gain]
+    }
+    return $levels
+}
+
+test spread-1 {the larger step falling, between the first pair} -body {
+    set fit [model::fit_cubic [read_levels model_levels_first.dat] {2 3 4}]
+    list [near [dict get $fit spread_db] 0.40 1e-6] [dict get $fit pair] [dict get $fit agreed]
+} -result {1 {-37.000 -34.000} 0}
+
+test spread-2 {the larger step rising, between the second pair} -body {
+    set fit [model::fit_cubic [read_levels model_levels_second.dat] {2 3 4}]
+    list [near [dict get $fit spread_db] 0.40 1e-6] [dict get $fit pair] [dict get $fit agreed]
+} -result {1 {-34.000 -31.000} 0}
+
+# The least-squares a3 weighs the upper levels most, so its IIP3 lies near
+# the -31 dBm level's figure.
+test spread-3 {levels that disagree still give the window's least-squares IIP3} -body {
+    set fit [model::fit_cubic [read_levels model_levels_first.dat] {2 3 4}]
+    near [model::cubic_iip3_dbm [dict get $fit a3]] -10.46 0.01
+} -result 1
+
+test spread-4 {a spread at the bound is agreed} -body {
+    set fit [model::fit_cubic [read_levels model_levels_bound.dat] {2 3 4}]
+    list [format %.6g [dict get $fit spread_db]] [dict get $fit agreed]
+} -result {0.25 1}
+
+test spread-5 {a garbled level file fails} -body {
+    read_levels model_levels_garbled.dat
+} -returnCodes error -match glob -result {*not a number*}
+
+test spread-6 {a missing staircase record fails} -body {
+    measure::read_table [file join $cases no_such_file.dat] {time vod vs}
+} -returnCodes error -match glob -result {no data file*}
+
+test spread-7 {a sign change of the cubic term still fails} -body {
+    set levels [read_levels model_levels_first.dat]
+    lset levels 3 2 [expr {2 * 7.0 - [lindex $levels 3 2]}]
+    model::fit_cubic $levels {2 3 4}
+} -returnCodes error -match glob -result {*changes sign*}
+
+test spread-8 {a level with no compression still fails} -body {
+    set levels [read_levels model_levels_first.dat]
+    lset levels 4 2 7.0
+    model::fit_cubic $levels {2 3 4}
+} -returnCodes error -match glob -result {*no compression*}
 
 # ------------------------------------------------------------------ poles --
 
