@@ -80,6 +80,11 @@ Every figure of section 4 holds over the conditions below.
    Load                       1 kohm, 200 fF   per side, rppd and cap_cmim
    =========================  ===============  ===========================================
 
+VDDC is internal. It sits 52 to 73 mV above VDD and is highest, 1.319 V, at ff_cold, with 1.313 V
+at 1.26 V and 85 C (filter testbench at ff_cold and at the lo33_hi12_hot crossing, 2026-12-24,
+extracted core). The kit's model library for the low-voltage MOS rates sg13_lv_nmos and
+sg13_lv_pmos at 1.5 V drain to source. Every node tied to VDD33 sits behind an sg13_hv device.
+
 The corners below are those of the sign-off configuration. Resistors and capacitors take the
 kit's worst-case corner at ss_hot and ss_cold and its best-case corner at ff_cold.
 

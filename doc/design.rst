@@ -230,12 +230,12 @@ of cg_replica between SERVO and FOLLOWER with the same probe and gives 66.3, 70.
 6. Bias and supply
 ==================
 
-The figures below come from the dac and filter testbenches (schematic, ``signoff sim
-signoff/nyala_front.toml dac filter --samples 0 --schematic``). The filter testbench loads VDDC
-with 1.55 kohm, which draws the core's current at 27 C but not its rise with temperature, and it
-sets fixed codes for the IREF ends (13 at 8.5 uA, 4 at 11.5 uA), which no longer are the trimmed
-codes since IREF sets only 30 % of the unit. Its VDDC figures therefore stand for the block and
-not the macro. The op testbench of section 1 gives VDDC in the macro.
+The figures below come from the dac and filter testbenches (``signoff sim
+signoff/nyala_front.toml dac --samples 0 --schematic`` and ``signoff sim
+signoff/nyala_front.toml filter --corner C``, 2026-12-24). The filter testbench loads VDDC with
+lna_core and lna_xcap, extracted, biased by cg_replica and trim_dac from their schematics, and
+trims the code at 27 C as the macro does, so its rail current carries the temperature term. It
+trims again at each end of the IREF range. Its VDDC figures stand for the macro.
 
 .. table:: Bias and supply figures
 
@@ -246,14 +246,26 @@ not the macro. The op testbench of section 1 gives VDDC in the macro.
    IBR at code 0 (uA)              18.52     13.94     19.37     16.83
    IBR at code 8 (uA)              25.21     19.01     26.33     22.93
    IBR at code 15 (uA)             31.04     23.43     32.39     28.27
-   Filter RC corner (kHz)          29.6      18.5      24.4      37.5
-   VDD33 to VDDC rejection (dB)    59.6      55.1      42.5      60.7
+   Trimmed code                    8         12        12        4
+   Core rail current (uA)          774       647       906       611
+   VDDC (V)                        1.273     1.200     1.211     1.319
+   VDDC less VDD (mV)              72.6      59.5      71.4      59.1
+   Same, IREF 8.5 uA (mV)          73.2      59.5      71.6      59.9
+   Same, IREF 11.5 uA (mV)         72.8      59.3      71.4      59.1
+   Filter RC corner (kHz)          29.6      18.5      24.4      37.6
+   VDD33 to VDDC rejection (dB)    55.1      52.9      39.2      53.7
+   VDDC settling, rails ramped     38.0      55.5      43.2      31.9
+   from zero (us)
    Core rail over ITEST            11.00     11.00     11.00     11.00
    ==============================  ========  ========  ========  ========
 
-In the macro, with the trimmed code, VDDC stays within 0.7 mV of its value at 10 uA at both ends
-of the IREF range on tt, ss and ff dice (op testbench of the crossings configuration, corners
-iref_low, iref_high, ss_iref_low and ff_iref_high). The filter replica takes its current from a
+The rejection from VDD33 to VDDC is that of the rail alone, least from 1 to 500 MHz. The macro's
+differential output rejects VDD33 by more than 73 dB (section 4 of the datasheet), because the
+core's two halves take the rail's ripple as common mode.
+
+VDDC moves by less than 1 mV between the ends of the IREF range on tt, ss and ff dice once the
+code is trimmed again, in the filter testbench above and in the op testbench of the crossings
+configuration (corners iref_low, iref_high, ss_iref_low and ff_iref_high). The filter replica takes its current from a
 third hv PMOS on the trim mirror's gate, so its density follows the trimmed core current and its
 temperature slope.
 

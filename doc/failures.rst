@@ -454,5 +454,8 @@ ss_hot, and 80 and 53 mV at tt for the two IREF ends, while the macro holds 59 t
 corners and moves by under 1 mV at the IREF ends (op testbench). Cause: the testbench loads VDDC
 with a fixed 1.55 kohm, which does not follow the core current's temperature slope, and sets
 codes 13 and 4 for the IREF ends, which are no longer the trimmed codes now that IREF sets only
-30 % of the DAC unit. No fix was made to the testbench. Its VDDC figures are marked in
-doc/design.rst section 6 as those of the block, and the op testbench gives the macro's.
+30 % of the DAC unit. Fix: the testbench now loads VDDC with the extracted core, biased
+by cg_replica and trim_dac, and runs the trim search at 27 C, then again at 8.5 and 11.5 uA. It
+reads VDDC 59 to 73 mV above VDD at the four corners and moves by under 1 mV at the IREF ends
+(``signoff sim signoff/nyala_front.toml filter --corner C``, 2026-12-24, doc/design.rst section
+6), in line with the op testbench.
