@@ -17,8 +17,9 @@ into the replica, a 1/8 copy of one core half with R1 included that runs from VD
 amplifier drives VB1 through a PMOS follower until the copy carries 15/8 of that current, so M1R
 sits near the core's Vds and each half carries 0.35 mA. The servo loop's phase margin is 61.9 deg
 worst (replica testbench, ff_cold). The operating point below was printed by the op testbench
-(``signoff sim signoff/nyala_front.toml op --samples 0 --schematic``), at the code that each
-corner's trim picked.
+(``signoff sim signoff/nyala_front.toml op --corner tt,ss_hot,ss_cold,ff_cold --samples 0
+--schematic``) on the core of 64 um M1 and 900 ohm R1, at the code that each corner's trim
+picked.
 
 .. table:: Core operating point, schematic
 
@@ -26,23 +27,24 @@ corner's trim picked.
    Quantity                   tt        ss_hot    ss_cold   ff_cold   Note
    =========================  ========  ========  ========  ========  ==========================
    Trim code                  8         12        12        4
-   VDDC (V)                   1.273     1.212     1.200     1.319     core rail
-   VDDC less VDD (mV)         73        72        60        59
+   VDDC (V)                   1.273     1.212     1.200     1.320     core rail
+   VDDC less VDD (mV)         73        72        60        60
    Input node X (V)           0.472     0.517     0.569     0.435     source of M2
-   T node (V)                 0.231     0.298     0.210     0.164     RT drop
-   Core output (V)            0.908     0.739     0.868     1.060     below VDDC by the R1 drop
-   VB1 (V)                    1.003     1.107     1.202     0.920     servo output
-   gm1, gmb1 (mS)             6.29,     6.85,     6.28,     5.73,
-                              0.58      0.67      0.55      0.51
-   gm2 (mS)                   6.45      6.55      6.94      6.20
-   T over X, 100 MHz          5.17      5.55      6.07      4.63      AC ratio, B - 1
+   T node (V)                 0.230     0.298     0.209     0.164     RT drop
+   Core output (V)            0.928     0.765     0.887     1.075     below VDDC by the R1 drop
+   VB1 (V)                    1.027     1.132     1.222     0.942     servo output
+   gm1, gmb1 (mS)             5.56,     6.08,     5.53,     4.99,
+                              0.52      0.59      0.49      0.45
+   gm2 (mS)                   6.44      6.55      6.91      6.19
+   T over X, 100 MHz          5.17      5.55      6.07      4.62      AC ratio, B - 1
    VDD33 current (mA)         0.84      0.98      0.70      0.66      core, replica, filter, bias
    =========================  ========  ========  ========  ========  ==========================
 
 VDDC sits above VDD because the filter replica is narrower than the pass devices' density would
-give. At ss_hot the core current is 15 % above its 27 C value, so the core output sits 0.47 V
-below VDDC and M1 keeps 0.22 V of Vds, which is what limits the compression point there
-(doc/failures.rst 1.7). After trim the ss corners carry the typical current, and the extra rail
+give. At ss_hot the core current is 15 % above its 27 C value, so the core output sits 0.45 V
+below VDDC and M1 keeps 0.25 V of Vds, which is what limits the compression point there
+(doc/failures.rst 1.7). The narrower M1 of this revision needs about 25 mV more Vgs, which VB1
+carries, and its gm1 is 11 % lower at the same current. After trim the ss corners carry the typical current, and the extra rail
 keeps M1 saturated at the compression drive at ss_cold (doc/failures.rst, section 1.5).
 
 2. Trim
@@ -86,26 +88,28 @@ ss_iref_low), so the upper end of the range has little to spare.
 =================
 
 The table gives each term's share of the output noise power at 1 GHz, from the .noise
-contributions of the noise testbench on the schematic netlists (``signoff sim
-signoff/nyala_front.toml noise --corner tt,ss_hot --samples 0 --schematic``, benches/noise.tcl),
-where the noise figure is 4.43 dB at tt and 4.70 dB at ss_hot. The extracted core renumbers its
-devices, so its terms cannot be grouped by name. It gives 4.59 dB at tt and 4.86 dB at ss_hot.
+contributions of the noise testbench on the schematic netlists with M1 at 64 um and R1 at
+900 ohm (``signoff sim signoff/nyala_front.toml noise --corner tt,ss_hot --samples 0
+--schematic``, benches/noise.tcl), where the noise figure is 4.44 dB at tt and 4.68 dB at ss_hot.
+The extracted core renumbers its devices, so its terms cannot be grouped by name. It gives
+4.58 dB at tt and 4.82 dB at ss_hot in the frontier run (doc/frontier.rst).
 
 .. table:: Output noise terms at 1 GHz, schematic
 
    =====================================  ========  ========
    Term (both halves)                     tt        ss_hot
    =====================================  ========  ========
-   M2, PMOS booster                       35.3 %    39.3 %
-   RT                                     23.5 %    22.8 %
-   M1, common gate                        15.3 %    13.3 %
-   R1 load                                11.0 %    9.4 %
-   Buffer current sources M3, M4          7.5 %     7.7 %
-   Everything else                        7.4 %     7.5 %
+   M2, PMOS booster                       35.5 %    40.0 %
+   RT                                     23.6 %    23.0 %
+   M1, common gate                        15.3 %    13.1 %
+   R1 load                                12.4 %    10.6 %
+   Buffer current sources M3, M4          6.7 %     6.7 %
+   Everything else                        6.5 %     6.7 %
    =====================================  ========  ========
 
 The nf row is met at every locked corner, 4.86 dB worst at ss_hot with trim code 12 (5.10 dB at
-code 8). The hold of gm over temperature, the wider buffer current sources and the larger CAC
+code 8) in the sign-off run of the core as first drawn, and 4.82 dB at ss_hot in the frontier run
+of the core as drawn now (tt and ss_hot only). The hold of gm over temperature, the wider buffer current sources and the larger CAC
 closed it (doc/failures.rst 1.3). The aim of 4.85 dB at ss_hot was missed by 0.01 dB.
 
 The smaller levers of the plan were weighed on a copy of the ss_hot run folder of the noise
@@ -207,18 +211,105 @@ stand-in for the core output, schematic, ``signoff sim signoff/nyala_front.toml 
    Buffer gain at 1 GHz                 -2.35 dB
    Buffer gain at 1.5 GHz               -3.41 dB
    Buffer load on one core output       92.9 fF
-   Core cell's own capacitance at COP   121.8 fF
    Output common mode, VREF             0.854 V, 0.857 V
    Buffer supply current                4.27 mA
    HD3 at 0.30 V peak differential      -42.4 dBc
    ===================================  ==========
 
-One core output therefore carries about 215 fF, against the plan's target of 50 fF. With R1 of
-950 ohm that puts a pole near 0.8 GHz, so the gain falls from 21.9 dB at 54 MHz to 14.7 dB at
-1.5 GHz at tt. The gain row holds with 3.2 dB to spare at ff_cold. Over the four corners the
-buffer's HD3 lies between -39.7 dBc (ss_hot) and -46.0 dBc (ff_cold) and its load on a core output
-between 91.9 and 94.0 fF. The cell's own share is M1's
-and M2's drain and overlap, R1 and 19.6 fF of wiring. The inter-cell routes are not drawn yet.
+Over the four corners the buffer's HD3 lies between -39.7 dBc (ss_hot) and -46.0 dBc (ff_cold)
+and its load on a core output between 91.9 and 94.0 fF.
+
+R1 meets the whole capacitance of the core output, so that capacitance sets the gain's tilt
+over the band. The table gives it term by term at ss_hot, code 12, for the core as first drawn
+(M1 96 um, R1 950 ohm) and as drawn now (M1 64 um, R1 900 ohm). Each column was printed by
+``tclsh tools/outcap.tcl DIR/spec/ac/ss_hot`` on the run folder of ``signoff sim
+signoff/nyala_front.toml ac --corner ss_hot --samples 0 --out DIR``, with ``--schematic`` for
+the schematic columns. M1's terms are the operating-point capacitances of its fingers with their
+gate and source taken as ground. The path through C1 is C1 times one less the ratio of the
+follower gate's swing to the core output's, so it holds the followers, C3 and the bias
+resistor. The wiring is the extracted capacitance from COP to every other net, with the coupling
+to CON counted twice. The total is read from a differential test current into COP and CON at
+500 MHz with the source off. The rest is the total less the listed terms, which is R1's own
+capacitance (about 1 fF by the kit's area and fringe terms) and the coupling through M1's gate
+and source to the input network.
+
+.. table:: Capacitance on one core output at ss_hot, 500 MHz
+
+   ==========================  ==========  ==========  ==========  ==========
+   Term                        96 um       96 um       64 um       64 um
+                               schematic   extracted   schematic   extracted
+   ==========================  ==========  ==========  ==========  ==========
+   M1 gate-drain overlap       39.3 fF     46.1 fF     26.3 fF     30.7 fF
+   M1 drain junction           18.9 fF     18.8 fF     12.5 fF     12.5 fF
+   M1 channel, drain           0.4 fF      0.2 fF      0.3 fF      0.2 fF
+   Through C1 to the buffer    90.1 fF     90.1 fF     90.1 fF     90.1 fF
+   Wiring in lna_core          none        20.2 fF     none        16.4 fF
+   Rest                        80.2 fF     89.7 fF     55.6 fF     63.2 fF
+   Total                       228.8 fF    265.1 fF    184.8 fF    213.1 fF
+   ==========================  ==========  ==========  ==========  ==========
+
+The narrower M1 took 52 fF off each drawn output, a fifth of the total, through its overlap and
+junction, the shorter COP bus and its smaller coupling to the input network. The path through
+C1 is the largest single term, but a narrower follower or a smaller C1 costs more noise than the
+lighter output gives back (doc/failures.rst 1.8).
+
+The levers were first measured one at a time on copies of the ss_hot run folders of the noise
+and ac testbenches (extracted core as first drawn, trim code 12 held, ``ngspice -b run.sp``).
+M1 was narrowed by leaving fingers out of the extracted netlist, with M1R scaled in the replica.
+The compression point is the staircase's. The table gives the figures.
+
+.. table:: Core output levers at ss_hot, code 12 held, extracted
+
+   ======================================  ======  =========  =========  =========  ==========
+   Change                                  NF at   Gain at    Gain at    S11        P1dB,
+                                           1 GHz   54 MHz     1.5 GHz    worst      staircase
+   ======================================  ======  =========  =========  =========  ==========
+   none                                    4.86    22.68      14.80      -14.01     -20.88
+   R1 950 to 900 ohm                       4.89    22.44      14.78      -14.17
+   R1 950 to 855 ohm                       4.92    22.17      14.73      -14.18
+   Followers 168 to 140 um                 4.87    22.65      14.96      -14.29
+   Followers 168 to 112 um                 4.89    22.59      15.08      -14.63
+   Followers 168 to 84 um                  4.94    22.48      15.10      -15.03
+   C1 and C2 2 to 1 pF                     4.92    22.34      14.48      -14.13
+   C1 and C2 2 to 4 pF                     4.84    22.86      14.97      -13.94
+   10 fF of wiring off each output         4.85    22.68      15.04      -14.20
+   20 fF of wiring off each output         4.83    22.69      15.28      -14.41
+   M1 96 to 64 um                          4.80    22.76      16.03      -14.49     -22.14
+   M1 96 to 64 um, R1 to 855 ohm           4.85    22.25      15.94      -13.96     -20.52
+   M1 96 to 48 um, R1 to 805 ohm           4.89    21.86      16.43      -13.63
+   ======================================  ======  =========  =========  =========  ==========
+
+Gains are in dB, S11 in dB and P1dB in dBm. R1 at 855 ohm moved S11 at ss_cold from -12.49 to
+-11.89 dB, and with M1 at 64 um to -11.86 dB, so R1 went no lower than 900 ohm. On the schematic
+netlists the noise figure at 1 GHz was 4.70 dB with M1 at 96 um, 4.67 at 80 um, 4.66 at 64 um,
+4.67 at 48 um and 4.75 at 32 um, so 64 um sits at the minimum, and the noise figure at 1.5 GHz
+fell from 5.36 to 5.21 dB.
+
+The point was then chosen by ``make frontier`` (doc/frontier.rst), which runs every bench trimmed
+on the extracted drawn cells, with the held-tone compression point. The table below repeats the
+chosen point's figures against the core as first drawn.
+
+.. table:: Chosen point against the core as first drawn, frontier run, extracted
+
+   ===============================  ==============  ==============  ============
+   Figure                           96 um, 950 ohm  64 um, 900 ohm  Aim
+   ===============================  ==============  ==============  ============
+   NF at 1 GHz, ss_hot              4.86 dB         4.82 dB         4.75 dB
+   NF at 1 GHz, ss_bcs_hot          5.08 dB         5.07 dB         4.95 dB
+   NF at 1.5 GHz, tt                5.44 dB         5.30 dB         5.5 dB
+   Gain at 1.7 GHz, ss_hot          13.61 dB        14.86 dB        12 dB
+   Tilt, ss_hot                     7.88 dB         6.52 dB         6 dB
+   Tilt, ss_cold                    8.06 dB         6.64 dB         6 dB
+   S11 worst to 1.7 GHz, ss_hot     -13.71 dB       -14.44 dB       -12 dB
+   S11 worst to 1.7 GHz, ss_cold    -12.49 dB       -12.10 dB       -12 dB
+   P1dB at 1 GHz, held, ss_hot      -20.98 dBm      -21.42 dBm      -21.5 dBm
+   P1dB at 1 GHz, held, ss_cold     -19.43 dBm      -20.00 dBm      -21.5 dBm
+   ===============================  ==============  ==============  ============
+
+The chosen point meets the aims on NF at 1.5 GHz, gain, S11 and compression, and misses those on
+NF at 1 GHz and on tilt. The 100 fF that the plan's what-if runs took off each output is not in
+the core cell alone. M1 gives about 50 fF before its own gm loss outweighs the lighter output,
+and the rest sits in the path through C1 and in M1's coupling to the input network.
 
 The common-mode loop senses OUTP and OUTN, compares the average with VREF in cm_ota and drives
 the follower gates through an NMOS level shifter and rhigh resistors. The cmloop testbench
@@ -281,7 +372,7 @@ The table gives the figures of ``signoff run`` on each.
    ==========  ==========  ==============  ===========================================
    Cell        Area        Wiring          Matching
    ==========  ==========  ==============  ===========================================
-   lna_core    3388 um2    238.9 fF        cross-coupled quad, each half two columns
+   lna_core    3388 um2    226.8 fF        cross-coupled quad, each half two columns
                                            on one centroid and mirror images of the
                                            other half's, dummy fingers at each row end,
                                            R1 between dummies
@@ -291,9 +382,12 @@ The table gives the figures of ``signoff run`` on each.
                                            interleaved with dummies
    ==========  ==========  ==============  ===========================================
 
-The extracted wiring of lna_core's pairs, printed by ``make pair-caps``, is 19.6 fF at COP,
-29.8 fF at TP, 16.4 fF at G1P, 23.8 fF at G2P and 46.6 fF at INP, and each N net lies within 1.8 %
-of its P partner. The pictures are in doc/img, made from the GDS by ``make pictures``.
+The extracted wiring of lna_core's pairs, printed by ``make pair-caps`` on the core as drawn
+now (M1 rows of 16 fingers, R1 stripes of 6.65 um), is 15.8 fF at COP, 29.8 fF at TP, 13.6 fF
+at G1P, 23.8 fF at G2P and 43.6 fF at INP, and each N net lies within 2.1 % of its P partner.
+``signoff run signoff/lna_core.toml`` passes DRC, LVS, extraction, the core row (18.55 dB worst,
+ss_hot) and its planted layout fault on it. The lna_core wiring total above is the sum of the
+extracted capacitances of that layout. The pictures are in doc/img, made from the GDS by ``make pictures``.
 
 8. Trim register
 ================

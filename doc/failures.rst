@@ -122,6 +122,36 @@ about 30 mV below the core's Vds, so the trim target was printed again (70.395 u
 off run of 2026-12-24 P1dB is -20.98 dBm at ss_hot and -19.43 dBm at ss_cold, and IIP3 from the
 model -9.85 dBm at ss_hot. VDDC reaches 1.319 V at ff_cold.
 
+1.8 Lighter core output from the buffer side
+--------------------------------------------
+
+The followers' gates and the coupling capacitors were the first candidates for taking
+capacitance off the core output, because the followers load each output with about 80 fF
+through C1 and C2. Measured on copies of the ss_hot run folders of the noise and ac testbenches
+(extracted core, code 12 held, one change at a time, ``ngspice -b run.sp``), none of them lowered
+the noise figure. Followers of 112 um and 84 um, in place of 168 um at the same current, raised it
+from 4.86 to 4.89 and 4.94 dB while the gain at 1.5 GHz rose by only 0.3 dB. Cause: a narrower
+follower has less gm at the same current, so the output load and the current sources' noise
+weigh more, and its input capacitance is mostly bootstrapped already. Coupling capacitors of
+1 pF gave 4.92 dB, through the divider with the follower's input. Capacitors of 4 pF gave 4.84 dB
+with C3 and C4 held at 10 fF, but 4.86 dB with them scaled with the plate area, and 8 pF gave
+4.88 dB. Fix: the buffer side was left as built and the core's own M1 was narrowed (section 1.9).
+
+1.9 Noise and tilt aims with a lighter core output
+---------------------------------------------------
+
+The plan aimed at 4.75 dB at ss_hot, 4.95 dB at the hot crossings and a tilt of at most 6 dB, from
+what-if runs that took 100 fF off each core output as a negative capacitor. The core cell alone
+gives about 50 fF. M1 narrowed from 96 to 64 um takes 52 fF off each drawn output, but its gm1
+falls by 11 % at the same current, so the noise figure at 1 GHz gains only 0.04 dB on the
+schematic and M1 narrower than 48 um loses again (4.75 dB at 32 um). The lighter output also
+spends 1.3 dB of the compression point at ss_hot, which R1 at 900 ohm gives back. Measured in the
+frontier run (doc/frontier.rst, extracted, trimmed): NF at 1 GHz 4.82 dB at ss_hot and 5.07 dB
+at ss_bcs_hot, tilt 6.52 dB at ss_hot and 6.64 dB at ss_cold. R1 lower still would cut the tilt
+but costs noise and S11 at ss_cold (-11.89 dB at 855 ohm). Not fixed. The remaining capacitance
+sits in the path through C1 and in M1's coupling to the input network (doc/design.rst, section
+5), which the core cell cannot remove.
+
 2. Output side
 ==============
 

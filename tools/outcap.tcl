@@ -82,7 +82,8 @@ proc outcap::m1_fingers {text} {
 
 # The run's deck with its analyses replaced: the code it trimmed to, the
 # operating point with M1's capacitances summed over its fingers, then a
-# differential test current into COP and CON with the source off.
+# differential test current into COP and CON with the source off. C1's value
+# is carried as a variable, because the ac plot cannot see the op plot.
 proc outcap::control {fingers code frequency} {
     set lines {.control op {let rail = v(vdd)}}
     foreach bit {3 2 1 0} {
@@ -97,13 +98,13 @@ proc outcap::control {fingers code frequency} {
         }
         lappend lines "let $name = 1e15*([join $terms +])" "echo \"$name = \$&$name\""
     }
-    lappend lines {let c1 = 1e15*@c.xdut.xloop.xbuf.xc1.c1[capacitance]} {echo "c1 = $&c1"} \
+    lappend lines {let c1 = 1e15*@c.xdut.xloop.xbuf.xc1.c1[capacitance]} {echo "c1 = $&c1"} {set c1_value = "$&c1"} \
         {alter vs acmag = 0} \
         "ac lin 1 $frequency $frequency" \
         {let vout = v(xdut.xloop.cop) - v(xdut.xloop.con)} \
         {let ratio = (v(xdut.xloop.xbuf.gp) - v(xdut.xloop.xbuf.gn))/vout} \
         {let total = real(1e15*imag(2/vout)/(2*pi*frequency))} \
-        {let follower = real(c1*real(1 - ratio))} \
+        {let follower = real($c1_value*real(1 - ratio))} \
         {echo "total = $&total"} {echo "follower = $&follower"} .endc .end
     return [join $lines \n]
 }
@@ -131,7 +132,22 @@ proc outcap::compose {folder code} {
 # Main
 # ==========================================================================
 
+# The PSP models load from OSDI through the start-up file of the run, which
+# signoff keeps in the spice folder of the run's top.
+proc outcap::startup_file {folder} {
+    set path [file normalize $folder]
+    while {$path ne [file dirname $path]} {
+        set init [file join $path spice .spiceinit]
+        if {[file readable $init]} {
+            return $init
+        }
+        set path [file dirname $path]
+    }
+    error "no spice/.spiceinit above $folder"
+}
+
 proc outcap::main {folder} {
+    file copy -force [startup_file $folder] [file join $folder .spiceinit]
     set code [measure::printed [read_text [file join $folder run.log]] trim_code]
     compose $folder $code
     set output [measure::simulate $folder outcap.sp]
