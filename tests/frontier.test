@@ -59,7 +59,7 @@ test table-1 {known rows, one of them failed} -body {
             tilt_ss_cold failed s11_ss_hot failed s11_ss_cold failed \
             p1db_ss_hot failed p1db_ss_cold failed]]
     set path [file join [temporaryDirectory] frontier.rst]
-    frontier::write_table $path $rows 52.4
+    frontier::write_table $path $rows 52.4 0
     set lines [split [string trimright [frontier::read_text $path]] \n]
     expr {[join [lrange $lines end-5 end] \n] eq [string trimright [case_text frontier_table.txt]]}
 } -result 1
