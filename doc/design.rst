@@ -137,8 +137,11 @@ it spends S11 margin at both ends. Its effect on P1dB was not run.
 The noise testbench was also run at the hot crossings and at the ends of the IREF range on
 corners of the crossings configuration (``signoff sim crossings/crossings.toml noise ac --corner
 ss_bcs_hot,ff_wcs_hot,lo33_hi12_hot,hi33_lo12_hot,ss_iref_low,ff_iref_high --samples 0``,
-extracted). The table gives the figures. The hot crossings still miss 5 dB and stand in
-signoff/pending.
+extracted). The table gives the figures of the core as first drawn. The hot crossings still miss
+5 dB and stand in signoff/pending. On the core as drawn now (``signoff sim crossings/crossings.toml
+noise --corner ss_bcs_hot,ff_wcs_hot,lo33_hi12_hot,hi33_lo12_hot --samples 0``, extracted) they
+give 5.06 dB at ss_bcs_hot, 5.09 dB at ff_wcs_hot and 5.08 dB at lo33_hi12_hot and hi33_lo12_hot.
+The IREF ends and S11 at the crossings were not run again.
 
 .. table:: Noise figure and S11 at crossings, extracted
 
@@ -158,23 +161,27 @@ signoff/pending.
 
 The p1db testbench finds the compression point on a staircase of 8 ns levels, then holds a
 tone 1.5 dB below it for 2 us and 0.5 dB above it for 0.5 us, and interpolates. The held figure
-is the row. The code 8 figure is the staircase's.
+is the row. The code 8 figure is the staircase's. The table gives the core as drawn now (M1
+64 um, R1 900 ohm). The tt and ff_cold rows come from ``signoff sim signoff/nyala_front.toml
+p1db --corner tt`` and ``--corner ff_cold`` with ``--samples 0``, and the ss_hot and ss_cold
+rows from the frontier run (doc/frontier.rst), both on the extracted drawn cells.
 
 .. table:: Input 1 dB compression point, extracted
 
    ========  ===========  ============  =============  ====
    Corner    Held, trim   Staircase     Code 8         Code
    ========  ===========  ============  =============  ====
-   tt        -16.73 dBm   -15.72 dBm    -15.72 dBm     8
-   ss_hot    -20.98 dBm   -20.88 dBm    -18.77 dBm     12
-   ss_cold   -19.43 dBm   -19.16 dBm    -18.08 dBm     12
-   ff_cold   -15.04 dBm   -13.53 dBm    -14.00 dBm     4
+   tt        -17.26 dBm   -16.27 dBm    -16.27 dBm     8
+   ss_hot    -21.42 dBm   -21.26 dBm    -19.31 dBm     12
+   ss_cold   -20.00 dBm   -19.66 dBm    -18.55 dBm     12
+   ff_cold   -15.02 dBm   -13.69 dBm    -14.40 dBm     4
    ========  ===========  ============  =============  ====
 
 The core current that holds gm at ss_hot also takes room under R1, so ss_hot is the worst corner.
-It holds 1.02 dB above the limit with VDDC raised by the narrower filter replica, against 0.39 dB
-before (doc/failures.rst 1.7), and ss_cold gained 1.7 dB against the flat bias (-21.09 dBm held).
-The model's IIP3 follows it, -9.85 dBm at ss_hot.
+It holds 0.58 dB above the limit. The lighter core output keeps more gain at 1 GHz, which costs
+compression, and R1 at 900 ohm gives M1 back most of that room (section 5). The core as first
+drawn held -20.98 dBm at ss_hot and -19.43 dBm at ss_cold. The 100 MHz staircase gives -19.10 dBm
+at tt and -17.47 dBm at ff_cold. The model's IIP3 (-9.85 dBm at ss_hot) was not run again.
 
 The rejection rows run 16 mismatch samples at every corner, each trimmed on its own. The table
 gives the worst sample of each corner and the output offset over the samples.
@@ -190,7 +197,10 @@ gives the worst sample of each corner and the output offset over the samples.
    ff_cold   76.1 dB       47.3 dB       -5.2 to +7.0 mV
    ========  ============  ============  ====================
 
-A run of 100 samples at ss_hot outside CI (``signoff sim signoff/nyala_front.toml psrr --corner
+On the core as drawn now, ``signoff sim signoff/nyala_front.toml psrr --corner ss_hot --samples
+16`` (extracted) gives 48.6 dB from VDD and 76.8 dB from VDD33 worst of 16, against 46.2 and
+73.1 dB in the table, which was not run again at the other corners. A run of 100 samples at
+ss_hot outside CI (``signoff sim signoff/nyala_front.toml psrr --corner
 ss_hot --samples 100``, extracted) gave 45.5 dB from VDD at 500 MHz on sample 85, and 71.8 dB
 from VDD33 at 8.3 MHz on sample 97. It was made before the buffer current sources were widened
 and the temperature term was added, and was not repeated.
@@ -310,6 +320,13 @@ The chosen point meets the aims on NF at 1.5 GHz, gain, S11 and compression, and
 NF at 1 GHz and on tilt. The 100 fF that the plan's what-if runs took off each output is not in
 the core cell alone. M1 gives about 50 fF before its own gm loss outweighs the lighter output,
 and the rest sits in the path through C1 and in M1's coupling to the input network.
+
+The other locked corners were run once on the chosen point (``signoff sim
+signoff/nyala_front.toml ac --corner tt,ff_cold --samples 0`` and ``noise --corner
+ss_cold,ff_cold --samples 0``, extracted). The gain is 21.64 dB at 54 MHz, 15.86 dB at 1.5 GHz and
+14.80 dB at 1.7 GHz at tt, a tilt of 5.78 dB, and 14.16 dB at 1.7 GHz at ff_cold with a tilt of
+5.15 dB. S11 is -14.27 dB at tt and -15.62 dB at ff_cold. The noise figure at 1 GHz is 3.61 dB at
+ss_cold and 4.26 dB at ff_cold.
 
 The common-mode loop senses OUTP and OUTN, compares the average with VREF in cm_ota and drives
 the follower gates through an NMOS level shifter and rhigh resistors. The cmloop testbench
