@@ -1,5 +1,5 @@
 * psrr.sp  nyala_front rejection from each rail to the output
-* CPU time at tt: 11.3 s a mismatch sample with trim search and code 8 run, lna_core, lna_xcap and cm_sense extracted (one ngspice thread)
+* CPU time at tt: 27.6 s a mismatch sample with trim search and code 8 run, lna_core, lna_xcap and cm_sense extracted (one ngspice thread)
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 
@@ -36,6 +36,12 @@ set wr_singlescale
 set wr_vecnames
 wrdata psrr_vdd33.dat rejection
 
+* The band window reaches just past each end, because meas leaves out a
+* point that lies exactly on the end of its window.
+ac lin 21 500meg 1.5g
+let rejection = -db(mag(v(outp)-v(outn))/mag(v(vdd33)))
+meas ac psrr_vdd33_band_db min rejection from=499e6 to=1.501e9
+
 * 1.2 V rail, which also feeds the reference mirror and the trim drive
 alter @vvdd33[acmag] = 0
 alter @vvdd[acmag] = 1
@@ -43,6 +49,9 @@ ac dec 20 1meg 500meg
 let rejection = -db(mag(v(outp)-v(outn))/mag(v(vdd)))
 meas ac psrr_vdd_db min rejection from=1e6 to=500e6
 wrdata psrr_vdd.dat rejection
+ac lin 21 500meg 1.5g
+let rejection = -db(mag(v(outp)-v(outn))/mag(v(vdd)))
+meas ac psrr_vdd_band_db min rejection from=499e6 to=1.501e9
 
 * untrimmed, code 8
 set trim_set = 8

@@ -221,6 +221,45 @@ the centroid adds 3 to 6 fF to COP and CON. Fewer contacts a finger would trade 
 and drain resistance, so the redraw was kept for its matching and the noise was closed by the
 bias (section 1.3).
 
+2.11 Rejection from VDD at the top of the band
+-----------------------------------------------
+
+With the testbench's sweep taken to 1.5 GHz, the worst of 16 samples read 40.9 dB from 0.5 to
+1.5 GHz at tt and 40.8 dB at ss_hot, and 38.2 dB at the ff, 85 C, 1.14 V, wcs crossing, whose
+figure from 1 to 500 MHz was 43.1 dB. Cause: the common-mode ripple that M3 and M4 put on the
+outputs (design notes, section 4), which the followers' mismatch converts. Above 300 MHz
+their drain and overlap capacitance to VDD adds to their output conductance, so the figure
+falls by about 9 dB from 100 MHz to 1.5 GHz. Every change that made the sources larger made it
+worse. The table gives the runs on copies of the tt run folder (16 samples, trim code held,
+extracted core). The band column was read up to 1.34 GHz, the last sweep point inside the
+window at the time.
+
+.. table:: Attempts on the rejection from VDD at tt
+
+   ==============================================  ==========  ============
+   Change to out_buffer                            1-500 MHz   0.5-1.5 GHz
+   ==============================================  ==========  ============
+   none                                            46.7 dB     40.9 dB
+   M3 and M4 0.8 um long at the same W/L           45.1 dB     36.7 dB
+   M3 and M4 twice as wide                         42.6 dB     37.7 dB
+   M3 and M4 0.3 um long at the same W/L           46.4 dB     42.2 dB
+   M3 and M4 0.2 um long at the same W/L           45.8 dB     43.1 dB
+   PB held to VDD by an ideal 1 nF (diagnostic)    48.0 dB     40.9 dB
+   0.3 um, sinks M10 and M11, VBF                  52.8 dB     42.4 dB
+   0.2 um, sinks M10 and M11, VBF                  47.6 dB     45.0 dB
+   0.25 um, 112 fingers, sinks M10 and M11, VBF   50.9 dB     43.6 dB
+   ==============================================  ==========  ============
+
+At the crossing the last three read 47.5 and 40.3 dB, 44.9 and 42.4 dB, and 46.5 and 41.3 dB.
+A first sink network tied GC to VBN through one resistor. The ripple on GC then reached VBN
+and every device biased from it, and the worst sample stayed near 49 dB at 1 MHz. Fix: M3 and
+M4 0.25 um long, the sinks M10 and M11 on a gate carried by VDD, R10 and C11 between GC and
+VBN, and M6 and M7 on VBF. The kept design reads 46.8 and 41.9 dB at tt in the sign-off
+testbench, below the copies' 50.9 dB, because the added devices change the mismatch draws of
+every cell netlisted after out_buffer. Its worst samples now sit between 2 and 4 MHz, where the
+difference between the output conductances of M3 and M4, which the common sinks cannot cancel,
+is left.
+
 3. Bias and supply
 ==================
 

@@ -62,19 +62,19 @@ C {lab_pin.sym} 420 730 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 380 700 0 1 {name=l27 lab=GN}
 C {lab_pin.sym} 420 700 0 0 {name=l28 lab=OUTN}
 T {M2: matches M1} 440 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M3 l=0.4u w=416u ng=104 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M3 l=0.25u w=287.5u ng=115 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 20 1030 0 0 {name=l30 lab=OUTP}
 C {lab_pin.sym} -20 1000 0 1 {name=l31 lab=PB}
 C {lab_pin.sym} 20 1000 0 0 {name=l32 lab=VDD}
-T {M3: 104 fingers of M5, 2.1 mA, so the follower gm lowers the buffer noise} 40 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=M4 l=0.4u w=416u ng=104 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M3: 115 fingers of M5, the follower's 2.1 mA plus M10; 0.25 um for less drain capacitance to VDD} 40 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=M4 l=0.25u w=287.5u ng=115 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 970 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 420 1030 0 0 {name=l34 lab=OUTN}
 C {lab_pin.sym} 380 1000 0 1 {name=l35 lab=PB}
 C {lab_pin.sym} 420 1000 0 0 {name=l36 lab=VDD}
 T {M4: matches M3} 440 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=M5 l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=M5 l=0.25u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 820 1030 0 0 {name=l38 lab=PB}
 C {lab_pin.sym} 780 1000 0 1 {name=l39 lab=PB}
@@ -82,13 +82,13 @@ C {lab_pin.sym} 820 1000 0 0 {name=l40 lab=VDD}
 T {M5: one finger of M3} 840 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1270 0 0 {name=l41 lab=PB}
-C {lab_pin.sym} 780 1300 0 1 {name=l42 lab=VBN}
+C {lab_pin.sym} 780 1300 0 1 {name=l42 lab=VBF}
 C {lab_pin.sym} 820 1330 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 820 1300 0 0 {name=l44 lab=VSS}
-T {M6: VBN unit, 10 uA} 840 1230 0 0 0.2 0.2 {}
+T {M6: VBN unit, 10 uA, gate on the filtered VBF} 840 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1270 0 0 {name=l45 lab=PB}
-C {lab_pin.sym} 1180 1300 0 1 {name=l46 lab=VBN}
+C {lab_pin.sym} 1180 1300 0 1 {name=l46 lab=VBF}
 C {lab_pin.sym} 1220 1330 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1220 1300 0 0 {name=l48 lab=VSS}
 T {M7: second unit, 20 uA into M5} 1240 1230 0 0 0.2 0.2 {}
@@ -108,3 +108,45 @@ C {lab_pin.sym} 400 1270 0 0 {name=l51 lab=OUTN}
 C {lab_pin.sym} 400 1330 0 0 {name=l52 lab=VSS}
 T {C7: M2 n-well and output wire} 440 1230 0 0 0.2 0.2 {}
 T {PMOS followers put the gate below the output, so the bias stays low enough for the OTA} 0 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M10 l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l64 lab=OUTP}
+C {lab_pin.sym} -20 1600 0 1 {name=l65 lab=GC}
+C {lab_pin.sym} 20 1630 0 0 {name=l66 lab=VSS}
+C {lab_pin.sym} 20 1600 0 0 {name=l67 lab=VSS}
+T {M10: 16 VBN units, gm near the output conductance of M3} 40 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=M11 l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 0 {name=l68 lab=OUTN}
+C {lab_pin.sym} 380 1600 0 1 {name=l69 lab=GC}
+C {lab_pin.sym} 420 1630 0 0 {name=l70 lab=VSS}
+C {lab_pin.sym} 420 1600 0 0 {name=l71 lab=VSS}
+T {M11: matches M10} 440 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=C10 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1570 0 0 {name=l72 lab=VDD}
+C {lab_pin.sym} 800 1630 0 0 {name=l73 lab=GC}
+T {C10: 2 pF, carries VDD onto GC} 840 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 1600 0 0 {name=R11 w=1e-6 l=176e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1570 0 0 {name=l74 lab=GB}
+C {lab_pin.sym} 1200 1630 0 0 {name=l75 lab=GC}
+T {R11: 250 kohm, GC corner near 0.3 MHz with C10} 1240 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1600 1600 0 0 {name=R10 w=1e-6 l=176e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1570 0 0 {name=l76 lab=VBN}
+C {lab_pin.sym} 1600 1630 0 0 {name=l77 lab=GB}
+T {R10: 250 kohm, with C11 keeps the ripple on GC off VBN} 1640 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1600 0 0 {name=C11 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1570 0 0 {name=l78 lab=GB}
+C {lab_pin.sym} 2000 1630 0 0 {name=l79 lab=VSS}
+T {C11: 2 pF} 2040 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 800 1900 0 0 {name=R12 w=1e-6 l=352e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 1870 0 0 {name=l80 lab=VBN}
+C {lab_pin.sym} 800 1930 0 0 {name=l81 lab=VBF}
+T {R12: 500 kohm, VBF corner near 80 kHz} 840 1830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1900 0 0 {name=C12 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1870 0 0 {name=l82 lab=VBF}
+C {lab_pin.sym} 1200 1930 0 0 {name=l83 lab=VSS}
+T {C12: 2 pF} 1240 1830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1900 0 0 {name=C13 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1870 0 0 {name=l84 lab=VBF}
+C {lab_pin.sym} 1600 1930 0 0 {name=l85 lab=VSS}
+T {C13: 2 pF} 1640 1830 0 0 0.2 0.2 {}
+T {M10 and M11 sink a current that rises with VDD through GC, which cancels the ripple that M3's and M4's output conductance feeds into the outputs.} 0 2030 0 0 0.2 0.2 {}
+T {VBN carries part of the VDD ripple, which moved PB through M6 and M7 below the C8, C9 corner, so their gates sit on VBF.} 0 2070 0 0 0.2 0.2 {}
