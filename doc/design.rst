@@ -172,24 +172,120 @@ It holds 1.02 dB above the limit with VDDC raised by the narrower filter replica
 before (doc/failures.rst 1.7), and ss_cold gained 1.7 dB against the flat bias (-21.09 dBm held).
 The model's IIP3 follows it, -9.85 dBm at ss_hot.
 
-The rejection rows run 16 mismatch samples at every corner, each trimmed on its own. The table
-gives the worst sample of each corner and the output offset over the samples.
+The rejection rows run 16 mismatch samples at every corner, each trimmed on its own. The
+testbench reads the rejection from VDD from 1 to 500 MHz, the specification's window, and from
+0.5 to 1.5 GHz, the rest of the band. The table gives the worst sample of each corner and the
+output offset over the samples (``signoff sim signoff/nyala_front.toml psrr --corner CORNER
+--samples 16``, extracted, out_buffer with the repair below).
 
 .. table:: Supply rejection over 16 mismatch samples, extracted
 
-   ========  ============  ============  ====================
-   Corner    From VDD33    From VDD      OUTP less OUTN
-   ========  ============  ============  ====================
-   tt        75.9 dB       46.4 dB       -4.4 to +5.7 mV
-   ss_hot    73.1 dB       46.2 dB       -2.6 to +3.1 mV
-   ss_cold   76.7 dB       47.8 dB       -1.1 to +1.4 mV
-   ff_cold   76.1 dB       47.3 dB       -5.2 to +7.0 mV
-   ========  ============  ============  ====================
+   ==========  ==========  ==============  ================  ===============
+   Corner      VDD33       VDD, 1-500 MHz  VDD, 0.5-1.5 GHz  OUTP less OUTN
+   ==========  ==========  ==============  ================  ===============
+   tt          76.0 dB     46.8 dB         41.9 dB           -4.4 to +4.8 mV
+   ss_hot      73.3 dB     46.6 dB         42.0 dB           -3.1 to +3.6 mV
+   ss_cold     76.9 dB     46.1 dB         42.3 dB           -1.3 to +2.7 mV
+   ff_cold     76.2 dB     47.5 dB         42.5 dB           -4.8 to +6.0 mV
+   ff_wcs_hot  76.5 dB     46.2 dB         40.3 dB           -6.2 to +7.8 mV
+   ==========  ==========  ==============  ================  ===============
+
+The last row is the ff, 85 C, 1.14 V, wcs crossing (``signoff sim crossings/crossings.toml psrr
+--corner ff_wcs_hot --samples 16``). Before the repair it read 43.1 dB from VDD and, up to 1.34
+GHz, 38.2 dB in the band. From VDD33 the band's worst sample reads 114.7 dB (ss_hot) or more.
 
 A run of 100 samples at ss_hot outside CI (``signoff sim signoff/nyala_front.toml psrr --corner
 ss_hot --samples 100``, extracted) gave 45.5 dB from VDD at 500 MHz on sample 85, and 71.8 dB
 from VDD33 at 8.3 MHz on sample 97. It was made before the buffer current sources were widened
 and the temperature term was added, and was not repeated.
+
+VDD reaches the differential output as a common-mode ripple that mismatch turns into a
+differential one, so the figure spreads over about 15 dB between samples. The paths were found on
+copies of the run folders of ``signoff sim signoff/nyala_front.toml psrr --corner tt --samples
+16 --out DIR`` and of the same at ss_hot, made before the repair. Each copy held its sample's
+trim code, moved one path to a quiet copy of VDD (a second source at the same voltage with no
+AC drive) and swept VDD again. The table gives the worst of the 16 samples from 1 to 500 MHz
+(in) and from 0.5 to 1.5 GHz (band), the band read up to 1.34 GHz, the last sweep point inside
+the window at the time.
+
+.. table:: Rejection from VDD with one path on a quiet rail, before the repair
+
+   ======================================  =========  =========  ===========  ============
+   Moved to the quiet rail                 tt, in     tt, band   ss_hot, in   ss_hot, band
+   ======================================  =========  =========  ===========  ============
+   nothing                                 46.7 dB    40.9 dB    46.5 dB      40.8 dB
+   out_buffer                              56.5 dB    92.1 dB    54.9 dB      91.9 dB
+   M3, M4, M5, C8 and C9                   56.6 dB    92.2 dB    54.9 dB      92.0 dB
+   M3 and M4 alone                         29.9 dB    27.1 dB    not run      not run
+   M5, C8 and C9 alone                     28.9 dB    26.5 dB    not run      not run
+   level shifter M8                        46.7 dB    40.9 dB    46.5 dB      40.8 dB
+   cm_sense                                46.4 dB    40.9 dB    46.5 dB      40.8 dB
+   cm_ota                                  46.7 dB    40.9 dB    46.5 dB      40.8 dB
+   trim_dac                                45.6 dB    40.9 dB    45.1 dB      40.8 dB
+   supply_filter                           46.7 dB    40.9 dB    46.5 dB      40.8 dB
+   cg_replica                              46.7 dB    40.9 dB    46.1 dB      40.8 dB
+   testbench IREF mirror and trim drive    46.7 dB    40.9 dB    46.5 dB      40.8 dB
+   all but M3, M4, M5, C8 and C9           46.7 dB    40.9 dB    46.5 dB      40.8 dB
+   ======================================  =========  =========  ===========  ============
+
+The buffer's current sources and their gate reference carry the whole band path and the worst
+sample from 1 to 500 MHz. Moving M3 and M4 without their gate, or the gate without them, puts
+the ripple between their gate and source, where their 18 mS of gm acts on it, so those rows
+fall. The rest of the macro leaves about 55 to 57 dB. With the mismatch of the followers M1 and M2 turned off
+(mm_ok=0, same copies at tt) the worst sample reads 55.5 and 61.3 dB, and with that of M3 and M4
+turned off it reads 47.3 and 41.4 dB. The sources therefore set a common-mode ripple and the
+followers' mismatch converts it. On the worst sample the outputs carried about -23 dB of the VDD
+ripple as common mode from 10 to 300 MHz. Three terms fed it: the output conductance of M3 and
+M4 (0.81 mS at tt, 0.1 V above saturation), their drain and overlap capacitance to VDD above
+300 MHz, and PB falling short of VDD. PB fell 2 % short above 2 MHz against the Cgd of M3 and
+M4, and 5.6 % short at 1 MHz, mostly from the ripple that VBN carries into M6 and M7 (-32 to -24
+dB of VDD from 1 to 30 MHz).
+
+The repair acts on all three. M3 and M4 are 0.25 um long at the same density, which takes
+capacitance off the outputs. M10 and M11 sink 16 VBN units each from the outputs, and their gate
+GC is carried on VDD by C10, so the current they draw rises with VDD as M3 and M4 feed more in
+through their output conductance. R10 and C11 keep the ripple on GC off VBN. M6 and M7 take their
+gate from VBF, VBN filtered near 80 kHz by R12, C12 and C13. M3 and M4 have 115 fingers, so the
+followers keep their current beside the sinks' 0.22 mA (1.61 and 1.62 mA on one tt sample,
+against 1.63 mA before). Each is built as five instances of 23 fingers (M3A to M3E, M4A to
+M4E), because the kit's mismatch model draws one length error for an instance whatever its
+width, whereas the interdigitated layout averages it over the fingers. The port table and the output common mode are unchanged. The repair
+costs 10 pF of MIM in five caps, 0.37 mA from VDD (9.38 mW against 8.94 mW at tt, power
+testbench), 0.05 dB of noise figure at ss_hot (4.914 dB against 4.864 dB, noise testbench, code
+12 held) and 0.25 to 0.3 dB of buffer gain (section 5). With M3 and M4 as single instances the
+worst samples sat between 2 and 4 MHz (46.8 dB at tt, 46.1 dB at ss_cold). On the worst one at
+tt the sources still set the figure (58.9 dB with M3, M4, M5, C8, C9 and C10 on the quiet rail),
+through the mismatch of M3 and M4 (56.0 dB with it turned off), which the common sinks cannot
+cancel. Five instances gave 58.0 dB on that sample. The attempts are listed in the failure
+notes, section 2.11.
+
+The other rows that the buffer bears on were run again on the repaired design, one corner at a
+time with ``signoff sim signoff/nyala_front.toml BENCH --corner CORNER --samples 0``
+(extracted), with M3 and M4 as single instances of 115 fingers. Five instances differ from that
+only in the source and drain areas at the ends of each instance. The table compares them with
+the sign-off run of the previous revision, except the noise figure, whose earlier value comes
+from a copy of the same run folder with the earlier out_buffer and the code held.
+
+.. table:: Rows run again after the rejection repair
+
+   ============================  =========  ==========================  ===========
+   Row                           Corner     After                       Before
+   ============================  =========  ==========================  ===========
+   p1db, held levels             ss_hot     -20.88 dBm                  -20.98 dBm
+   p1db, held levels             ss_cold    running                     -19.43 dBm
+   nf at 1 GHz                   ss_hot     4.914 dB                    4.864 dB
+   gain, 54 MHz to 1.5 GHz       all four   14.01 dB (ff_cold)          14.20 dB
+   s11, 54 MHz to 1.5 GHz        all four   -12.49 dB (ss_cold)         -12.49 dB
+   whole circuit, 1 GHz tone     tt         17.37 dB                    17.59 dB
+   whole circuit, 1 GHz tone     ff_cold    16.73 dB                    16.95 dB
+   cm_loop_pm                    all four   54.9 deg (ss_cold)          54.5 deg
+   power                         tt         9.38 mW                     8.94 mW
+   startup                       tt         38.2 us                     38.2 us
+   startup                       ss_cold    55.6 us                     55.6 us
+   ============================  =========  ==========================  ===========
+
+The gain at tt, ss_hot and ss_cold reads 14.51, 14.64 and 15.09 dB, and the loop's phase margin
+63.7, 68.5 and 60.3 deg at tt, ss_hot and ff_cold.
 
 5. Output side
 ==============
@@ -204,20 +300,22 @@ stand-in for the core output, schematic, ``signoff sim signoff/nyala_front.toml 
    ===================================  ==========
    Quantity                             Value
    ===================================  ==========
-   Buffer gain at 1 GHz                 -2.35 dB
-   Buffer gain at 1.5 GHz               -3.41 dB
-   Buffer load on one core output       92.9 fF
+   Buffer gain at 1 GHz                 -2.63 dB
+   Buffer gain at 1.5 GHz               -3.66 dB
+   Buffer load on one core output       93.9 fF
    Core cell's own capacitance at COP   121.8 fF
    Output common mode, VREF             0.854 V, 0.857 V
-   Buffer supply current                4.27 mA
-   HD3 at 0.30 V peak differential      -42.4 dBc
+   Buffer supply current                4.59 mA
+   HD3 at 0.30 V peak differential      -44.1 dBc
    ===================================  ==========
 
 One core output therefore carries about 215 fF, against the plan's target of 50 fF. With R1 of
 950 ohm that puts a pole near 0.8 GHz, so the gain falls from 21.9 dB at 54 MHz to 14.7 dB at
 1.5 GHz at tt. The gain row holds with 3.2 dB to spare at ff_cold. Over the four corners the
-buffer's HD3 lies between -39.7 dBc (ss_hot) and -46.0 dBc (ff_cold) and its load on a core output
-between 91.9 and 94.0 fF. The cell's own share is M1's
+buffer's HD3 lies between -42.1 dBc (ss_hot) and -46.6 dBc (ff_cold) and its load on a core output
+between 93.1 and 95.1 fF. The rejection repair of section 4 raised that load by about 1 fF and took
+0.25 to 0.3 dB off the buffer gain, because the shorter current sources have more output
+conductance (1.09 mS against 0.81 mS at tt) and the followers' Cgs is bootstrapped less. The cell's own share is M1's
 and M2's drain and overlap, R1 and 19.6 fF of wiring. The inter-cell routes are not drawn yet.
 
 The common-mode loop senses OUTP and OUTN, compares the average with VREF in cm_ota and drives

@@ -256,9 +256,10 @@ and every device biased from it, and the worst sample stayed near 49 dB at 1 MHz
 M4 0.25 um long, the sinks M10 and M11 on a gate carried by VDD, R10 and C11 between GC and
 VBN, and M6 and M7 on VBF. The kept design reads 46.8 and 41.9 dB at tt in the sign-off
 testbench, below the copies' 50.9 dB, because the added devices change the mismatch draws of
-every cell netlisted after out_buffer. Its worst samples now sit between 2 and 4 MHz, where the
-difference between the output conductances of M3 and M4, which the common sinks cannot cancel,
-is left.
+every cell netlisted after out_buffer. Its worst samples sat between 2 and 4 MHz (46.1 dB at
+ss_cold), set by the mismatch of M3 and M4, because the kit's model draws one length error for
+each instance (2 nm standard deviation, 0.8 % at 0.25 um) for all 115 fingers. Fix: M3 and M4 as
+five instances of 23 fingers each, as the interdigitated layout will average them.
 
 3. Bias and supply
 ==================

@@ -62,24 +62,24 @@ C {lab_pin.sym} 420 730 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 380 700 0 1 {name=l27 lab=GN}
 C {lab_pin.sym} 420 700 0 0 {name=l28 lab=OUTN}
 T {M2: matches M1} 440 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M3 l=0.25u w=287.5u ng=115 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M3A l=0.25u w=57.5u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 20 1030 0 0 {name=l30 lab=OUTP}
 C {lab_pin.sym} -20 1000 0 1 {name=l31 lab=PB}
 C {lab_pin.sym} 20 1000 0 0 {name=l32 lab=VDD}
-T {M3: 115 fingers of M5, the follower's 2.1 mA plus M10; 0.25 um for less drain capacitance to VDD} 40 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=M4 l=0.25u w=287.5u ng=115 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M3A: one of five instances of 23 fingers of M5; the five carry the follower's 2.1 mA plus M10, 0.25 um for less drain capacitance to VDD} 40 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=M4A l=0.25u w=57.5u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 970 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 420 1030 0 0 {name=l34 lab=OUTN}
 C {lab_pin.sym} 380 1000 0 1 {name=l35 lab=PB}
 C {lab_pin.sym} 420 1000 0 0 {name=l36 lab=VDD}
-T {M4: matches M3} 440 930 0 0 0.2 0.2 {}
+T {M4A to M4E: match M3A to M3E} 440 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=M5 l=0.25u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 820 1030 0 0 {name=l38 lab=PB}
 C {lab_pin.sym} 780 1000 0 1 {name=l39 lab=PB}
 C {lab_pin.sym} 820 1000 0 0 {name=l40 lab=VDD}
-T {M5: one finger of M3} 840 930 0 0 0.2 0.2 {}
+T {M5: one finger of M3A} 840 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1270 0 0 {name=l41 lab=PB}
 C {lab_pin.sym} 780 1300 0 1 {name=l42 lab=VBF}
@@ -150,3 +150,44 @@ C {lab_pin.sym} 1600 1930 0 0 {name=l85 lab=VSS}
 T {C13: 2 pF} 1640 1830 0 0 0.2 0.2 {}
 T {M10 and M11 sink a current that rises with VDD through GC, which cancels the ripple that M3's and M4's output conductance feeds into the outputs.} 0 2030 0 0 0.2 0.2 {}
 T {VBN carries part of the VDD ripple, which moved PB through M6 and M7 below the C8, C9 corner, so their gates sit on VBF.} 0 2070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=M3B l=0.25u w=57.5u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2270 0 0 {name=l86 lab=VDD}
+C {lab_pin.sym} 20 2330 0 0 {name=l87 lab=OUTP}
+C {lab_pin.sym} -20 2300 0 1 {name=l88 lab=PB}
+C {lab_pin.sym} 20 2300 0 0 {name=l89 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2300 0 0 {name=M3C l=0.25u w=57.5u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2270 0 0 {name=l90 lab=VDD}
+C {lab_pin.sym} 420 2330 0 0 {name=l91 lab=OUTP}
+C {lab_pin.sym} 380 2300 0 1 {name=l92 lab=PB}
+C {lab_pin.sym} 420 2300 0 0 {name=l93 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2300 0 0 {name=M3D l=0.25u w=57.5u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2270 0 0 {name=l94 lab=VDD}
+C {lab_pin.sym} 820 2330 0 0 {name=l95 lab=OUTP}
+C {lab_pin.sym} 780 2300 0 1 {name=l96 lab=PB}
+C {lab_pin.sym} 820 2300 0 0 {name=l97 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2300 0 0 {name=M3E l=0.25u w=57.5u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2270 0 0 {name=l98 lab=VDD}
+C {lab_pin.sym} 1220 2330 0 0 {name=l99 lab=OUTP}
+C {lab_pin.sym} 1180 2300 0 1 {name=l100 lab=PB}
+C {lab_pin.sym} 1220 2300 0 0 {name=l101 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=M4B l=0.25u w=57.5u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 0 {name=l102 lab=VDD}
+C {lab_pin.sym} 20 2630 0 0 {name=l103 lab=OUTN}
+C {lab_pin.sym} -20 2600 0 1 {name=l104 lab=PB}
+C {lab_pin.sym} 20 2600 0 0 {name=l105 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2600 0 0 {name=M4C l=0.25u w=57.5u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2570 0 0 {name=l106 lab=VDD}
+C {lab_pin.sym} 420 2630 0 0 {name=l107 lab=OUTN}
+C {lab_pin.sym} 380 2600 0 1 {name=l108 lab=PB}
+C {lab_pin.sym} 420 2600 0 0 {name=l109 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2600 0 0 {name=M4D l=0.25u w=57.5u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2570 0 0 {name=l110 lab=VDD}
+C {lab_pin.sym} 820 2630 0 0 {name=l111 lab=OUTN}
+C {lab_pin.sym} 780 2600 0 1 {name=l112 lab=PB}
+C {lab_pin.sym} 820 2600 0 0 {name=l113 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2600 0 0 {name=M4E l=0.25u w=57.5u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2570 0 0 {name=l114 lab=VDD}
+C {lab_pin.sym} 1220 2630 0 0 {name=l115 lab=OUTN}
+C {lab_pin.sym} 1180 2600 0 1 {name=l116 lab=PB}
+C {lab_pin.sym} 1220 2600 0 0 {name=l117 lab=VDD}
+T {Each of M3 and M4 is five instances, so the length mismatch of its fingers averages as it will in the interdigitated layout; one instance draws one length error for all its fingers.} 0 2750 0 0 0.2 0.2 {}
