@@ -183,11 +183,11 @@ output offset over the samples (``signoff sim signoff/nyala_front.toml psrr --co
    ==========  ==========  ==============  ================  ===============
    Corner      VDD33       VDD, 1-500 MHz  VDD, 0.5-1.5 GHz  OUTP less OUTN
    ==========  ==========  ==============  ================  ===============
-   tt          76.0 dB     46.8 dB         41.9 dB           -4.4 to +4.8 mV
-   ss_hot      73.3 dB     46.6 dB         42.0 dB           -3.1 to +3.6 mV
-   ss_cold     76.9 dB     46.1 dB         42.3 dB           -1.3 to +2.7 mV
-   ff_cold     76.2 dB     47.5 dB         42.5 dB           -4.8 to +6.0 mV
-   ff_wcs_hot  76.5 dB     46.2 dB         40.3 dB           -6.2 to +7.8 mV
+   tt          76.0 dB     50.9 dB         41.7 dB           -3.4 to +4.5 mV
+   ss_hot      73.3 dB     51.3 dB         41.8 dB           -2.2 to +2.0 mV
+   ss_cold     76.9 dB     49.5 dB         42.0 dB           -1.0 to +1.7 mV
+   ff_cold     76.2 dB     49.2 dB         42.2 dB           -4.2 to +5.8 mV
+   ff_wcs_hot  76.5 dB     48.6 dB         40.2 dB           -5.3 to +7.5 mV
    ==========  ==========  ==============  ================  ===============
 
 The last row is the ff, 85 C, 1.14 V, wcs crossing (``signoff sim crossings/crossings.toml psrr
@@ -200,7 +200,7 @@ from VDD33 at 8.3 MHz on sample 97. It was made before the buffer current source
 and the temperature term was added, and was not repeated.
 
 VDD reaches the differential output as a common-mode ripple that mismatch turns into a
-differential one, so the figure spreads over about 15 dB between samples. The paths were found on
+differential one, so the figure spreads by 12 to 17 dB between samples. The paths were found on
 copies of the run folders of ``signoff sim signoff/nyala_front.toml psrr --corner tt --samples
 16 --out DIR`` and of the same at ss_hot, made before the repair. Each copy held its sample's
 trim code, moved one path to a quiet copy of VDD (a second source at the same voltage with no
@@ -272,7 +272,7 @@ from a copy of the same run folder with the earlier out_buffer and the code held
    Row                           Corner     After                       Before
    ============================  =========  ==========================  ===========
    p1db, held levels             ss_hot     -20.88 dBm                  -20.98 dBm
-   p1db, held levels             ss_cold    running                     -19.43 dBm
+   p1db, held levels             ss_cold    -19.45 dBm                  -19.43 dBm
    nf at 1 GHz                   ss_hot     4.914 dB                    4.864 dB
    gain, 54 MHz to 1.5 GHz       all four   14.01 dB (ff_cold)          14.20 dB
    s11, 54 MHz to 1.5 GHz        all four   -12.49 dB (ss_cold)         -12.49 dB

@@ -259,7 +259,9 @@ testbench, below the copies' 50.9 dB, because the added devices change the misma
 every cell netlisted after out_buffer. Its worst samples sat between 2 and 4 MHz (46.1 dB at
 ss_cold), set by the mismatch of M3 and M4, because the kit's model draws one length error for
 each instance (2 nm standard deviation, 0.8 % at 0.25 um) for all 115 fingers. Fix: M3 and M4 as
-five instances of 23 fingers each, as the interdigitated layout will average them.
+five instances of 23 fingers each, as the interdigitated layout will average them. The worst of
+16 samples then reads 49.2 dB (ff_cold) from 1 to 500 MHz and 41.7 dB (tt) from 0.5 to 1.5 GHz
+over the four corners, and 48.6 and 40.2 dB at the crossing.
 
 3. Bias and supply
 ==================
