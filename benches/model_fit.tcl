@@ -12,6 +12,11 @@ namespace eval model {
     variable agreement_db   0.25
     variable floor_share    0.05
 
+    # Each level step disturbs the gain by up to 3e-5 at the most linear
+    # corner (ff_cold), so the fit starts no lower than a compression of
+    # 4e-4, where that disturbance stays under 8 % of a level's figure.
+    variable least_compression 4e-4
+
     # Differential resistance of the mixer load (1 kohm a side), for output
     # power, and of the source, for available input power.
     variable load_ohm       2000.0
@@ -151,6 +156,39 @@ proc model::staircase_levels {data frequency step window count} {
                             [expr {$output / ($source / 2)}]]
     }
     return $levels
+}
+
+# Indices of the first count consecutive levels, from index first on,
+# whose compression against the repeated reference is at least
+# least_compression each. A staircase that never compresses that much
+# fails.
+proc model::fit_window {levels first count} {
+    variable least_compression
+
+    if {[llength $levels] < 2 || $count < 1 || $first < 2} {
+        error "the window needs the reference twice and one or more levels after it"
+    }
+    foreach level $levels {
+        if {[llength $level] != 3 || ![string is double -strict [lindex $level 2]]
+                || [lindex $level 2] <= 0} {
+            error "staircase level '$level' has no positive gain"
+        }
+    }
+    set reference [expr {([lindex $levels 0 2] + [lindex $levels 1 2]) / 2}]
+    for {set start $first} {$start + $count <= [llength $levels]} {incr start} {
+        set window {}
+        for {set index $start} {$index < $start + $count} {incr index} {
+            if {abs([lindex $levels $index 2] / $reference - 1) < $least_compression} {
+                break
+            }
+            lappend window $index
+        }
+        if {[llength $window] == $count} {
+            return $window
+        }
+    }
+    error [format "no %d levels from level %d on compress by %.1e each" \
+               $count $first $least_compression]
 }
 
 # Cubic coefficient from the low-power end of a staircase. The first two

@@ -7,13 +7,16 @@ source [file join [file dirname [info script]] model_fit.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # ------------------------------------------------------------------- plan --
-# The fit window is the fourth to sixth level of the staircase (-37, -34 and
-# -31 dBm), where the ss_cold compression is still a straight line against
-# power. The -40 dBm level is left out because the step up from the
-# reference adds about 1e-5 of gain change of its own there, which the
-# reference's repeat does not see (0.3 dB of IIP3 at ff_cold). The levels
-# above the window are printed to show where the compression bends.
-set fit_window    {3 4 5}
+# The fit window is three levels from the fourth of the staircase (-37, -34
+# and -31 dBm) on, where the ss_cold compression is still a straight line
+# against power. It moves up a level where a level compresses by less than
+# model::least_compression, which only the linear ff_cold corner does. The
+# -40 dBm level is left out because the step up from the reference adds
+# about 1e-5 of gain change of its own there, which the reference's repeat
+# does not see (0.3 dB of IIP3 at ff_cold). The levels above the window are
+# printed to show where the compression bends.
+set fit_first     3
+set fit_count     3
 set pole_points   {1e8 1e9 2e9}
 set sample_s      5e-12
 set settle        2000
@@ -67,6 +70,13 @@ measure::report {
         set data [measure::read_table [file join $folder model_stair_$stair_code] {time vod vs}]
         set levels [model::staircase_levels $data [dict get $plan frequency] \
                         [dict get $plan step] [dict get $plan window] [dict get $plan levels]]
+        if {[catch {model::fit_window $levels $fit_first $fit_count} fit_window]} {
+            if {$stair_code == $code} {
+                error $fit_window
+            }
+            puts "code  8  fit refused, no untrimmed IIP3: $fit_window"
+            continue
+        }
         set reference [expr {([lindex $levels 0 2] + [lindex $levels 1 2]) / 2}]
         set xref [expr {([lindex $levels 0 1] + [lindex $levels 1 1]) / 2}]
         set index 0

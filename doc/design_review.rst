@@ -7,7 +7,8 @@ and hand calculation against the specification and the plan alone, and case S1 f
 reading of the plan. Neither simulated anything. Findings R13 to R15 come from the review of the
 first cut as built, which read its netlists, testbenches and notes and checked its findings with
 short runs. Findings R16 to R20 come from the review of the plan's revision 4, which read the
-noise budget and the what-if runs of its section 13. Each row gives the failing case, its
+noise budget and the what-if runs of its section 13, and findings R21 to R25 from the review of
+its revision 5, which read the measurements and the plan of its sections 14 and 15. Each row gives the failing case, its
 severity, the fix and the test or run that covers it now. Figures are trimmed, with lna_core,
 lna_xcap and cm_sense extracted and the other cells from their schematics, from ``signoff run
 signoff/nyala_front.toml`` of 2026-12-24 unless a row names another run.
@@ -191,6 +192,49 @@ The table below lists every finding with its coverage at the state of this relea
        to 15), 2.08 % at tt with 11.5 uA and 2.46 % on the ff die at 11.5 uA (codes 1 to 4),
        each within the 2.5 % row; noise and ac testbenches on the same corners (doc/design.rst
        section 3)
+   * - R21
+     - A gain step behind the core cannot lift the compression point past the input side
+       (near -17 dBm at tt, -16 dBm at ss_hot and -19 dBm at ss_cold by hand calculation)
+     - blocks the low-gain aim
+     - the low-gain compression aim is at least -20 dBm at 100 MHz and 1 GHz; a step acting on
+       M1's current stays the alternative
+     - belongs to the gain-step mode, which is not built in this release. The high-gain figure
+       at 100 MHz is printed beside the 1 GHz row by the p1db testbench at every corner
+       (p1db_100m_staircase_dbm, @@P100_SSHOT@@ dBm at ss_hot)
+   * - R22
+     - A shunt between the followers' gates gives a step that is not flat (17.8 dB at 54 MHz,
+       7.1 dB at 1.7 GHz)
+     - blocks the low-gain rows
+     - the shunt sits across the core outputs as R parallel C with R1's time constant
+     - belongs to the gain-step mode, which is not built in this release
+   * - R23
+     - A flatter core by lower R1 alone cannot meet the tilt and 1.7 GHz aims together
+     - costs nf and p1db margin
+     - the core output's capacitance is the lever, with R1 a little lower. M1 narrowed from 96
+       to 64 um takes 52 fF off each drawn output and R1 goes from 950 to 900 ohm, with M1R and
+       R1R scaled in the replica
+     - output capacitance term by term (``tools/outcap.tcl``, doc/design.rst section 5);
+       ``make frontier`` over M1 width and R1 on the extracted cells (doc/frontier.rst); ac,
+       noise and p1db testbenches at every corner: tilt @@TILT_WORST@@, gain @@G17_WORST@@ dB at
+       1.7 GHz worst, NF @@NF_SSHOT@@ dB at ss_hot, P1dB @@P1_SSHOT@@ dBm at ss_hot and
+       @@P1_SSCOLD@@ dBm at ss_cold. The aims of 4.75 dB at ss_hot, 4.95 dB at the hot crossings
+       and a 6 dB tilt are missed (doc/failures.rst 1.9, signoff/pending crossing-nf-hot)
+   * - R24
+     - A VDDC row at 1.32 V was wrong, because the kit rates the low-voltage MOS at 1.5 V
+       drain to source
+     - none on silicon
+     - no VDDC row; the datasheet states the rating once beside VDDC's highest figure
+     - filter testbench loaded by the core and trimmed: VDDC 1.319 V at ff_cold and 1.313 V at
+       the lo33_hi12_hot crossing (datasheet section 3)
+   * - R25
+     - The held tones and the added records push CI past its 30 minutes
+     - costs CI time
+     - every new or changed testbench states its CPU time at tt in its first lines; the 100 MHz
+       staircase steps at 250 ps, ten times the 1 GHz step, and runs as a second ngspice
+       process beside the held 1 GHz tones. The two held 1 GHz levels stay in one record,
+       because the upper level starts from the lower's settled bias and needs 0.5 us in place
+       of 2 us, which costs less than two parallel records
+     - ``.ci/run`` in a clean clone with an empty HOME: @@CI_MIN@@ minutes on 8 cores
 
 2. Changes to the plan awaiting review
 ======================================
@@ -225,8 +269,21 @@ the points below. None of them has been through a review of its own yet.
   of each pair of nets agrees within 1.8 % (``make pair-caps``). The nodes did not get lighter
   (doc/failures.rst 2.10).
 - The output followers are 168 um wide, three times the first cut, for supply rejection. The
-  buffer loads each core output with 93 fF, and one core output carries about 215 fF in total
-  against the plan's target of 50 fF (doc/failures.rst 2.8, doc/design.rst section 5).
+  buffer loads each core output with 94 fF, and one core output carries about 213 fF in total at
+  ss_hot on the drawn core, against the plan's target of 50 fF (doc/failures.rst 1.8 and 2.8,
+  doc/design.rst section 5).
+- M1 is 64 um in 32 fingers and R1 900 ohm, in place of 96 um and 950 ohm, for a lighter core
+  output. M1R in the replica is scaled with M1 (8 um), or the replica stops tracking the core.
+- The buffer's current sources M3 and M4 are 0.25 um long and drawn as five instances of 23
+  fingers each. The kit's mismatch model draws one length and one width error for each
+  instance whatever its finger count, so the rejection figures hold only if the layout keeps
+  five interdigitated devices a side. Sinks M10 and M11 on the outputs, whose gate VDD carries
+  through a 2 pF capacitor, cancel the sources' output conductance above about 0.3 MHz, and M6
+  and M7 take their gate from a filtered copy of VBN (VBF). The plan's candidates (cascoded
+  sources, NMOS sinks with the followers turned over, a quiet buffer supply) were not built
+  (doc/failures.rst 2.11, doc/design.rst section 4).
+- The model's fit-spread row is at 0.25 dB, the agreement bound that the model testbench used
+  when it refused a fit, where the plan's section 14 names 0.3 dB.
 - VDDC is set 59 to 73 mV above VDD by the filter replica's width (4 um), because the
   compression point needs the room under R1, first at ss_cold with the flat bias
   (doc/failures.rst 1.5) and then at ss_hot with the core current rising with temperature

@@ -388,6 +388,21 @@ row. Cause: threshold mismatch of the small NMOS pair and PMOS mirror sets the P
 its copy. Fix: devices of 8 by 8 um units (four times the area), which gives 0.41 to 5.9 % at
 code 8 and 2.29 % worst after trim over 64 samples at the four corners.
 
+3.11 Trim error past its row after the buffer and core changes
+--------------------------------------------------------------
+
+In the first sign-off run with the lighter core and the rejection repair (``.ci/run`` in a
+clean clone, 2026-12-24) the trim row failed at tt: 2.98 % on sample 3 against 2.5 %. The
+added devices of out_buffer had changed the mismatch draws of the cells netlisted after it.
+On that sample ITEST read 1.5 % high against the rail current, so the search kept code 8 where
+code 9 was nearer. Over the 64 samples the rail current over ITEST spread by 0.66 % (one
+standard deviation), because the sense unit MT is a single 40/2 um hv device against ten pass
+units, and half a code step (1.65 %) leaves only 0.85 % for that error. Fix: every pass unit,
+MT and the replica diode MR are drawn 4 um long at the same W/L (80/4 um, MR 8/4 um), four
+times the area, which halves the ratio's spread. VDDC rises by about 6 mV. The trim testbench
+then reads 1.61 % worst at tt, 1.38 % on the ss dice and 1.57 % at ff_cold, 16 samples each
+(``signoff sim signoff/nyala_front.toml trim --corner C --samples 16``).
+
 4. Testbenches
 ==============
 
@@ -531,3 +546,20 @@ by cg_replica and trim_dac, and runs the trim search at 27 C, then again at 8.5 
 reads VDDC 59 to 73 mV above VDD at the four corners and moves by under 1 mV at the IREF ends
 (``signoff sim signoff/nyala_front.toml filter --corner C``, 2026-12-24, doc/design.rst section
 6), in line with the op testbench.
+
+4.12 Cubic fit at ff_cold after the lighter core
+------------------------------------------------
+
+The same sign-off run ended the model testbench at ff_cold with a fit error: the reference's
+repeat moved the gain by 1.2e-5, more than 5 % of the smallest compression in the window
+(2.3e-4 at -37 dBm). Cause: the lighter core is more linear at ff_cold (IIP3 near -0.5 dBm), so
+its -37 dBm level compresses barely above the settling of the transient, which raises the gain
+by about 2e-6 a nanosecond with a time constant near 25 ns. A warm-up of 96 ns ahead of the
+staircase, tried on a copy of the run folder, cut the repeat to 2.8e-6, but the level steps
+still moved the -37 dBm figure by about 3e-5 and the window's levels then disagreed by 0.58
+dB. A tighter relative tolerance (1e-5) left the repeat at 1.0e-5. Fix: the fit window starts at
+the fourth level as before but moves up a level while a level compresses by less than 4e-4
+(``model::fit_window``), which only ff_cold does (-34 to -28 dBm there). The floor rule and the
+agreement bound are unchanged. The model testbench then reads IIP3 -0.64 dBm and a spread of
+0.19 dB at ff_cold, and -10.29 dBm and 0.12 dB at ss_hot, where the window stays at -37 to -31
+dBm (``signoff sim signoff/nyala_front.toml model --corner C``).

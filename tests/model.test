@@ -68,6 +68,42 @@ test iip3-2 {a zero or garbled coefficient is refused} -body {
 
 # -------------------------------------------------------------- cubic fit --
 
+# Levels of a made-up staircase: the reference twice at gain 10, then
+# compressions of 1e-4, 2e-4, 5e-4, 1e-3, 2e-3 and 4e-3.
+proc window_levels {compressions} {
+    set levels [list {-50 0.001 10.0} {-50 0.001 10.0}]
+    set power -40
+    foreach compression $compressions {
+        lappend levels [list $power 0.01 [expr {10.0 * (1 - $compression)}]]
+        incr power 3
+    }
+    return $levels
+}
+
+test window-1 {every level from the fourth compresses enough} -body {
+    model::fit_window [window_levels {1e-4 5e-4 1e-3 2e-3 4e-3 8e-3}] 3 3
+} -result {3 4 5}
+
+test window-2 {a linear corner moves the window up a level} -body {
+    model::fit_window [window_levels {1e-4 2e-4 5e-4 1e-3 2e-3 4e-3}] 3 3
+} -result {4 5 6}
+
+test window-3 {expansion counts by its size} -body {
+    model::fit_window [window_levels {-1e-4 -2e-4 -5e-4 -1e-3 -2e-3 -4e-3}] 3 3
+} -result {4 5 6}
+
+test window-4 {too few levels compress enough} -body {
+    catch {model::fit_window [window_levels {1e-4 1e-4 1e-4 1e-4 5e-4 1e-3}] 3 3} message
+    list [string match {no 3 levels*} $message]
+} -result 1
+
+test window-5 {a level without a gain} -body {
+    set levels [window_levels {1e-4 5e-4 1e-3 2e-3 4e-3 8e-3}]
+    lset levels 4 {-34 0.01 none}
+    catch {model::fit_window $levels 3 3} message
+    string match {*has no positive gain} $message
+} -result 1
+
 test cubic-1 {synthetic cubic, a3 and IIP3 from the window} -body {
     set fit [model::fit_cubic [staircase 7.0 -20.0 0.0] {2 3 4}]
     list [near [dict get $fit a3] -20.0 0.02] [llength [dict get $fit estimates]] \

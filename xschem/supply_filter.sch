@@ -12,7 +12,7 @@ C {iopin.sym} 280 -140 0 0 {name=p3 lab=VSS}
 C {iopin.sym} 420 -140 0 0 {name=p4 lab=VDDC}
 C {iopin.sym} 560 -140 0 0 {name=p5 lab=IFR}
 C {iopin.sym} 700 -140 0 0 {name=p6 lab=ITEST}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MR l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MR l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=IFR}
 C {lab_pin.sym} 700 0 0 1 {name=l10 lab=IFR}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=VDD}
@@ -70,31 +70,31 @@ C {sg13g2_pr/cap_cmim.sym} 2520 220 0 0 {name=CF8 model=cap_cmim w=58e-6 l=58e-6
 C {lab_pin.sym} 2520 190 0 0 {name=l37 lab=PG}
 C {lab_pin.sym} 2520 250 0 0 {name=l38 lab=VSS}
 T {CF8: 40 pF, holds PG against Cgd} 2560 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=MP0 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=MP0 l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l39 lab=PX}
 C {lab_pin.sym} -20 440 0 1 {name=l40 lab=PG}
 C {lab_pin.sym} 20 470 0 0 {name=l41 lab=VDDC}
 C {lab_pin.sym} 20 440 0 0 {name=l42 lab=VSS}
 T {MP0: unit, 70 uA at tt} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 440 0 0 {name=MP1 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 440 0 0 {name=MP1 l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 410 0 0 {name=l43 lab=PX}
 C {lab_pin.sym} 340 440 0 1 {name=l44 lab=PG}
 C {lab_pin.sym} 380 470 0 0 {name=l45 lab=VDDC}
 C {lab_pin.sym} 380 440 0 0 {name=l46 lab=VSS}
 T {MP1: unit, 70 uA at tt} 400 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 440 0 0 {name=MP2 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 440 0 0 {name=MP2 l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 410 0 0 {name=l47 lab=PX}
 C {lab_pin.sym} 700 440 0 1 {name=l48 lab=PG}
 C {lab_pin.sym} 740 470 0 0 {name=l49 lab=VDDC}
 C {lab_pin.sym} 740 440 0 0 {name=l50 lab=VSS}
 T {MP2: unit, 70 uA at tt} 760 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 440 0 0 {name=MP3 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 440 0 0 {name=MP3 l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 410 0 0 {name=l51 lab=PX}
 C {lab_pin.sym} 1060 440 0 1 {name=l52 lab=PG}
 C {lab_pin.sym} 1100 470 0 0 {name=l53 lab=VDDC}
 C {lab_pin.sym} 1100 440 0 0 {name=l54 lab=VSS}
 T {MP3: unit, 70 uA at tt} 1120 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 440 0 0 {name=MP4 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 440 0 0 {name=MP4 l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 410 0 0 {name=l55 lab=PX}
 C {lab_pin.sym} 1420 440 0 1 {name=l56 lab=PG}
 C {lab_pin.sym} 1460 470 0 0 {name=l57 lab=VDDC}
@@ -106,42 +106,42 @@ C {lab_pin.sym} 1780 440 0 1 {name=l60 lab=VK}
 C {lab_pin.sym} 1820 470 0 0 {name=l61 lab=PX}
 C {lab_pin.sym} 1820 440 0 0 {name=l62 lab=VSS}
 T {MK: cascode, pass Vds near 0.35 V at ss_cold} 1840 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=MP5 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=MP5 l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l63 lab=PX}
 C {lab_pin.sym} -20 660 0 1 {name=l64 lab=PG}
 C {lab_pin.sym} 20 690 0 0 {name=l65 lab=VDDC}
 C {lab_pin.sym} 20 660 0 0 {name=l66 lab=VSS}
 T {MP5: unit, 70 uA at tt} 40 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 660 0 0 {name=MP6 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 660 0 0 {name=MP6 l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 630 0 0 {name=l67 lab=PX}
 C {lab_pin.sym} 340 660 0 1 {name=l68 lab=PG}
 C {lab_pin.sym} 380 690 0 0 {name=l69 lab=VDDC}
 C {lab_pin.sym} 380 660 0 0 {name=l70 lab=VSS}
 T {MP6: unit, 70 uA at tt} 400 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 660 0 0 {name=MP7 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 660 0 0 {name=MP7 l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 630 0 0 {name=l71 lab=PX}
 C {lab_pin.sym} 700 660 0 1 {name=l72 lab=PG}
 C {lab_pin.sym} 740 690 0 0 {name=l73 lab=VDDC}
 C {lab_pin.sym} 740 660 0 0 {name=l74 lab=VSS}
 T {MP7: unit, 70 uA at tt} 760 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 660 0 0 {name=MP8 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 660 0 0 {name=MP8 l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 630 0 0 {name=l75 lab=PX}
 C {lab_pin.sym} 1060 660 0 1 {name=l76 lab=PG}
 C {lab_pin.sym} 1100 690 0 0 {name=l77 lab=VDDC}
 C {lab_pin.sym} 1100 660 0 0 {name=l78 lab=VSS}
 T {MP8: unit, 70 uA at tt} 1120 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 660 0 0 {name=MP9 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 660 0 0 {name=MP9 l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 630 0 0 {name=l79 lab=PX}
 C {lab_pin.sym} 1420 660 0 1 {name=l80 lab=PG}
 C {lab_pin.sym} 1460 690 0 0 {name=l81 lab=VDDC}
 C {lab_pin.sym} 1460 660 0 0 {name=l82 lab=VSS}
 T {MP9: unit, 70 uA at tt} 1480 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 660 0 0 {name=MT l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 660 0 0 {name=MT l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 630 0 0 {name=l83 lab=TX}
 C {lab_pin.sym} 1780 660 0 1 {name=l84 lab=PG}
 C {lab_pin.sym} 1820 690 0 0 {name=l85 lab=VDDC}
 C {lab_pin.sym} 1820 660 0 0 {name=l86 lab=VSS}
-T {MT: sense copy, 1/10 of the pass} 1840 600 0 0 0.2 0.2 {}
+T {MT: sense copy, 1/10 of the pass; 4 um units so the ITEST ratio matches within 0.3 %} 1840 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2160 660 0 0 {name=MKT l=0.5u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 630 0 0 {name=l87 lab=ITEST}
 C {lab_pin.sym} 2140 660 0 1 {name=l88 lab=VK}
