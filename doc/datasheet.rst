@@ -80,7 +80,7 @@ Every figure of section 4 holds over the conditions below.
    Load                       1 kohm, 200 fF   per side, rppd and cap_cmim
    =========================  ===============  ===========================================
 
-VDDC is internal. It sits 52 to 73 mV above VDD and is highest, 1.319 V, at ff_cold, with 1.313 V
+VDDC is internal. It sits 58 to 79 mV above VDD and is highest, 1.325 V, at ff_cold, with 1.318 V
 at 1.26 V and 85 C (filter testbench at ff_cold and at the lo33_hi12_hot crossing, 2026-12-24,
 extracted core). The kit's model library for the low-voltage MOS rates sg13_lv_nmos and
 sg13_lv_pmos at 1.5 V drain to source. Every node tied to VDD33 sits behind an sg13_hv device.
@@ -114,24 +114,48 @@ four corners of section 3, and over 16 mismatch samples for the rejection rows.
    ================================  ============  =======  ==================  ==================  ====
    Parameter                         Limit         tt       Worst, trimmed      Worst, code 8       Unit
    ================================  ============  =======  ==================  ==================  ====
-   Gain, least, 54 MHz to 1.5 GHz    at least 11   14.69    14.20 (ff_cold)     14.49 (ss_hot)      dB
-   S11, greatest, same band          at most -10   -14.87   -12.49 (ss_cold)    -13.82 (ff_cold)    dB
-   Noise figure at 1 GHz             at most 5     4.59     4.86 (ss_hot)       5.10 (ss_hot)       dB
-   Input P1dB at 1 GHz               at least -22  -16.73   -20.98 (ss_hot)     -18.77 (ss_hot)     dBm
-   IIP3, 1.00 and 1.02 GHz (model)   at least -12  -4.08    -9.85 (ss_hot)      -6.61 (ss_hot)      dBm
+   Gain, least, 54 MHz to 1.5 GHz    at least 11   15.67    14.95 (ff_cold)     15.53 (ff_cold)     dB
+   S11, greatest, same band          at most -10   -14.21   -11.99 (ss_cold)    -13.45 (ff_cold)    dB
+   Noise figure at 1 GHz             at most 5     4.61     4.85 (ss_hot)       5.09 (ss_hot)       dB
+   Input P1dB at 1 GHz               at least -22  -17.16   -21.27 (ss_hot)     -19.11 (ss_hot)     dBm
+   IIP3, 1.00 and 1.02 GHz (model)   at least -12  -4.57    -10.29 (ss_hot)     -7.48 (ss_hot)      dBm
    Model gain less transistors'      at most 0.5   0.0005   0.0006 (ff_cold)                        dB
-   Rejection from VDD33, 1-500 MHz   at least 40   75.9     73.1 (ss_hot)       74.5 (ss_hot)       dB
-   Rejection from VDD, 1-500 MHz     at least 40   46.4     46.2 (ss_hot)       46.2 (ss_hot)       dB
-   Power, both rails                 at most 20    8.94                                             mW
-   Whole circuit, 1 GHz tone gain    at least 11   17.59    16.95 (ff_cold)     17.42 (ff_cold)     dB
-   Common-mode loop phase margin     at least 45   63.2     54.5 (ss_cold)      54.5 (ss_cold)      deg
-   Replica servo phase margin        at least 45   66.3     61.9 (ff_cold)      60.1 (ff_cold)      deg
-   Start-up settling                 at most 100   38.2     55.6 (ss_cold)      56.0 (ss_cold)      us
+   Rejection from VDD33, 1-500 MHz   at least 40   79.1     76.7 (ss_hot)       77.7 (ss_hot)       dB
+   Rejection from VDD, 1-500 MHz     at least 40   52.6     51.0 (ss_cold)      51.2 (ss_cold)      dB
+   Rejection from VDD, 0.5-1.5 GHz   at least 40   45.0     44.7 (ss_hot)                           dB
+   Power, both rails                 at most 20    9.38                                             mW
+   Whole circuit, 1 GHz tone gain    at least 11   18.18    17.29 (ff_cold)     17.84 (ff_cold)     dB
+   Common-mode loop phase margin     at least 45   63.7     54.9 (ss_cold)      54.9 (ss_cold)      deg
+   Replica servo phase margin        at least 45   67.2     63.3 (ff_cold)      61.4 (ff_cold)      deg
+   Start-up settling                 at most 100   40.5     58.9 (ss_cold)      59.3 (ss_cold)      us
    ================================  ============  =======  ==================  ==================  ====
 
-Every row of the specification is met at the four corners. The replica servo row is the project's
-own. The stretch noise figure of 3.5 dB at tt is not met, and the stretch S11 of -12 dB at tt is
-met.
+Every row of the specification is met at the four corners. The replica servo row and the
+rejection from VDD from 0.5 to 1.5 GHz are the project's own, and the project also holds the
+rejection from VDD from 1 to 500 MHz to 46 dB. The stretch noise figure of 3.5 dB at tt is not
+met, and the stretch S11 of -12 dB at tt is met.
+
+The testbenches also print records over the band, without a limit. The table gives them from
+the same run, trimmed.
+
+.. table:: Records over the band
+
+   ======================================  =======  =======  =======  =======  ====
+   Record                                  tt       ss_hot   ss_cold  ff_cold  Unit
+   ======================================  =======  =======  =======  =======  ====
+   Gain at 54 MHz                          21.46    22.34    22.89    20.12    dB
+   Gain at 1.5 GHz                         15.67    15.96    16.35    14.95    dB
+   Gain, least, 54 MHz to 1.7 GHz          14.64    14.87    15.25    13.98    dB
+   Tilt, 54 MHz less 1.5 GHz               5.78     6.39     6.54     5.18     dB
+   S11, greatest, 54 MHz to 1.7 GHz        -14.21   -14.16   -11.99   -15.56   dB
+   Noise figure at 54 MHz                  5.00     5.11     3.69     4.91     dB
+   Noise figure at 1.5 GHz                 5.34     5.59     4.30     5.01     dB
+   Noise figure at 1.7 GHz                 5.69     5.95     4.62     5.36     dB
+   Input P1dB, 100 MHz tone, staircase     -19.08   -23.80   -22.34   -17.56   dBm
+   ======================================  =======  =======  =======  =======  ====
+
+A strong tone low in the band compresses the macro 2.3 to 2.5 dB earlier than one at 1 GHz,
+because the gain is 4 to 6 dB higher there.
 
 The curves below are drawn by ``make plots`` (tools/plots.tcl) from the records of the same run,
 with the extracted core cells. Each picture names its run in its caption.
@@ -166,8 +190,8 @@ with the extracted core cells. Each picture names its run in its caption.
 =======
 
 The core current is set by a 4-bit DAC whose unit takes 30 % of its current from IREF and 70 %
-from a beta multiplier on rppd in trim_dac. With the code held, the core current rises 14.6 to
-16.8 % from 27 to 85 C on an ss die and falls 16.3 to 18.9 % at -40 C. One code step moves the
+from a beta multiplier on rppd in trim_dac. With the code held, the core current rises 14.7 to
+16.9 % from 27 to 85 C on an ss die and falls 16.8 to 18.9 % at -40 C. One code step moves the
 core current by 3.3 % of its code 8 value, and codes 0 to 15 span -27 % to +23 % around code 8.
 At wafer sort the tester holds ITEST at VDD33 at 27 C, reads the ITEST current at each of the 16
 codes and passes the readings to trim/trim_select.tcl, which prints the code whose reading lies
@@ -176,7 +200,8 @@ nyala_ctrl. trim/README.md gives the readings file's format and the script's err
 
 The target is the ITEST reading of a typical die at 27 C and code 8 with IREF of 10 uA, 70.395
 uA. It is given in benches/trim_target.sp with the run that made it, and is passed to the script
-with -target.
+with -target. The design as released reads 70.43 uA there (filter testbench at tt, 2026-12-24),
+0.05 % above the target, which was kept.
 
 ::
 
@@ -198,10 +223,10 @@ testbench of the same run, 16 samples a corner, extracted).
    ========  ===========  ===============  ==================  ================  ===============
    Corner    Codes        Error at 27 C    Error at corner     Drift             Error at code 8
    ========  ===========  ===============  ==================  ================  ===============
-   tt        6 to 9       0.06 to 2.28 %   0.06 to 2.28 %      0 %               0.4 to 5.9 %
-   ss_hot    10 to 13     0.18 to 1.67 %   13.4 to 17.9 %      +14.6 to +16.8 %  6.8 to 14.3 %
-   ss_cold   10 to 13     0.18 to 1.67 %   15.8 to 19.3 %      -18.9 to -16.3 %  6.8 to 14.3 %
-   ff_cold   2 to 6       0.29 to 2.36 %   18.0 to 21.3 %      -21.4 to -19.4 %  8.0 to 21.5 %
+   tt        6 to 9       0.00 to 1.61 %   0.00 to 1.61 %      0 %               0.0 to 6.3 %
+   ss_hot    10 to 13     0.07 to 1.38 %   13.8 to 18.3 %      +14.7 to +16.9 %  6.2 to 14.0 %
+   ss_cold   10 to 13     0.07 to 1.38 %   16.6 to 19.4 %      -18.9 to -16.8 %  6.2 to 14.0 %
+   ff_cold   2 to 6       0.12 to 1.57 %   19.1 to 21.7 %      -21.4 to -19.3 %  8.4 to 21.8 %
    ========  ===========  ===============  ==================  ================  ===============
 
 The error at 27 C is held to 2.5 % by the project's own row, which allows half a code step and
@@ -294,26 +319,26 @@ printed as the fit spread. The model_fit_spread row holds it to 0.25 dB at every
 fifth-order compression cannot pass for a cubic term. Above the bound the model still takes the
 least-squares cubic term of the window and its IIP3 is printed, and the row fails. A fit that
 cannot run ends the testbench with an error. The model's defaults are the tt fit. The table
-gives the fitted model's figures (model testbench of the same run). The spread column comes from
-runs of the model testbench alone at each corner (``signoff sim signoff/nyala_front.toml model
---corner CORNER``, extracted core, 2026-12-24), which gave the same figures in the other columns.
+gives the fitted model's figures (model testbench of the same run). At ff_cold the window sits a
+level higher, at -34 to -28 dBm, because the -37 dBm level compresses by less than 4e-4 there.
 
 .. table:: Model figures
 
    ========  ====  ========  =========  =========  ===========  =============  ==============  ===========
    Corner    Code  GAIN_DB   POLE1_HZ   POLE2_HZ   A3 (1/V^2)   IIP3 (dBm)     IIP3, code 8    Spread (dB)
    ========  ====  ========  =========  =========  ===========  =============  ==============  ===========
-   tt        8     21.93     0.868 G    2.57 G     -16.8        -4.08          -4.08           0.05
-   ss_hot    12    22.71     0.795 G    2.47 G     -62.9        -9.85          -6.61           0.15
-   ss_cold   12    23.37     0.772 G    2.49 G     -27.2        -6.20          -5.38           0.06
-   ff_cold   4     20.75     0.955 G    2.68 G     -12.6        -2.82          -2.48           0.11
+   tt        8     21.48     1.084 G    2.67 G     -18.8        -4.57          -4.57           0.10
+   ss_hot    12    22.37     0.989 G    2.59 G     -69.6        -10.29         -7.48           0.12
+   ss_cold   12    22.91     0.971 G    2.55 G     -36.3        -7.44          -6.49           0.08
+   ff_cold   4     20.15     1.197 G    2.76 G     -7.6         -0.64          -2.45           0.19
    ========  ====  ========  =========  =========  ===========  =============  ==============  ===========
 
 The model is a memoryless cubic ahead of linear poles, so it shows the two third-order products
 alike. A two-tone run of the transistors at -35 dBm a tone (``make twotone`` of 2026-12-24,
 extracted) gave an IIP3 of -4.99 dBm at tt, -10.18 dBm at ss_hot and -7.27 dBm at ss_cold, 0.92,
-0.33 and 1.07 dB below the model's, so the transistors also meet the row at its worst corner. The
-model does not carry the supply rejection, the noise or the bias settling after a code change.
+0.33 and 1.07 dB below the model of that day. That run was made on the core before M1 was
+narrowed and was not repeated. The model does not carry the supply rejection, the noise or the
+bias settling after a code change.
 
 .. figure:: img/twotone.png
 
@@ -324,9 +349,9 @@ model does not carry the supply rejection, the noise or the bias settling after 
 ===============
 
 Every row of the specification is met at the four sign-off corners. The stretch noise figure of
-3.5 dB at tt is not met (4.59 dB). At the hot crossings of the specification's ranges the noise
-figure reads 5.08 to 5.10 dB against 5 dB (noise testbench of the crossings configuration,
-2026-12-24, extracted), and those crossings have not been run again with the other rows.
+3.5 dB at tt is not met (4.61 dB). At the hot crossings of the specification's ranges the noise
+figure reads 5.11 to 5.13 dB against 5 dB (noise testbench of the crossings configuration,
+2026-12-24, extracted), and the whole crossings run has not been repeated on this design.
 signoff/pending lists these.
 
 9. Layout
@@ -341,26 +366,26 @@ of 2026-12-24). The other cells are not drawn yet, so the macro's area is not gi
    ==========  ==========  ==============
    Cell        Area        Wiring
    ==========  ==========  ==============
-   lna_core    3388 um2    238.9 fF
+   lna_core    3388 um2    226.8 fF
    lna_xcap    6047 um2    83.5 fF
    cm_sense    756 um2     64.2 fF
    ==========  ==========  ==============
 
 lna_core is a cross-coupled quad whose halves are mirror images. The extracted wiring of each pair
-of nets agrees within 1.8 % (``make pair-caps``), as the table below gives.
+of nets agrees within 2.1 % (``make pair-caps``), as the table below gives.
 
 .. table:: Wiring capacitance of lna_core's pairs, extracted
 
    ==========  ==========  ==========  ==========
    Pair        P side      N side      P less N
    ==========  ==========  ==========  ==========
-   COP, CON    19.62 fF    19.70 fF    -0.4 %
-   TP, TN      29.78 fF    30.06 fF    -0.9 %
-   G1P, G1N    16.41 fF    16.71 fF    -1.8 %
+   COP, CON    15.80 fF    15.88 fF    -0.5 %
+   TP, TN      29.79 fF    30.07 fF    -0.9 %
+   G1P, G1N    13.57 fF    13.86 fF    -2.1 %
    G2P, G2N    23.77 fF    24.06 fF    -1.2 %
-   INP, INN    46.62 fF    46.59 fF    +0.1 %
+   INP, INN    43.56 fF    43.53 fF    +0.1 %
    ==========  ==========  ==========  ==========
 
-One core output carries about 215 fF at tt (121.8 fF of lna_core's own and 92.9 fF of the
-buffer), which sets a pole near 0.8 GHz and the gain's fall from 21.9 dB at 54 MHz to 14.7 dB at
-1.5 GHz at tt.
+One core output carries about 213 fF at ss_hot (500 MHz, extracted core), of which M1 gives 43 fF
+and the buffer through C1 90 fF (doc/design.rst, section 5). With R1 of 900 ohm this sets the
+core output pole near 1 GHz.

@@ -134,54 +134,56 @@ one lever that helps. Copies of the ac testbench's run folders with RT 10 % lowe
 held gave S11 of -12.09 dB at ss_cold and -12.69 dB at ss_hot, against -12.49 and -14.01 dB, so
 it spends S11 margin at both ends. Its effect on P1dB was not run.
 
-The noise testbench was also run at the hot crossings and at the ends of the IREF range on
-corners of the crossings configuration (``signoff sim crossings/crossings.toml noise ac --corner
-ss_bcs_hot,ff_wcs_hot,lo33_hi12_hot,hi33_lo12_hot,ss_iref_low,ff_iref_high --samples 0``,
-extracted). The table gives the figures of the core as first drawn. The hot crossings still miss
-5 dB and stand in signoff/pending. On the core as drawn now (``signoff sim crossings/crossings.toml
-noise --corner ss_bcs_hot,ff_wcs_hot,lo33_hi12_hot,hi33_lo12_hot --samples 0``, extracted) they
-give 5.06 dB at ss_bcs_hot, 5.09 dB at ff_wcs_hot and 5.08 dB at lo33_hi12_hot and hi33_lo12_hot.
-The IREF ends and S11 at the crossings were not run again.
+The noise and ac testbenches were run at the hot crossings on corners of the crossings
+configuration on the design as released, with the lighter core, the buffer's rejection repair and
+the 4 um filter units (``signoff sim crossings/crossings.toml noise ac --corner C --samples 0``,
+2026-12-24, extracted). The table gives the figures. The noise figure at 1 GHz still misses 5 dB
+there by 0.11 to 0.13 dB, and the case stands in signoff/pending. The IREF ends were last run on
+the core as first drawn (4.92 dB at ss_iref_low, 4.17 dB at ff_iref_high) and were not run again.
 
-.. table:: Noise figure and S11 at crossings, extracted
+.. table:: Hot crossings, design as released, extracted
 
-   ===============  ====  ============  ============
-   Crossing         Code  NF at 1 GHz   S11, worst
-   ===============  ====  ============  ============
-   ss_bcs_hot       7     5.08 dB       -14.52 dB
-   ff_wcs_hot       11    5.08 dB       -12.21 dB
-   lo33_hi12_hot    8     5.09 dB       -14.84 dB
-   hi33_lo12_hot    8     5.10 dB       -14.69 dB
-   ss_iref_low      14    4.92 dB       -13.94 dB
-   ff_iref_high     3     4.17 dB       -15.54 dB
-   ===============  ====  ============  ============
+   ===============  ====  ======  ======  ======  ======  =========  =========  ======
+   Crossing         Code  NF      NF      NF      NF      Gain,      S11,       Tilt
+                          54 MHz  1 GHz   1.5     1.7     least to   worst to
+                                          GHz     GHz     1.7 GHz    1.7 GHz
+   ===============  ====  ======  ======  ======  ======  =========  =========  ======
+   ss_bcs_hot       7     6.30    5.11    5.82    6.16    14.22      -14.09     5.02
+   ff_wcs_hot       11    5.51    5.13    5.85    6.21    14.42      -12.14     5.52
+   lo33_hi12_hot    8     5.71    5.11    5.84    6.20    14.72      -14.95     5.58
+   hi33_lo12_hot    8     5.70    5.12    5.86    6.22    14.40      -14.80     5.65
+   ===============  ====  ======  ======  ======  ======  =========  =========  ======
+
+Noise figures are in dB, gains, S11 and tilt (gain at 54 MHz less gain at 1.5 GHz) in dB.
 
 4. Compression and supply rejection
 ===================================
 
 The p1db testbench finds the compression point on a staircase of 8 ns levels, then holds a
 tone 1.5 dB below it for 2 us and 0.5 dB above it for 0.5 us, and interpolates. The held figure
-is the row. The code 8 figure is the staircase's. The table gives the core as drawn now (M1
-64 um, R1 900 ohm). The tt and ff_cold rows come from ``signoff sim signoff/nyala_front.toml
-p1db --corner tt`` and ``--corner ff_cold`` with ``--samples 0``, and the ss_hot and ss_cold
-rows from the frontier run (doc/frontier.rst), both on the extracted drawn cells.
+is the row. The code 8 figure is the staircase's. Beside the held tones a second ngspice process
+runs a staircase of 100 MHz tones at the trimmed code, 200 ns a level at a 250 ps step, which is
+printed as a record. The table gives the sign-off run of 2026-12-24 (``.ci/run``, extracted
+core).
 
 .. table:: Input 1 dB compression point, extracted
 
-   ========  ===========  ============  =============  ====
-   Corner    Held, trim   Staircase     Code 8         Code
-   ========  ===========  ============  =============  ====
-   tt        -17.26 dBm   -16.27 dBm    -16.27 dBm     8
-   ss_hot    -21.42 dBm   -21.26 dBm    -19.31 dBm     12
-   ss_cold   -20.00 dBm   -19.66 dBm    -18.55 dBm     12
-   ff_cold   -15.02 dBm   -13.69 dBm    -14.40 dBm     4
-   ========  ===========  ============  =============  ====
+   ========  ===========  ============  =============  ==============  ====
+   Corner    Held, trim   Staircase     Code 8         100 MHz,        Code
+                                                       staircase
+   ========  ===========  ============  =============  ==============  ====
+   tt        -17.16 dBm   -16.10 dBm    -16.10 dBm     -19.08 dBm      8
+   ss_hot    -21.27 dBm   -21.06 dBm    -19.11 dBm     -23.80 dBm      12
+   ss_cold   -19.96 dBm   -19.54 dBm    -18.44 dBm     -22.34 dBm      12
+   ff_cold   -15.03 dBm   -13.63 dBm    -14.32 dBm     -17.56 dBm      4
+   ========  ===========  ============  =============  ==============  ====
 
 The core current that holds gm at ss_hot also takes room under R1, so ss_hot is the worst corner.
-It holds 0.58 dB above the limit. The lighter core output keeps more gain at 1 GHz, which costs
+It holds 0.73 dB above the limit. The lighter core output keeps more gain at 1 GHz, which costs
 compression, and R1 at 900 ohm gives M1 back most of that room (section 5). The core as first
-drawn held -20.98 dBm at ss_hot and -19.43 dBm at ss_cold. The 100 MHz staircase gives -19.10 dBm
-at tt and -17.47 dBm at ff_cold. The model's IIP3 (-9.85 dBm at ss_hot) was not run again.
+drawn held -20.98 dBm at ss_hot and -19.43 dBm at ss_cold. A 100 MHz tone compresses 2.3 to 2.5
+dB earlier than a 1 GHz one, because the core output reaches the same headroom with 4 to 6 dB
+more gain there. The model's IIP3 is -10.29 dBm at ss_hot (model testbench of the same run).
 
 The rejection rows run 16 mismatch samples at every corner, each trimmed on its own. The
 testbench reads the rejection from VDD from 1 to 500 MHz, the specification's window, and from
@@ -194,24 +196,20 @@ output offset over the samples (``signoff sim signoff/nyala_front.toml psrr --co
    ==========  ==========  ==============  ================  ===============
    Corner      VDD33       VDD, 1-500 MHz  VDD, 0.5-1.5 GHz  OUTP less OUTN
    ==========  ==========  ==============  ================  ===============
-   tt          76.0 dB     50.9 dB         41.7 dB           -3.4 to +4.5 mV
-   ss_hot      73.3 dB     51.3 dB         41.8 dB           -2.2 to +2.0 mV
-   ss_cold     76.9 dB     49.5 dB         42.0 dB           -1.0 to +1.7 mV
-   ff_cold     76.2 dB     49.2 dB         42.2 dB           -4.2 to +5.8 mV
-   ff_wcs_hot  76.5 dB     48.6 dB         40.2 dB           -5.3 to +7.5 mV
+   tt          79.1 dB     52.6 dB         45.0 dB           -4.3 to +2.8 mV
+   ss_hot      76.7 dB     51.3 dB         44.7 dB           -2.7 to +1.9 mV
+   ss_cold     78.4 dB     51.0 dB         45.1 dB           -1.6 to +1.7 mV
+   ff_cold     78.4 dB     52.0 dB         45.6 dB           -5.3 to +3.4 mV
+   ff_wcs_hot  77.9 dB     49.9 dB         42.6 dB           -6.8 to +4.4 mV
    ==========  ==========  ==============  ================  ===============
 
-The last row is the ff, 85 C, 1.14 V, wcs crossing (``signoff sim crossings/crossings.toml psrr
---corner ff_wcs_hot --samples 16``). Before the repair it read 43.1 dB from VDD and, up to 1.34
-GHz, 38.2 dB in the band. From VDD33 the band's worst sample reads 114.7 dB (ss_hot) or more.
-
-On the core as drawn now, ``signoff sim signoff/nyala_front.toml psrr --corner ss_hot --samples
-16`` (extracted) gives 48.6 dB from VDD and 76.8 dB from VDD33 worst of 16, against 46.2 and
-73.1 dB in the table, which was not run again at the other corners. A run of 100 samples at
-ss_hot outside CI (``signoff sim signoff/nyala_front.toml psrr --corner
-ss_hot --samples 100``, extracted) gave 45.5 dB from VDD at 500 MHz on sample 85, and 71.8 dB
-from VDD33 at 8.3 MHz on sample 97. It was made before the buffer current sources were widened
-and the temperature term was added, and was not repeated.
+The four corners come from the sign-off run of 2026-12-24 (``.ci/run``) and the last row, the
+ff, 85 C, 1.14 V, wcs crossing, from ``signoff sim crossings/crossings.toml psrr --corner
+ff_wcs_hot --samples 16`` on the same design. Before the repair below that crossing read 43.1 dB
+from VDD and, up to 1.34 GHz, 38.2 dB in the band. A run of 100 samples at ss_hot outside CI
+(``signoff sim signoff/nyala_front.toml psrr --corner ss_hot --samples 100``, extracted) gave
+45.5 dB from VDD at 500 MHz on sample 85. It was made before the buffer current sources were
+widened, the temperature term was added and the rejection was repaired, and was not repeated.
 
 VDD reaches the differential output as a common-mode ripple that mismatch turns into a
 differential one, so the figure spreads by 12 to 17 dB between samples. The paths were found on
@@ -439,10 +437,11 @@ of cg_replica between SERVO and FOLLOWER with the same probe and gives 66.3, 70.
 
 The figures below come from the dac and filter testbenches (``signoff sim
 signoff/nyala_front.toml dac --samples 0 --schematic`` and ``signoff sim
-signoff/nyala_front.toml filter --corner C``, 2026-12-24). The filter testbench loads VDDC with
-lna_core and lna_xcap, extracted, biased by cg_replica and trim_dac from their schematics, and
-trims the code at 27 C as the macro does, so its rail current carries the temperature term. It
-trims again at each end of the IREF range. Its VDDC figures stand for the macro.
+signoff/nyala_front.toml filter --corner C``, 2026-12-24, with the 4 um pass units). The filter
+testbench loads VDDC with lna_core and lna_xcap, extracted, biased by cg_replica and trim_dac from
+their schematics, and trims the code at 27 C as the macro does, so its rail current carries the
+temperature term. It trims again at each end of the IREF range. Its VDDC figures stand for the
+macro.
 
 .. table:: Bias and supply figures
 
@@ -454,14 +453,14 @@ trims again at each end of the IREF range. Its VDDC figures stand for the macro.
    IBR at code 8 (uA)              25.21     19.01     26.33     22.93
    IBR at code 15 (uA)             31.04     23.43     32.39     28.27
    Trimmed code                    8         12        12        4
-   Core rail current (uA)          774       647       906       611
-   VDDC (V)                        1.273     1.200     1.211     1.319
-   VDDC less VDD (mV)              72.6      59.5      71.4      59.1
-   Same, IREF 8.5 uA (mV)          73.2      59.5      71.6      59.9
-   Same, IREF 11.5 uA (mV)         72.8      59.3      71.4      59.1
-   Filter RC corner (kHz)          29.6      18.5      24.4      37.6
-   VDD33 to VDDC rejection (dB)    55.1      52.9      39.2      53.7
-   VDDC settling, rails ramped     38.0      55.5      43.2      31.9
+   Core rail current (uA)          775       646       908       611
+   VDDC (V)                        1.279     1.208     1.218     1.325
+   VDDC less VDD (mV)              78.9      67.8      77.9      64.9
+   Same, IREF 8.5 uA (mV)          79.6      67.9      78.0      65.8
+   Same, IREF 11.5 uA (mV)         79.2      67.6      77.9      64.9
+   Filter RC corner (kHz)          27.9      17.4      22.0      35.3
+   VDD33 to VDDC rejection (dB)    53.0      52.1      36.9      51.9
+   VDDC settling, rails ramped     40.3      58.8      46.0      33.9
    from zero (us)
    Core rail over ITEST            11.00     11.00     11.00     11.00
    ==============================  ========  ========  ========  ========
@@ -470,7 +469,7 @@ The rejection from VDD33 to VDDC is that of the rail alone, least from 1 to 500 
 differential output rejects VDD33 by more than 73 dB (section 4 of the datasheet), because the
 core's two halves take the rail's ripple as common mode.
 
-VDDC moves by less than 1 mV between the ends of the IREF range on tt, ss and ff dice once the
+VDDC moves by about 1 mV or less between the ends of the IREF range on tt, ss and ff dice once the
 code is trimmed again, in the filter testbench above and in the op testbench of the crossings
 configuration (corners iref_low, iref_high, ss_iref_low and ff_iref_high). The filter replica takes its current from a
 third hv PMOS on the trim mirror's gate, so its density follows the trimmed core current and its

@@ -8,8 +8,8 @@ reading of the plan. Neither simulated anything. Findings R13 to R15 come from t
 first cut as built, which read its netlists, testbenches and notes and checked its findings with
 short runs. Findings R16 to R20 come from the review of the plan's revision 4, which read the
 noise budget and the what-if runs of its section 13, and findings R21 to R25 from the review of
-its revision 5, which read the measurements and the plan of its sections 14 and 15. Each row gives the failing case, its
-severity, the fix and the test or run that covers it now. Figures are trimmed, with lna_core,
+its revision 5, which read the measurements and the plan of its sections 14 and 15. Each row
+gives the failing case, its severity, the fix and the test or run that covers it now. Figures are trimmed, with lna_core,
 lna_xcap and cm_sense extracted and the other cells from their schematics, from ``signoff run
 signoff/nyala_front.toml`` of 2026-12-24 unless a row names another run.
 
@@ -32,38 +32,39 @@ The table below lists every finding with its coverage at the state of this relea
      - blocks nf, s11
      - Ic, gm2, RT and R1 sized from the match and noise together
      - ``make frontier`` (doc/frontier.rst, first-cut schematics), ac and noise testbenches at
-       every corner; S11 is -14.9 dB at tt and -12.5 dB worst (ss_cold)
+       every corner; S11 is -14.2 dB at tt and -12.0 dB worst (ss_cold)
    * - R2
      - NF budget not derived, bleeders and load noise exceed it
      - blocks nf
      - bleeders removed, per-term noise table kept
      - noise testbench and the per-term table of doc/design.rst; the nf row is met at every
-       corner, 4.86 dB worst (ss_hot)
+       corner, 4.85 dB worst (ss_hot)
    * - R3
      - NF at ss_hot not budgeted (about 0.6 dB above tt)
      - costs nf margin
      - NF budgeted at ss_hot
-     - noise testbench at ss_hot in every ``signoff run`` (4.86 dB against 4.59 dB at tt)
+     - noise testbench at ss_hot in every ``signoff run`` (4.85 dB against 4.61 dB at tt)
    * - R4
      - Compression ignores the boosted gate swing and the current limit
      - blocks p1db, iip3
      - room below the core output and Ic above the signal current as sizing rows
-     - p1db testbench at every corner, on held tones (-20.98 dBm at ss_hot); model testbench
-       for iip3 (-9.85 dBm from the model at ss_hot, trim code 12) and the transistors' own
-       two tones of ``make twotone`` at tt, ss_hot and ss_cold (doc/model_compare.rst)
+     - p1db testbench at every corner, on held tones (-21.27 dBm at ss_hot); model testbench
+       for iip3 (-10.29 dBm from the model at ss_hot, trim code 12) and the transistors' own
+       two tones of ``make twotone`` at tt, ss_hot and ss_cold (doc/model_compare.rst, run on
+       the core before M1 was narrowed and not repeated)
    * - R5
      - Common-mode reference drives the output to VDDC
      - blocks gain
      - loop senses OUTP/OUTN and biases the AC-coupled followers, explicit VREF tap
-     - cmloop testbench (phase margin at every corner, 54.5 deg worst) and buffer testbench
+     - cmloop testbench (phase margin at every corner, 54.9 deg worst) and buffer testbench
        (VREF 0.857 V, output common mode 0.854 V at tt)
    * - R6
      - Core output capacitance makes a pole near 1 GHz
      - costs gain margin
      - followers AC coupled through 2 pF
-     - buffer testbench and the extracted lna_core; one core output carries about 215 fF, above
-       the 50 fF target (doc/design.rst section 5), and the gain row holds with 3.2 dB to spare
-       at ff_cold
+     - buffer testbench and the extracted lna_core; one core output carries about 213 fF at
+       ss_hot, above the 50 fF target (doc/design.rst section 5), and the gain row holds with
+       3.9 dB to spare at ff_cold
    * - R7
      - Match equation boosts gmb1 and assumes A = 1
      - costs s11 margin
@@ -80,8 +81,8 @@ The table below lists every finding with its coverage at the state of this relea
      - defeats the trim
      - K of 10 from identical long-L unit fingers, repeated instances
      - filter testbench (core rail over ITEST is 11.00 at every corner) and the trim row of the
-       project's configuration (trim testbench, 16 samples at every corner, limit 2.5 %, 2.36 %
-       worst)
+       project's configuration (trim testbench, 16 samples at every corner, limit 2.5 %, 1.61 %
+       worst with the 4 um pass units of doc/failures.rst 3.11)
    * - R10
      - IREF pin compliance at ss_cold
      - blocks every row on silicon
@@ -91,14 +92,13 @@ The table below lists every finding with its coverage at the state of this relea
      - Filter RC corner too low for start-up at ss_cold
      - blocks startup
      - RC corner 28 to 30 kHz at tt
-     - filter testbench (29.6 kHz at tt) and startup testbench (55.6 us at ss_cold)
+     - filter testbench (27.9 kHz at tt) and startup testbench (58.9 us at ss_cold)
    * - R12
      - CPU time of the transient testbenches
      - costs the CI time aim
      - start-up in its own testbench, whole testbench from the operating point
-     - every testbench states its CPU time; ``.ci/run`` in a clean clone took 27 minutes on 8
-       cores on 2026-12-24, set by the held tones of the p1db testbench (about 18 minutes a
-       corner)
+     - every testbench states its CPU time; ``.ci/run`` in a clean clone took 20.4 minutes on 8
+       cores on 2026-12-24, set by the held tones of the p1db testbench
    * - S1
      - A cubic fitted to the whole compression sweep hides the cubic term behind fifth-order
        compression, so the model can pass the IIP3 row that the transistors miss
@@ -109,10 +109,12 @@ The table below lists every finding with its coverage at the state of this relea
        a reference of -50 dBm held twice, and fails when adjacent levels give cubic-equivalent
        IIP3 figures more than 0.25 dB apart or when the reference's repeat moves its gain by
        more than 5 % of the smallest compression. At ss_hot (trim code 12, extracted core) the
-       three levels give -9.56, -9.63 and -9.78 dBm and the repeat moves the gain by 2.1e-7,
-       while the levels above the window give -10.08 and -10.62 dBm at -28 and -25 dBm. The fit
-       gives a3 = -62.9 per V squared and the model's two-tone IIP3 is -9.85 dBm, against -10.18
-       dBm from the transistors' own two tones (``make twotone``). The -40 dBm level is run but
+       three levels give -10.04, -10.10 and -10.22 dBm and the repeat moves the gain by 1.5e-6,
+       while the levels above the window give -10.47 and -10.93 dBm at -28 and -25 dBm. The fit
+       gives a3 = -69.6 per V squared and the model's two-tone IIP3 is -10.29 dBm. The
+       disagreement is printed as model.fit_spread_db and held by a row of its own, and the
+       window moves up a level where a level compresses by less than 4e-4, which only ff_cold
+       does (doc/failures.rst 4.10 and 4.12). The -40 dBm level is run but
        left out, because at ff_cold it read 0.33 dB below the next level from the step's own
        settling
    * - R13
@@ -123,14 +125,14 @@ The table below lists every finding with its coverage at the state of this relea
      - op testbench of the crossings configuration at IREF 8.5 uA and 11.5 uA, each trimmed, on
        tt, ss and ff dice: VDDC within 0.7 mV of its value at 10 uA (``signoff sim
        crossings/crossings.toml op --corner iref_low,iref_high,ss_iref_low,ff_iref_high
-       --samples 0 --schematic``). The planted wide filter replica is refused by the model
-       testbench and not failed, and stands in signoff/pending
+       --samples 0 --schematic``). The planted wide filter replica fails the iip3 row and the
+       model_fit_spread row (faults check of the same run)
    * - R14
      - Rejection from VDD set by mismatch, met only on the drawn samples
      - costs psrr margin
      - bias resistor pairs at four times the area; followers of three times the area, because
        the common-mode ripple came through the buffer current sources (doc/failures.rst 2.8)
-     - psrr testbench, 16 samples at every corner (46.2 dB worst, ss_hot); a 100-sample run at
+     - psrr testbench, 16 samples at every corner (50.99 dB worst, ss_cold); a 100-sample run at
        ss_hot before the buffer and bias changes (doc/design.rst section 4) gave 45.5 dB at 500
        MHz and was not repeated
    * - R15
@@ -138,8 +140,8 @@ The table below lists every finding with its coverage at the state of this relea
      - costs p1db margin
      - the p1db testbench reads the compression point on held tones, 2 us at 1.5 dB below the
        staircase's estimate and 0.5 us 0.5 dB above it
-     - p1db testbench at every corner; the held point lies 1.01 dB below the staircase at tt and
-       0.10 dB below it at ss_hot
+     - p1db testbench at every corner; the held point lies 1.06 dB below the staircase at tt and
+       0.21 dB below it at ss_hot
    * - R16
      - What-if runs moved IREF, which also feeds the buffer, and hid the real common-mode
        loop, so the levers were overstated
@@ -147,8 +149,7 @@ The table below lists every finding with its coverage at the state of this relea
      - levers measured one at a time with the trim code held; core current rising with
        temperature, buffer current sources 30 % wider, judged together in one run before
        the redraw
-     - noise testbench at every corner, 4.86 dB at ss_hot (trim code 12) and 4.59 dB at tt, 0.01
-       dB short of the 4.85 dB aim; attempts 5 to 8 of doc/failures.rst 1.3; the smaller levers
+     - noise testbench at every corner, 4.85 dB at ss_hot (trim code 12) and 4.61 dB at tt; attempts 5 to 8 of doc/failures.rst 1.3; the smaller levers
        (M1 length, RT) on copies of the run folders (doc/design.rst section 3); noise testbench
        at the hot crossings and the IREF crossings of the crossings configuration
        (doc/design.rst section 3), with the whole crossings run left to the next release
@@ -159,20 +160,21 @@ The table below lists every finding with its coverage at the state of this relea
      - temperature term inside trim_dac, ahead of the hv mirror, so the core replica's and the
        filter replica's feeds carry the same slope; VDDC raised about 30 mV for room under R1
        (doc/failures.rst 1.7)
-     - trim testbench (core current +14.6 to +16.8 % from 27 to 85 C on the ss die, -16.3 to
-       -18.9 % at -40 C); p1db testbench, -20.98 dBm at ss_hot and -19.43 dBm at ss_cold, each
-       more than 0.5 dB above the limit; op testbench, VDDC 59 to 73 mV above VDD at the four
-       corners
+     - trim testbench (core current +14.7 to +16.9 % from 27 to 85 C on the ss die, -16.8 to
+       -18.9 % at -40 C); p1db testbench, -21.27 dBm at ss_hot and -19.96 dBm at ss_cold, each
+       more than 0.5 dB above the limit; filter testbench, VDDC 65 to 79 mV above VDD at the
+       four corners
    * - R18
      - A lighter core output undoes the rejection fix, and an output common mode of VDD/2
        stalls the loop at ss_cold
      - costs psrr and gain margin
      - followers kept at 168 um, lightening sought inside lna_core, output common mode left
        at VREF
-     - psrr testbench (46.2 dB worst of 64 samples); cmloop testbench (54.5 deg at ss_cold);
-       ``make pair-caps`` and the core testbench of lna_core's configuration (121.8 fF at COP).
-       The redraw did not lighten the nodes (doc/failures.rst 2.10), and no 100-sample run was
-       made because the followers were not narrowed
+     - psrr testbench, worst of 64 samples: 50.99 dB from 1 to 500 MHz and 44.73 dB from 0.5 to
+       1.5 GHz after the repair of the buffer's current sources (doc/failures.rst 2.11); cmloop
+       testbench (54.9 deg at ss_cold); the lighter output comes from M1 inside lna_core with the
+       followers kept at 168 um (doc/failures.rst 1.8 and 1.9); ``make pair-caps`` within 2.1 %.
+       No 100-sample run was made
    * - R19
      - A self-biased loop can rest at zero current, and the startup testbench watched only
        VDDC and the output common mode
@@ -200,7 +202,7 @@ The table below lists every finding with its coverage at the state of this relea
        M1's current stays the alternative
      - belongs to the gain-step mode, which is not built in this release. The high-gain figure
        at 100 MHz is printed beside the 1 GHz row by the p1db testbench at every corner
-       (p1db_100m_staircase_dbm, @@P100_SSHOT@@ dBm at ss_hot)
+       (p1db_100m_staircase_dbm, -23.80 dBm at ss_hot)
    * - R22
      - A shunt between the followers' gates gives a step that is not flat (17.8 dB at 54 MHz,
        7.1 dB at 1.7 GHz)
@@ -215,16 +217,16 @@ The table below lists every finding with its coverage at the state of this relea
        R1R scaled in the replica
      - output capacitance term by term (``tools/outcap.tcl``, doc/design.rst section 5);
        ``make frontier`` over M1 width and R1 on the extracted cells (doc/frontier.rst); ac,
-       noise and p1db testbenches at every corner: tilt @@TILT_WORST@@, gain @@G17_WORST@@ dB at
-       1.7 GHz worst, NF @@NF_SSHOT@@ dB at ss_hot, P1dB @@P1_SSHOT@@ dBm at ss_hot and
-       @@P1_SSCOLD@@ dBm at ss_cold. The aims of 4.75 dB at ss_hot, 4.95 dB at the hot crossings
+       noise and p1db testbenches at every corner: tilt 6.54 dB worst (ss_cold), gain 13.98 dB at
+       1.7 GHz worst (ff_cold), NF 4.85 dB at ss_hot, P1dB -21.27 dBm at ss_hot and
+       -19.96 dBm at ss_cold. The aims of 4.75 dB at ss_hot, 4.95 dB at the hot crossings
        and a 6 dB tilt are missed (doc/failures.rst 1.9, signoff/pending crossing-nf-hot)
    * - R24
      - A VDDC row at 1.32 V was wrong, because the kit rates the low-voltage MOS at 1.5 V
        drain to source
      - none on silicon
      - no VDDC row; the datasheet states the rating once beside VDDC's highest figure
-     - filter testbench loaded by the core and trimmed: VDDC 1.319 V at ff_cold and 1.313 V at
+     - filter testbench loaded by the core and trimmed: VDDC 1.325 V at ff_cold and 1.318 V at
        the lo33_hi12_hot crossing (datasheet section 3)
    * - R25
      - The held tones and the added records push CI past its 30 minutes
@@ -234,7 +236,7 @@ The table below lists every finding with its coverage at the state of this relea
        process beside the held 1 GHz tones. The two held 1 GHz levels stay in one record,
        because the upper level starts from the lower's settled bias and needs 0.5 us in place
        of 2 us, which costs less than two parallel records
-     - ``.ci/run`` in a clean clone with an empty HOME: @@CI_MIN@@ minutes on 8 cores
+     - ``.ci/run`` in a clean clone with an empty HOME: 20.4 minutes on 8 cores
 
 2. Changes to the plan awaiting review
 ======================================
@@ -282,6 +284,11 @@ the points below. None of them has been through a review of its own yet.
   and M7 take their gate from a filtered copy of VBN (VBF). The plan's candidates (cascoded
   sources, NMOS sinks with the followers turned over, a quiet buffer supply) were not built
   (doc/failures.rst 2.11, doc/design.rst section 4).
+- The supply filter's pass units, its sense copy MT and its replica diode MR are 4 um long at
+  the plan's W/L, four times the area, so that the ITEST ratio's mismatch leaves the trim row
+  its margin (doc/failures.rst 3.11). VDDC sits about 6 mV higher than before.
+- The model's cubic fit window moves up a level where a level compresses by less than 4e-4,
+  which only ff_cold does (doc/failures.rst 4.12).
 - The model's fit-spread row is at 0.25 dB, the agreement bound that the model testbench used
   when it refused a fit, where the plan's section 14 names 0.3 dB.
 - VDDC is set 59 to 73 mV above VDD by the filter replica's width (4 um), because the

@@ -543,7 +543,7 @@ with a fixed 1.55 kohm, which does not follow the core current's temperature slo
 codes 13 and 4 for the IREF ends, which are no longer the trimmed codes now that IREF sets only
 30 % of the DAC unit. Fix: the testbench now loads VDDC with the extracted core, biased
 by cg_replica and trim_dac, and runs the trim search at 27 C, then again at 8.5 and 11.5 uA. It
-reads VDDC 59 to 73 mV above VDD at the four corners and moves by under 1 mV at the IREF ends
+read VDDC 59 to 73 mV above VDD at the four corners and moved by under 1 mV at the IREF ends
 (``signoff sim signoff/nyala_front.toml filter --corner C``, 2026-12-24, doc/design.rst section
 6), in line with the op testbench.
 

@@ -5,16 +5,16 @@
 // The default parameters are the tt fit (trim code 8) of `signoff sim
 // signoff/nyala_front.toml model --corner tt`, with lna_core, lna_xcap and
 // cm_sense extracted from their layouts and the other cells from their
-// schematics. Its two-tone IIP3 is -4.08 dBm.
+// schematics, in the sign-off run of 2026-12-24. Its two-tone IIP3 is -4.57 dBm.
 
 `timescale 1ps / 1fs
 
 module nyala_front_model #(
-    parameter real    GAIN_DB  = 21.931,
-    parameter real    POLE1_HZ = 0.86772e9,
-    parameter real    POLE2_HZ = 2.5748e9,
-    parameter real    A3       = -16.760,
-    parameter real    STEP_DB  = 0.07130,
+    parameter real    GAIN_DB  = 21.479,
+    parameter real    POLE1_HZ = 1.0843e9,
+    parameter real    POLE2_HZ = 2.6729e9,
+    parameter real    A3       = -18.819,
+    parameter real    STEP_DB  = 0.09082,
     parameter integer CODE_FIT = 8,
     parameter real    SAMPLE_S = 5.0e-12
 ) (

@@ -66,47 +66,66 @@ The macro has the ports below.
 
 ## 3. Results
 
-The table below gives every row of the specification at tt and at its worst locked corner,
-trimmed and at code 8. It comes from the sign-off run of `.ci/run` (`make test`) in a clean
-clone on 2026-12-24, with lna_core, lna_xcap and cm_sense extracted from their layouts and the
-other cells from their schematics. The IIP3 and model rows come from the real-number model
-fitted to those netlists at each corner. `make sim` prints the rows of the transistor benches at
-tt alone. The code 8 compression point is read on the staircase and the trimmed one on held
-tones (doc/design.rst, section 4).
+The table below gives every row of the specification, and the project's own rows, at tt and at
+its worst locked corner, trimmed and at code 8. It comes from the sign-off run of `.ci/run`
+(`make test`) in a clean clone on 2026-12-24, with lna_core, lna_xcap and cm_sense extracted
+from their layouts and the other cells from their schematics. The IIP3 and model rows come from
+the real-number model fitted to those netlists at each corner. `make sim` prints the rows of the
+transistor benches at tt alone. The code 8 compression point is read on the staircase and the
+trimmed one on held tones (doc/design.rst, section 4).
 
 | Row | Limit | tt | Worst, trimmed | Worst, code 8 | Unit |
 |---|---|---|---|---|---|
-| gain, least from 54 MHz to 1.5 GHz | at least 11 | 14.69 | 14.20 (ff_cold) | 14.49 (ss_hot) | dB |
-| S11, greatest from 54 MHz to 1.5 GHz | at most -10 | -14.87 | -12.49 (ss_cold) | -13.82 (ff_cold) | dB |
-| noise figure at 1 GHz | at most 5 | 4.59 | 4.86 (ss_hot) | 5.10 (ss_hot) | dB |
-| input 1 dB compression at 1 GHz | at least -22 | -16.73 | -20.98 (ss_hot) | -18.77 (ss_hot) | dBm |
-| IIP3, 1.00 and 1.02 GHz (model) | at least -12 | -4.08 | -9.85 (ss_hot) | -6.61 (ss_hot) | dBm |
+| gain, least from 54 MHz to 1.5 GHz | at least 11 | 15.67 | 14.95 (ff_cold) | 15.53 (ff_cold) | dB |
+| S11, greatest from 54 MHz to 1.5 GHz | at most -10 | -14.21 | -11.99 (ss_cold) | -13.45 (ff_cold) | dB |
+| noise figure at 1 GHz | at most 5 | 4.61 | 4.85 (ss_hot) | 5.09 (ss_hot) | dB |
+| input 1 dB compression at 1 GHz | at least -22 | -17.16 | -21.27 (ss_hot) | -19.11 (ss_hot) | dBm |
+| IIP3, 1.00 and 1.02 GHz (model) | at least -12 | -4.57 | -10.29 (ss_hot) | -7.48 (ss_hot) | dBm |
 | model's gain at 1 GHz less the transistors' | at most 0.5 | 0.0005 | 0.0006 (ff_cold) | | dB |
-| rejection from VDD33, worst of 16 samples | at least 40 | 75.9 | 73.1 (ss_hot) | 74.5 (ss_hot) | dB |
-| rejection from VDD, worst of 16 samples | at least 40 | 46.4 | 46.2 (ss_hot) | 46.2 (ss_hot) | dB |
-| power from both rails | at most 20 | 8.94 | | | mW |
-| whole circuit, gain of a 1 GHz tone, code written through nyala_ctrl | at least 11 | 17.59 | 16.95 (ff_cold) | 17.42 (ff_cold) | dB |
-| common-mode loop phase margin | at least 45 | 63.2 | 54.5 (ss_cold) | 54.5 (ss_cold) | deg |
-| start-up settling, core current within 2 % | at most 100 | 38.2 | 55.6 (ss_cold) | 56.0 (ss_cold) | us |
+| rejection from VDD33, worst of 16 samples | at least 40 | 79.1 | 76.7 (ss_hot) | 77.7 (ss_hot) | dB |
+| rejection from VDD, worst of 16 samples | at least 40 | 52.6 | 51.0 (ss_cold) | 51.2 (ss_cold) | dB |
+| power from both rails | at most 20 | 9.38 | | | mW |
+| whole circuit, gain of a 1 GHz tone, code written through nyala_ctrl | at least 11 | 18.18 | 17.29 (ff_cold) | 17.84 (ff_cold) | dB |
+| common-mode loop phase margin | at least 45 | 63.7 | 54.9 (ss_cold) | 54.9 (ss_cold) | deg |
+| start-up settling, core current within 2 % | at most 100 | 40.5 | 58.9 (ss_cold) | 59.3 (ss_cold) | us |
 | nyala_ctrl testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
 | nyala_ctrl stock flow: routing violations | 0 | 0 | | | |
 | nyala_ctrl setup and hold slack, slow corner, 5 % derate | at least 0 | 23.13, 1.026 | | | ns |
 | nyala_ctrl setup and hold slack, fast corner, 5 % derate | at least 0 | 23.96, 0.146 | | | ns |
-| replica servo loop phase margin (own row) | at least 45 | 66.3 | 61.9 (ff_cold) | 60.1 (ff_cold) | deg |
-| core current from target after trim, 16 samples (own row) | at most 2.5 | 2.28 | 2.36 (ff_cold) | 21.5 (ff_cold) | % |
-| stretch: noise figure at tt | at most 3.5 | 4.59 (missed) | | | dB |
-| stretch: S11 at tt | at most -12 | -14.87 | | | dB |
+| replica servo loop phase margin (own row) | at least 45 | 67.2 | 63.3 (ff_cold) | 61.4 (ff_cold) | deg |
+| core current from target after trim, 16 samples (own row) | at most 2.5 | 1.61 | 1.61 (tt) | 21.8 (ff_cold) | % |
+| spread of the model's cubic fit (own row) | at most 0.25 | 0.10 | 0.19 (ff_cold) | 0.15 (ss_cold) | dB |
+| rejection from VDD, 1 to 500 MHz, 16 samples (own row) | at least 46 | 52.6 | 51.0 (ss_cold) | | dB |
+| rejection from VDD, 0.5 to 1.5 GHz, 16 samples (own row) | at least 40 | 45.0 | 44.7 (ss_hot) | | dB |
+| stretch: noise figure at tt | at most 3.5 | 4.61 (missed) | | | dB |
+| stretch: S11 at tt | at most -12 | -14.21 | | | dB |
 
-Every row of the specification is met at the four locked corners. The run is SIGNOFF OPEN and
-not signed off, because signoff/pending still lists open items: the planted wide filter replica
-is refused by the model testbench rather than failed by the iip3 row (doc/failures.rst 4.10),
-and the noise figure reads 5.08 to 5.10 dB at the hot crossings of the specification's ranges.
-The drawn cells each have a configuration of their own (signoff/lna_core.toml, lna_xcap.toml,
-cm_sense.toml), which checks DRC, LVS and extraction and holds one row on the cell alone. The
-block testbenches (op, dac, filter, buffer, cmblock) and the two-tone testbench carry no row, so
-`signoff run` leaves them out and they are run with `signoff sim`. The datasheet,
-doc/datasheet.rst, gives these figures with the pins, the trim procedure, the register and the
-model.
+The run ends in SIGNOFF PASS: every row is met at the four locked corners and the four planted
+faults are caught. signoff/pending still lists items under the project's own keys: the noise
+figure at the hot crossings of the specification's ranges (5.11 to 5.13 dB against 5 dB), the
+crossings run that was not repeated, a tool finding, the stretch noise figure and the cells not
+drawn yet. The drawn cells each have a configuration of their own (signoff/lna_core.toml,
+lna_xcap.toml, cm_sense.toml), which checks DRC, LVS and extraction and holds one row on the cell
+alone. The block testbenches (op, dac, filter, buffer, cmblock) and the two-tone testbench carry
+no row, so `signoff run` leaves them out and they are run with `signoff sim`.
+
+The testbenches also print records over the band, which carry no limit. The table gives them
+from the same run, trimmed.
+
+| Record | tt | ss_hot | ss_cold | ff_cold | Unit |
+|---|---|---|---|---|---|
+| gain at 54 MHz | 21.46 | 22.34 | 22.89 | 20.12 | dB |
+| gain at 1.5 GHz | 15.67 | 15.96 | 16.35 | 14.95 | dB |
+| gain, least from 54 MHz to 1.7 GHz | 14.64 | 14.87 | 15.25 | 13.98 | dB |
+| tilt, gain at 54 MHz less gain at 1.5 GHz | 5.78 | 6.39 | 6.54 | 5.18 | dB |
+| S11, greatest from 54 MHz to 1.7 GHz | -14.21 | -14.16 | -11.99 | -15.56 | dB |
+| noise figure at 54 MHz | 5.00 | 5.11 | 3.69 | 4.91 | dB |
+| noise figure at 1.5 GHz | 5.34 | 5.59 | 4.30 | 5.01 | dB |
+| noise figure at 1.7 GHz | 5.69 | 5.95 | 4.62 | 5.36 | dB |
+| input 1 dB compression of a 100 MHz tone, staircase | -19.08 | -23.80 | -22.34 | -17.56 | dBm |
+
+The datasheet, doc/datasheet.rst, gives these figures with the pins, the trim procedure, the
+register and the model.
 
 ## 4. Use
 
@@ -120,17 +139,18 @@ make sim        # the main job: netlists and layouts from source, then the rows 
 
 `make test` builds every netlist and layout from source, runs the Tcl unit tests, runs `signoff
 run` on every configuration in signoff/ and prints signoff/pending. Through `.ci/run` in a clean
-clone with an empty HOME it took 27 minutes on 8 cores on 2026-12-24. The held tones of the p1db
-testbench, about 18 minutes a corner in one ngspice thread, set that time. Six more targets stay
-outside CI. `make pair-caps` prints the extracted wiring capacitance of each pair of lna_core's
-nets. `make crossings` runs each block's testbenches at the crossings of the specification's
-ranges, writes doc/crossings.rst and exits non-zero when a row misses there. `make pictures`
-writes the layout pictures in doc/img from the GDS. `make twotone` runs two tones on the
-transistors and on the model at tt, ss_hot and ss_cold, writes doc/model_compare.rst and leaves
-the model's two-tone and multitone spectra in build/model. `make frontier` sweeps the trim code,
-RT and R1 on the schematic netlists and writes doc/frontier.rst, whose committed table is still
-that of the first cut. `make plots` draws the datasheet curves in doc/img from a run's own
-output (PLOTS_RUN, by default build/signoff/nyala_front) and needs gnuplot.
+clone with an empty HOME it took 20.4 minutes on 8 cores on 2026-12-24. The held tones of the
+p1db testbench, 14 to 17 minutes a corner in one ngspice thread, set that time. Six more targets
+stay outside CI. `make pair-caps` prints the extracted wiring capacitance of each pair of
+lna_core's nets. `make crossings` runs each block's testbenches at the crossings of the
+specification's ranges, writes doc/crossings.rst and exits non-zero when a row misses there.
+`make pictures` writes the layout pictures in doc/img from the GDS. `make twotone` runs two
+tones on the transistors and on the model at tt, ss_hot and ss_cold, writes
+doc/model_compare.rst and leaves the model's two-tone and multitone spectra in build/model.
+`make frontier` sweeps M1's width and R1 on the extracted drawn cells, each point trimmed, and
+writes doc/frontier.rst (80 minutes with two ngspice processes). `make plots` draws the
+datasheet curves in doc/img from a run's own output (PLOTS_RUN, by default
+build/signoff/nyala_front) and needs gnuplot.
 
 The project needs `signoff`, the project's sign-off tool, installed on the machine. It judges
 every row of the specification at every corner. Only a run whose last line is SIGNOFF PASS is
@@ -142,7 +162,7 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 - doc/design.rst: operating point, per-term noise table and block figures.
 - doc/design_review.rst: the review findings and the run that covers each one.
 - doc/failures.rst: design failures met, with cause and fix.
-- doc/frontier.rst: the noise and compression frontier sweep (first cut, schematics).
+- doc/frontier.rst: the core output frontier over M1 width and R1 (extracted drawn cells).
 - doc/model_compare.rst: two-tone IIP3 of the transistors against the model (generated by
   `make twotone`).
 - doc/crossings.rst: the figures at the crossings of the ranges (generated by `make crossings`).
