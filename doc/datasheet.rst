@@ -175,7 +175,7 @@ with the extracted core cells. Each picture names its run in its caption.
 .. figure:: img/compression.png
 
    Output power and gain against available input power of a 1 GHz tone, trimmed staircase at
-   tt, ss_hot and ss_cold. The row is read on held tones, which compress up to 1.0 dB earlier
+   tt, ss_hot and ss_cold. The row is read on held tones, which compress up to 1.1 dB earlier
    than the staircase (tt).
 
 .. figure:: img/psrr_vdd.png
