@@ -15,7 +15,7 @@ file mkdir [temporaryDirectory]
 # ---------------------------------------------------------------- helpers --
 
 proc case_text {name} {
-    return [frontier::read_text [file join $::cases $name]]
+    return [table::read_text [file join $::cases $name]]
 }
 
 proc case_figure {name bench corner figure} {
@@ -60,7 +60,7 @@ test table-1 {known rows, one of them failed} -body {
             p1db_ss_hot failed p1db_ss_cold failed]]
     set path [file join [temporaryDirectory] frontier.rst]
     frontier::write_table $path $rows 52.4 0
-    set lines [split [string trimright [frontier::read_text $path]] \n]
+    set lines [split [string trimright [table::read_text $path]] \n]
     expr {[join [lrange $lines end-5 end] \n] eq [string trimright [case_text frontier_table.txt]]}
 } -result 1
 

@@ -13,7 +13,7 @@ configure -tmpdir [file join $root build tests]
 file mkdir [temporaryDirectory]
 
 proc case_text {name} {
-    return [outcap::read_text [file join $::cases $name]]
+    return [table::read_text [file join $::cases $name]]
 }
 
 # ------------------------------------------------------------------ wiring --
@@ -60,7 +60,7 @@ test compose-1 {a folder without a composed deck fails} -body {
     set folder [file join [temporaryDirectory] outcap]
     file mkdir $folder
     file copy -force [file join $::cases outcap_cells.spice] [file join $folder cells.spice]
-    outcap::write_text [file join $folder run.sp] "* no analyses\n.include cells.spice\n.end\n"
+    table::write_text [file join $folder run.sp] "* no analyses\n.include cells.spice\n.end\n"
     outcap::compose $folder 12
 } -returnCodes error -match glob -result {*is not a composed run deck}
 

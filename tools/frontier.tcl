@@ -203,19 +203,6 @@ proc frontier::rppd_length {ohms} {
     format %.2f [expr {($ohms - 35.0) / 130.0}]
 }
 
-proc frontier::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc frontier::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Sets l= on the lines that match pattern, and fails unless exactly count
 # lines were changed.
 proc frontier::set_length {text pattern length count} {
@@ -310,18 +297,18 @@ proc frontier::prepare_point {folder m1 r1} {
     set length [rppd_length $r1]
 
     # core, two parallel 1 um stripes a side as drawn, and replica
-    set core [read_text build/extracted/lna_core.spice]
+    set core [table::read_text build/extracted/lna_core.spice]
     set core [set_length $core {X\S+ (VDDC CO[PN]|CO[PN] VDDC) VSS rppd } ${length}u 4]
     set core [set_fingers $core [expr {$m1 / 2}]]
-    write_text [file join $folder lna_core.spice] $core
+    table::write_text [file join $folder lna_core.spice] $core
 
-    set replica [read_text build/xschem/cg_replica.spice]
+    set replica [table::read_text build/xschem/cg_replica.spice]
     set replica [set_length $replica {XR1R[0-9]+ } ${length}e-6 7]
     set replica [set_width $replica {XM1R } [expr {$m1 / 8}] [expr {$m1 / 16}]]
-    write_text [file join $folder cg_replica.spice] $replica
+    table::write_text [file join $folder cg_replica.spice] $replica
 
     # configuration
-    set text [read_text $config]
+    set text [table::read_text $config]
     set paths [list build/xschem/lna_core.spice $folder/lna_core.spice \
                     build/xschem/cg_replica.spice $folder/cg_replica.spice]
     foreach {cell drawn_config} $drawn {
@@ -334,9 +321,9 @@ proc frontier::prepare_point {folder m1 r1} {
             error "$old is not in $config exactly once"
         }
     }
-    append text \n [corner_table [read_text $crossings] ss_bcs_hot]
+    append text \n [corner_table [table::read_text $crossings] ss_bcs_hot]
     set copy [file join $folder [file tail $config]]
-    write_text $copy $text
+    table::write_text $copy $text
     return $copy
 }
 
@@ -385,7 +372,7 @@ proc frontier::collect {channel key log} {
     }
     set text $buffer($channel)
     unset buffer($channel)
-    write_text $log "$text\nexit status $status\n"
+    table::write_text $log "$text\nexit status $status\n"
     dict set outputs $key $text
     puts "[lindex $key 0]  [lindex [split $text \n] 0]"
     flush stdout

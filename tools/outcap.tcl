@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
+source [file join [file dirname [file normalize [info script]]] table.tcl]
 
 namespace eval outcap {
     variable frequency 500e6
@@ -11,19 +12,6 @@ namespace eval outcap {
 # ==========================================================================
 # Netlist
 # ==========================================================================
-
-proc outcap::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc outcap::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # The body of one subcircuit of a netlist, as a list of lines.
 proc outcap::subckt_lines {text name} {
@@ -112,20 +100,20 @@ proc outcap::control {fingers code frequency} {
 proc outcap::compose {folder code} {
     variable frequency
 
-    set cells [read_text [file join $folder cells.spice]]
+    set cells [table::read_text [file join $folder cells.spice]]
     set probe "Iinjp VSS COP dc 0 ac 1\nIinjn VSS CON dc 0 ac -1\n.ends out_buffer"
     if {[regsub {(?n)^\.ends out_buffer\s*$} $cells $probe cells] != 1} {
         error "no out_buffer in [file join $folder cells.spice]"
     }
-    write_text [file join $folder outcap_cells.spice] $cells
+    table::write_text [file join $folder outcap_cells.spice] $cells
 
-    set deck [read_text [file join $folder run.sp]]
+    set deck [table::read_text [file join $folder run.sp]]
     if {[string first "\n.control" $deck] < 0 || [regsub {(?n)^\.include cells\.spice$} $deck {.include outcap_cells.spice} deck] != 1} {
         error "[file join $folder run.sp] is not a composed run deck"
     }
     set start [string first "\n.control" $deck]
     set deck "[string range $deck 0 $start][control [m1_fingers $cells] $code $frequency]\n"
-    write_text [file join $folder outcap.sp] $deck
+    table::write_text [file join $folder outcap.sp] $deck
 }
 
 # ==========================================================================
@@ -148,7 +136,7 @@ proc outcap::startup_file {folder} {
 
 proc outcap::main {folder} {
     file copy -force [startup_file $folder] [file join $folder .spiceinit]
-    set code [measure::printed [read_text [file join $folder run.log]] trim_code]
+    set code [measure::printed [table::read_text [file join $folder run.log]] trim_code]
     compose $folder $code
     set output [measure::simulate $folder outcap.sp]
 
@@ -156,7 +144,7 @@ proc outcap::main {folder} {
     foreach name {m1_overlap m1_junction m1_channel follower} {
         lappend terms $name [measure::printed $output $name]
     }
-    lappend terms wiring [wiring [read_text [file join $folder cells.spice]]]
+    lappend terms wiring [wiring [table::read_text [file join $folder cells.spice]]]
     set total [measure::printed $output total]
     set listed 0.0
     foreach {name value} $terms {

@@ -1,5 +1,5 @@
 # ============================================================================
-# table.tcl    column padding for the generated tables
+# table.tcl    file text and column padding for the tools
 # ============================================================================
 
 namespace eval table {}
@@ -11,4 +11,17 @@ proc table::pad {cells widths} {
         lappend padded [format %-${width}s $text]
     }
     return [string trimright [join $padded "  "]]
+}
+
+proc table::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc table::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }
