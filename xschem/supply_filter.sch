@@ -17,7 +17,7 @@ C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=IFR}
 C {lab_pin.sym} 700 0 0 1 {name=l10 lab=IFR}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=VSS}
-T {MR: narrower than the pass density, so VDDC sits 60 to 75 mV above VDD for room under R1} 760 -60 0 0 0.2 0.2 {}
+T {MR: narrower than the pass density, so VDDC sits 65 to 80 mV above VDD for room under R1} 760 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1080 0 0 0 {name=RF w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 -30 0 0 {name=l13 lab=IFR}
 C {lab_pin.sym} 1080 30 0 0 {name=l14 lab=PG}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 1820 630 0 0 {name=l83 lab=TX}
 C {lab_pin.sym} 1780 660 0 1 {name=l84 lab=PG}
 C {lab_pin.sym} 1820 690 0 0 {name=l85 lab=VDDC}
 C {lab_pin.sym} 1820 660 0 0 {name=l86 lab=VSS}
-T {MT: sense copy, 1/10 of the pass; 4 um units so the ITEST ratio matches within 0.3 %} 1840 600 0 0 0.2 0.2 {}
+T {MT: sense copy, 1/10 of the pass; 4 um units halve the ITEST ratio's mismatch} 1840 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2160 660 0 0 {name=MKT l=0.5u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 630 0 0 {name=l87 lab=ITEST}
 C {lab_pin.sym} 2140 660 0 1 {name=l88 lab=VK}
