@@ -107,10 +107,12 @@ The extracted core renumbers its devices, so its terms cannot be grouped by name
    Everything else                        6.5 %     6.7 %
    =====================================  ========  ========
 
-The nf row is met at every locked corner, 4.86 dB worst at ss_hot with trim code 12 (5.10 dB at
-code 8) in the sign-off run of the core as first drawn, and 4.82 dB at ss_hot in the frontier run
-of the core as drawn now (tt and ss_hot only). The hold of gm over temperature, the wider buffer current sources and the larger CAC
-closed it (doc/failures.rst 1.3). The aim of 4.85 dB at ss_hot was missed by 0.01 dB.
+The nf row is met at every locked corner. The sign-off run of 2026-12-24 on the design as
+released (``.ci/run``, extracted core) reads 4.85 dB worst at ss_hot with trim code 12 (5.09 dB
+at code 8) and 4.61 dB at tt. The core as first drawn read 4.86 dB at ss_hot, and the frontier
+run of the lighter core 4.82 dB before the buffer's rejection repair added about 0.05 dB. The
+hold of gm over temperature, the wider buffer current sources and the larger CAC closed the row
+(doc/failures.rst 1.3). The noise terms above are those of the lighter core before the rejection repair.
 
 The smaller levers of the plan were weighed on a copy of the ss_hot run folder of the noise
 testbench, with trim code 12 held and one change at a time in its extracted netlist (``ngspice
