@@ -11,7 +11,7 @@ Vvdd     vdd    0      {vdd}
 Vs       sp     sn     0
 
 * ---------------------------------------------------------------------- dut --
-xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest vcmfbo vcmfbi
+xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 gstep itest vcmfbo vcmfbi
 + servo servo nyala_front_open
 
 * -------------------------------------------------------------- tian probe --

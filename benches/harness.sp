@@ -25,19 +25,24 @@ xmn2     drv    mid    vss    vss    sg13_lv_nmos w=0.74u l=0.13u ng=1
 Rroute   drv    out    1k
 .ends trim_driver
 
-* The whole bench drives code3..code0 from nyala_ctrl instead. It sets
-* trim_ctrl to 1 after this include, because the last definition is used.
+* The whole bench drives code3..code0 and codeg from nyala_ctrl instead. It
+* sets trim_ctrl to 1 after this include, because the last definition is used.
+* GSTEP takes the same driver. A deck picks the low-gain mode with gstep = 1,
+* or in its control part with 'alter vcodeg dc = VDD'.
 .param trim_ctrl = 0
+.param gstep     = 0
 .if (trim_ctrl == 0)
 Vcode3   code3  0      dc {vdd}
 Vcode2   code2  0      dc 0
 Vcode1   code1  0      dc 0
 Vcode0   code0  0      dc 0
+Vcodeg   codeg  0      dc {gstep*vdd}
 .endif
 xtrim3   code3  trim3  vdd    0      trim_driver
 xtrim2   code2  trim2  vdd    0      trim_driver
 xtrim1   code1  trim1  vdd    0      trim_driver
 xtrim0   code0  trim0  vdd    0      trim_driver
+xgstep   codeg  gstep  vdd    0      trim_driver
 
 .include $ROOT/benches/trim_target.sp
 

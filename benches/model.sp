@@ -42,7 +42,7 @@ Bs       sp     sm     v = {sqrt(0.8)}*pow(10, v(level)/20)*sin(2*pi*{fin}*time)
 Vac      sm     sn     dc 0 ac 1
 
 * ---------------------------------------------------------------------- dut --
-xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_front
+xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 gstep itest nyala_front
 
 .option method=gear reltol=1e-4
 

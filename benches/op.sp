@@ -12,7 +12,7 @@ Vvdd     vdd    0      {vdd}
 Vs       sp     sn     dc 0 ac 1
 
 * ---------------------------------------------------------------------- dut --
-xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_front
+xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 gstep itest nyala_front
 
 .control
 .include $ROOT/benches/trim_search.ctl

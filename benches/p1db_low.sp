@@ -31,7 +31,7 @@ Bs       sp     sn     v = {sqrt(0.8)}*pow(10, ({pstart} + floor(time/{tstep}))/
 +                          * sin(2*pi*{fin}*time)
 
 * ---------------------------------------------------------------------- dut --
-xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_front
+xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 gstep itest nyala_front
 
 .option method=gear reltol=1e-4
 

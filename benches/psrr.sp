@@ -11,7 +11,7 @@ Vvdd     vdd    0      dc {vdd} ac 0
 Vs       sp     sn     0
 
 * ---------------------------------------------------------------------- dut --
-xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_front
+xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 gstep itest nyala_front
 
 .control
 .include $ROOT/benches/trim_search.ctl

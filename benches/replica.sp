@@ -11,7 +11,7 @@ Vvdd     vdd    0      {vdd}
 Vs       sp     sn     0
 
 * ---------------------------------------------------------------------- dut --
-xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest vcmfb vcmfb
+xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 gstep itest vcmfb vcmfb
 + servo follower nyala_front_open
 
 * -------------------------------------------------------------- tian probe --

@@ -14,7 +14,7 @@ Vvdd     vdd    0      dc {vdd} pwl(0 0 10u {vdd})
 Vs       sp     sn     0
 
 * ---------------------------------------------------------------------- dut --
-xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_front
+xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 gstep itest nyala_front
 
 .option method=gear reltol=1e-4
 

@@ -11,7 +11,7 @@ Vvdd     vdd    0      {vdd}
 Vs       sp     sn     0
 
 * ---------------------------------------------------------------------- dut --
-xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_front
+xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 gstep itest nyala_front
 
 * The control block only reads the corner. benches/trim_run.tcl sends every
 * later command, so that the production script can run between the ITEST

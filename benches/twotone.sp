@@ -27,7 +27,7 @@ Vvdd     vdd    0      {vdd}
 Bs       sp     sn     v = {sqrt(0.8)*pow(10, pin/20)}*(sin(2*pi*{f1}*time) + sin(2*pi*{f2}*time))
 
 * ---------------------------------------------------------------------- dut --
-xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_front
+xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 gstep itest nyala_front
 
 .option method=gear reltol=1e-4
 

@@ -75,7 +75,7 @@ Vpace    pace   0      pwl(0 0 {tpace} 0) td={ttone} r=0
 Rpace    pace   0      1meg
 
 * ---------------------------------------------------------------------- dut --
-xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_front
+xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 gstep itest nyala_front
 
 .option method=gear reltol=1e-4
 

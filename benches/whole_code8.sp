@@ -20,7 +20,7 @@ Vvdd     vdd    0      {vdd}
 Vs       sp     sn     sin(0 {sqrt(0.8)*pow(10, pin/20)} {fin})
 
 * ---------------------------------------------------------------------- dut --
-xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 itest nyala_front
+xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 gstep itest nyala_front
 
 .option method=gear reltol=1e-4
 

@@ -3,8 +3,9 @@
 * ============================================================================
 
 * --------------------------------------------------------------- the macro --
-.subckt nyala_front VDD33 VDD VSS INP INN OUTP OUTN IREF TRIM3 TRIM2 TRIM1 TRIM0 ITEST
-xloop VDD33 VDD VSS INP INN OUTP OUTN IREF TRIM3 TRIM2 TRIM1 TRIM0 ITEST VCMFB VCMFB
+.subckt nyala_front VDD33 VDD VSS INP INN OUTP OUTN IREF TRIM3 TRIM2 TRIM1 TRIM0 GSTEP
++ ITEST
+xloop VDD33 VDD VSS INP INN OUTP OUTN IREF TRIM3 TRIM2 TRIM1 TRIM0 GSTEP ITEST VCMFB VCMFB
 + SERVO SERVO nyala_front_open
 .ends nyala_front
 
@@ -13,7 +14,7 @@ xloop VDD33 VDD VSS INP INN OUTP OUTN IREF TRIM3 TRIM2 TRIM1 TRIM0 ITEST VCMFB V
 * between VCMFBO (OTA output) and VCMFBI (follower bias), replica between
 * SERVO (replica amplifier output) and FOLLOWER (the VB1 follower's gate).
 .subckt nyala_front_open VDD33 VDD VSS INP INN OUTP OUTN IREF TRIM3 TRIM2 TRIM1
-+ TRIM0 ITEST VCMFBO VCMFBI SERVO FOLLOWER
++ TRIM0 GSTEP ITEST VCMFBO VCMFBI SERVO FOLLOWER
 
 * supply
 xfilter  VDD33 VDD VSS VDDC IFR ITEST supply_filter
@@ -25,6 +26,9 @@ xrep     VB1 VSS VDD VBN SERVO FOLLOWER cg_replica
 * core
 xcore    VDDC VSS VB1 INP INN G1P G1N G2P G2N TP TN COP CON lna_core
 xxcap    INP INN G2P G2N TP TN G1P G1N VSS lna_xcap
+
+* gain step
+xstep    VDD VSS GSTEP COP CON gain_step
 
 * output and common mode
 xbuf     VDD VSS COP CON OUTP OUTN VCMFBI VBN out_buffer
