@@ -1,5 +1,5 @@
 * noise.sp  nyala_front noise figure at 1 GHz and band records
-* CPU time at tt: 29 s with trim search, code 8 run, the 10 MHz to 2 GHz curve and the three band records, lna_core, lna_xcap and cm_sense extracted (one ngspice thread, signoff sim)
+* CPU time at tt: 31 s with trim search, code 8 run, the 10 MHz to 2 GHz curve, the three band records and the low-gain record, lna_core, lna_xcap and cm_sense extracted (one ngspice thread, signoff sim)
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 
@@ -58,6 +58,13 @@ echo "nf_1g5_db = $&nf_1g5_db"
 noise v(outp,outn) vs lin 1 1.7e9 1.7e9 1
 let nf_1g7_db = 10*log10(1 + inoise_spectrum*inoise_spectrum/(4*1.380649e-23*290*100))
 echo "nf_1g7_db = $&nf_1g7_db"
+
+* low-gain mode at 1 GHz, a record
+alter vcodeg dc = $trim_rail
+noise v(outp,outn) vs lin 1 1e9 1e9 1
+let nf_lg_1g_db = 10*log10(1 + inoise_spectrum*inoise_spectrum/(4*1.380649e-23*290*100))
+echo "nf_lg_1g_db = $&nf_lg_1g_db"
+alter vcodeg dc = 0
 
 * untrimmed, code 8
 set trim_set = 8

@@ -9,6 +9,8 @@
 .param settle = 3e-9
 .param pstart = -35
 .param steps  = 24
+.param code8  = 1
+.csparam code8  = {code8}
 .csparam fin    = {fin}
 .csparam tstep  = {tstep}
 .csparam settle = {settle}
@@ -41,13 +43,15 @@ set wr_singlescale
 set wr_vecnames
 wrdata p1db.dat vod vs
 
-* untrimmed, code 8
-set trim_set = 8
-.include $ROOT/benches/trim_set.ctl
-tran 25p $tstop 0 25p
-let vod = v(outp)-v(outn)
-let vs = v(sp)-v(sn)
-wrdata p1db_code8.dat vod vs
+* untrimmed, code 8, unless the low-gain run leaves it out
+if code8 > 0
+  set trim_set = 8
+  .include $ROOT/benches/trim_set.ctl
+  tran 25p $tstop 0 25p
+  let vod = v(outp)-v(outn)
+  let vs = v(sp)-v(sn)
+  wrdata p1db_code8.dat vod vs
+end
 
 echo "frequency $&fin" > p1db_plan.txt
 echo "step $&tstep" >> p1db_plan.txt

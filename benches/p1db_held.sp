@@ -1,5 +1,6 @@
 * p1db_held.sp  nyala_front held 1 GHz tones on both sides of compression
-* Run by benches/p1db_run.tcl after the staircase, which sets the level and the code.
+* Run by benches/p1db_run.tcl after the staircase, which sets the level and the code. The low-gain
+* run also holds 100 MHz tones, with the reference, window and step made ten times longer.
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 
@@ -61,13 +62,17 @@ let vod = v(outp)-v(outn)
 let vs = v(sp)-v(sn)
 set wr_singlescale
 set wr_vecnames
-wrdata p1db_held.dat vod vs
+set held_name = p1db_held
+if fin < 5e8
+  set held_name = p1db_held_100m
+end
+wrdata {$held_name}.dat vod vs
 
-echo "frequency $&fin" > p1db_held_plan.txt
-echo "reference_start $reference_start" >> p1db_held_plan.txt
-echo "reference_stop $&tref" >> p1db_held_plan.txt
-echo "low_stop $low_stop" >> p1db_held_plan.txt
-echo "high_stop $tstop" >> p1db_held_plan.txt
-echo "window $&window" >> p1db_held_plan.txt
+echo "frequency $&fin" > {$held_name}_plan.txt
+echo "reference_start $reference_start" >> {$held_name}_plan.txt
+echo "reference_stop $&tref" >> {$held_name}_plan.txt
+echo "low_stop $low_stop" >> {$held_name}_plan.txt
+echo "high_stop $tstop" >> {$held_name}_plan.txt
+echo "window $&window" >> {$held_name}_plan.txt
 .endc
 .end

@@ -1,6 +1,7 @@
 * p1db_low.sp  nyala_front input 1 dB compression of a 100 MHz tone
 * CPU time at tt: 3.6 min for one staircase at the trimmed code, lna_core, lna_xcap and cm_sense extracted (one ngspice thread, beside the held 1 GHz tones)
-* Run by benches/p1db_run.tcl beside the held 1 GHz tones, with the code that the 1 GHz staircase found.
+* Run by benches/p1db_run.tcl beside the held 1 GHz tones, with the code that the 1 GHz staircase found,
+* or in the low-gain run beside the 1 GHz staircase with its own trim search (code -1).
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 
@@ -36,7 +37,9 @@ xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 gstep itest nyal
 .option method=gear reltol=1e-4
 
 .control
-set trim_force = "$&code"
+if code >= 0
+  set trim_force = "$&code"
+end
 .include $ROOT/benches/trim_search.ctl
 
 save outp outn sp sn

@@ -165,12 +165,13 @@ proc plots::draw {build image title caption commands} {
 
 # --------------------------------------------------------------- the plots --
 
-proc plots::frequency_plot {context name quantity column ylabel} {
+proc plots::frequency_plot {context name quantity column ylabel {mode high}} {
     dict with context {}
+    set curves [dict get {high ac_curves.dat low ac_curves_lg.dat} $mode]
     set blocks {}
     set titles {}
     foreach {corner folder} [plots::corner_folders $run ac] {
-        set table [measure::read_table [file join $folder ac_curves.dat] [list frequency $column]]
+        set table [measure::read_table [file join $folder $curves] [list frequency $column]]
         lappend blocks [plots::columns $table frequency $column]
         lappend titles $corner
         set source $folder
@@ -184,9 +185,9 @@ proc plots::frequency_plot {context name quantity column ylabel} {
         incr index
     }
     plots::draw $build [file join $images $name.png] \
-        "$quantity, trimmed, every corner of the run" \
+        "$quantity, $mode-gain mode, trimmed, every corner of the run" \
         "tools/plots.tcl, bench ac of $label, [plots::netlist_label [file join $source cells.spice]]" \
-        "set logscale x\nset xrange \[1e7:3e9\]\nset format x '%.0s%c'\nset xlabel 'frequency (Hz)'\nset ylabel '$ylabel'\nset arrow from 54e6, graph 0 to 54e6, graph 1 nohead dt 2\nset arrow from 1.5e9, graph 0 to 1.5e9, graph 1 nohead dt 2\nplot [join $lines {, }]"
+        "set logscale x\nset xrange \[1e7:3e9\]\nset format x '%.0s%c'\nset xlabel 'frequency (Hz)'\nset ylabel '$ylabel'\nset arrow from 54e6, graph 0 to 54e6, graph 1 nohead dt 2\nset arrow from 1.5e9, graph 0 to 1.5e9, graph 1 nohead dt 2\nset arrow from 1.7e9, graph 0 to 1.7e9, graph 1 nohead dt 3\nplot [join $lines {, }]"
 }
 
 proc plots::noise_plot {context} {
@@ -313,6 +314,8 @@ proc plots::main {arguments} {
     foreach {name command} {
         gain     {plots::frequency_plot $context ac_gain Gain gain {gain (dB)}}
         s11      {plots::frequency_plot $context ac_s11 S11 s11 {S11 (dB)}}
+        gain_lg  {plots::frequency_plot $context ac_gain_lg Gain gain {gain (dB)} low}
+        s11_lg   {plots::frequency_plot $context ac_s11_lg S11 s11 {S11 (dB)} low}
         noise    {plots::noise_plot $context}
         p1db     {plots::compression_plot $context}
         vdd33    {plots::psrr_plot $context vdd33}
