@@ -24,7 +24,7 @@ module logic_tb;
     int         failures = 0;
 
     nyala_ctrl        ctrl (.*);
-    nyala_front_model dut  (.clk, .vin, .trim, .vout);
+    nyala_front_model dut  (.clk, .vin, .trim, .gain_step, .vout);
 
     // ------------------------------------------------------------ serial --
 
@@ -55,18 +55,26 @@ module logic_tb;
 
     // ------------------------------------------------------------- model --
 
-    function automatic real pole_loss_db(input real frequency);
-        return 10.0 * $log10((1.0 + (frequency / dut.POLE1_HZ) ** 2)
-                           * (1.0 + (frequency / dut.POLE2_HZ) ** 2));
+    function automatic real pole_loss_db(input real frequency, input logic low_gain);
+        real pole1, pole2;
+
+        pole1 = low_gain ? dut.POLE1_LG_HZ : dut.POLE1_HZ;
+        pole2 = low_gain ? dut.POLE2_LG_HZ : dut.POLE2_HZ;
+        return 10.0 * $log10((1.0 + (frequency / pole1) ** 2) * (1.0 + (frequency / pole2) ** 2));
     endfunction
 
-    // The tone sits a twentieth of the lower pole up, on a whole number of
-    // samples a period, and is read over four periods after two to settle.
+    // The tone sits a twentieth of the lowest pole of either mode up, on a
+    // whole number of samples a period, and is read over four periods after
+    // two to settle.
     task automatic measure_gain(output real gain_db, output real frequency);
-        real    lower, in_cos, in_sin, out_cos, out_sin, phase;
+        real    poles[4], lower, in_cos, in_sin, out_cos, out_sin, phase;
         int     period, count;
 
-        lower = dut.POLE1_HZ < dut.POLE2_HZ ? dut.POLE1_HZ : dut.POLE2_HZ;
+        poles = '{dut.POLE1_HZ, dut.POLE2_HZ, dut.POLE1_LG_HZ, dut.POLE2_LG_HZ};
+        lower = poles[0];
+        foreach (poles[i])
+            if (poles[i] < lower)
+                lower = poles[i];
         period = $rtoi($ceil(20.0 / (lower * dut.SAMPLE_S)));
         if (period < 16)
             period = 16;
@@ -95,15 +103,18 @@ module logic_tb;
     endtask
 
     // Half a code step apart codes would pass for each other, so a quarter
-    // of a step is allowed.
-    task automatic check_gain(input int code, input string step);
-        real gain_db, frequency, expected, tolerance;
+    // of the mode's step is allowed. The mode expected is given, not read
+    // from the register, so that a lost gain_step bit fails here too.
+    task automatic check_gain(input int code, input logic low_gain, input string step);
+        real gain_db, frequency, expected, step_db, tolerance;
 
         measure_gain(gain_db, frequency);
-        expected = dut.GAIN_DB + dut.STEP_DB * (code - dut.CODE_FIT) - pole_loss_db(frequency);
-        tolerance = (dut.STEP_DB < 0 ? -dut.STEP_DB : dut.STEP_DB) / 4.0;
-        $display("%-24s code %2d  %8.4f dB at %6.1f MHz, expected %8.4f dB",
-                 step, code, gain_db, frequency / 1e6, expected);
+        step_db = low_gain ? dut.STEP_LG_DB : dut.STEP_DB;
+        expected = (low_gain ? dut.GAIN_LG_DB : dut.GAIN_DB) + step_db * (code - dut.CODE_FIT)
+                   - pole_loss_db(frequency, low_gain);
+        tolerance = (step_db < 0 ? -step_db : step_db) / 4.0;
+        $display("%-24s code %2d  %-4s gain  %8.4f dB at %6.1f MHz, expected %8.4f dB",
+                 step, code, low_gain ? "low" : "high", gain_db, frequency / 1e6, expected);
         if (tolerance == 0.0 || gain_db != gain_db
             || gain_db - expected > tolerance || expected - gain_db > tolerance) begin
             failures++;
@@ -122,7 +133,7 @@ module logic_tb;
         #(SCLK_NS) rst_n = 1;
         #(SCLK_NS);
         check_outputs(5'b0_1000, "after reset");
-        check_gain(8, "after reset");
+        check_gain(8, 0, "after reset");
 
         for (int code = 0; code < 16; code++) begin
             word = {logic'(code[0] ^ code[2]), 4'(code)};
@@ -132,13 +143,17 @@ module logic_tb;
             // a frame shifted without latch must not reach the outputs
             shift_frame(~word);
             check_outputs(word, $sformatf("shift after code %0d", code));
-            check_gain(code, $sformatf("write of code %0d", code));
+            check_gain(code, word[4], $sformatf("write of code %0d", code));
         end
 
-        // asynchronous reset with the serial clock stopped
+        // asynchronous reset with the serial clock stopped, from low gain
+        write_frame(5'b1_0011);
+        check_outputs(5'b1_0011, "write before reset");
+        check_gain(3, 1, "write before reset");
         #(SCLK_NS / 4) rst_n = 0;
         #1;
         check_outputs(5'b0_1000, "reset with clock stopped");
+        check_gain(8, 0, "reset with clock stopped");
         #(SCLK_NS) rst_n = 1;
 
         $display("failures = %0d", failures);

@@ -1,6 +1,8 @@
 * model.sp  nyala_front ac and low-power staircase for the model fit
-* CPU time at tt: 49 s (96 s at ss_cold, which runs a second staircase at code 8) with trim search, lna_core, lna_xcap and cm_sense extracted (one ngspice thread)
-* Run by benches/model_run.tcl, which fits the model to what it writes.
+* CPU time at tt: 109 s for both modes side by side, 57 s of wall time, with trim search, lna_core, lna_xcap and cm_sense extracted (one ngspice thread a deck)
+* 190 to 205 s at ss_hot, ss_cold and ff_cold, where the high-gain deck runs a second staircase at code 8
+* Run by benches/model_run.tcl once in each mode (param gstep), side by side,
+* which fits the model to what it writes.
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 
@@ -20,10 +22,11 @@
 .param level5 = -31
 .param level6 = -28
 .param level7 = -25
-.csparam fin    = {fin}
-.csparam tstep  = {tstep}
-.csparam window = {window}
-.csparam tmax   = {tmax}
+.csparam fin         = {fin}
+.csparam tstep       = {tstep}
+.csparam window      = {window}
+.csparam tmax        = {tmax}
+.csparam model_gstep = {gstep}
 
 * ------------------------------------------------------------------ supplies --
 Vvdd33   vdd33  0      {vdd33}
@@ -49,6 +52,17 @@ xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 gstep itest nyal
 .control
 .include $ROOT/benches/trim_search.ctl
 set model_code = $trim_code
+
+* mode, and the GSTEP pin as driven
+* Both modes write into one folder, so every file name carries the mode.
+set model_mode = high
+if model_gstep > 0.5
+  set model_mode = low
+end
+let model_pin = v(gstep)
+echo "gain_step = $&model_gstep"
+echo "gstep_pin = $&model_pin"
+echo "gstep_rail = $trim_rail"
 let tstop = 8*tstep
 set tstop = "$&tstop"
 set tmax = "$&tmax"
@@ -62,13 +76,16 @@ foreach model_try $model_code 8 9
   .include $ROOT/benches/trim_set.ctl
   ac dec 40 10meg 3g
   let gain = mag((v(outp)-v(outn))/0.5)
-  wrdata model_ac_$model_try gain
+  wrdata model_{$model_mode}_ac_$model_try gain
 end
 
-* staircase at the trimmed code and at code 8, once when they are the same
+* staircase at the trimmed code, and in high gain at code 8 too
 set model_stairs = ( $model_code 8 )
 if $model_code = 8
   set model_stairs = ( 8 )
+end
+if $model_mode = low
+  set model_stairs = ( $model_code )
 end
 foreach model_try $model_stairs
   set trim_set = $model_try
@@ -76,12 +93,12 @@ foreach model_try $model_stairs
   tran $tmax $tstop 0 $tmax
   let vod = v(outp)-v(outn)
   let vs = v(sp)-v(sn)
-  wrdata model_stair_$model_try vod vs
+  wrdata model_{$model_mode}_stair_$model_try vod vs
 end
 
-echo "frequency $&fin" > model_plan.txt
-echo "step $&tstep" >> model_plan.txt
-echo "window $&window" >> model_plan.txt
-echo "levels 8" >> model_plan.txt
+echo "frequency $&fin" > model_{$model_mode}_plan.txt
+echo "step $&tstep" >> model_{$model_mode}_plan.txt
+echo "window $&window" >> model_{$model_mode}_plan.txt
+echo "levels 8" >> model_{$model_mode}_plan.txt
 .endc
 .end

@@ -279,7 +279,8 @@ set runs [file join [temporaryDirectory] model]
 file delete -force $runs
 file mkdir $runs
 set parameters [dict create GAIN_DB 21.2 POLE1_HZ 0.9e9 POLE2_HZ 2.4e9 A3 -20.0 \
-                    STEP_DB 0.1 CODE_FIT 8 SAMPLE_S 5e-12]
+                    STEP_DB 0.1 GAIN_LG_DB 14.5 POLE1_LG_HZ 0.8e9 POLE2_LG_HZ 3.0e9 \
+                    A3_LG -5.0 STEP_LG_DB 0.3 CODE_FIT 8 SAMPLE_S 5e-12]
 
 # Two tones at -35 dBm each into the model with a3 = -20/V^2.
 test model-1 {the model's two-tone IIP3 is that of its cubic} -body {
@@ -310,6 +311,37 @@ test model-2 {gain at 1 GHz, its code step and the sign of compression} -body {
 test model-3 {a missing parameter is refused} -body {
     model::run $runs model_missing [dict remove $parameters A3] 8 {{1e9 0.01 0}} 10 100
 } -returnCodes error -match glob -result {*no number for A3*}
+
+# The low-gain mode takes its own gain, poles, code step and cubic term:
+# a3 = -5/V^2 puts IIP3 6.02 dB above that of -20/V^2.
+test model-4 {low gain, its code step and its IIP3} -body {
+    set small [model::source_amplitude -50]
+    set gains {}
+    foreach code {8 10} {
+        set samples [model::run $runs model_tone_lg $parameters $code \
+                         [list [list 1e9 $small 0]] 2000 2000 1]
+        lappend gains [expr {20 * log10([model::tone $samples 5e-12 1e9] / ($small / 2))}]
+    }
+    lassign $gains low stepped
+    set amplitude [model::source_amplitude -35]
+    set samples [model::run $runs model_two_tone_lg $parameters 8 \
+                     [list [list 1e9 $amplitude 0] [list 1.02e9 $amplitude 0]] 2000 10000 1]
+    set powers {}
+    foreach f {1e9 1.02e9 0.98e9 1.04e9} {
+        lappend powers [model::load_dbm [model::tone $samples 5e-12 $f]]
+    }
+    list [near $low [model::pole_gain_db {gain_db 14.5 pole1_hz 0.8e9 pole2_hz 3.0e9} 1e9] 0.01] \
+         [near [expr {$stepped - $low}] 0.6 1e-6] \
+         [near [dict get [model::two_tone_iip3 -35 {*}$powers] iip3_dbm] 1.2494 0.15]
+} -result {1 1 1}
+
+test model-5 {a mode other than 0 or 1 is refused} -body {
+    model::run $runs model_mode $parameters 8 {{1e9 0.01 0}} 10 100 2
+} -returnCodes error -match glob -result {*neither 0 nor 1*}
+
+test model-6 {a missing low-gain parameter is refused} -body {
+    model::run $runs model_missing_lg [dict remove $parameters POLE2_LG_HZ] 8 {{1e9 0.01 0}} 10 100
+} -returnCodes error -match glob -result {*no number for POLE2_LG_HZ*}
 
 
 # ---------------------------------------------------------- twotone bench --

@@ -144,7 +144,7 @@ proc twotone::write_page {results notes} {
     append text "lna_xcap and cm_sense are extracted from their layouts and the other cells are\n"
     append text "simulated from their schematics. The model is fitted at the same corner by its\n"
     append text "testbench (gain and poles from ac, cubic term from the low-power staircase) and\n"
-    append text "runs the same two tones.\n\n"
+    append text "runs the same two tones. Both run in the high-gain mode (GSTEP low).\n\n"
     append text "1. Results\n"
     append text "----------\n\n"
     append text "The table below gives both figures in dBm and the model's less the transistors'.\n\n"
