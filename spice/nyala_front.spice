@@ -28,7 +28,7 @@ xcore    VDDC VSS VB1 INP INN G1P G1N G2P G2N TP TN COP CON lna_core
 xxcap    INP INN G2P G2N TP TN G1P G1N VSS lna_xcap
 
 * gain step
-xstep    VDD VSS GSTEP COP CON gain_step
+xstep    VDD33 VDD VSS GSTEP COP CON TP TN gain_step
 
 * output and common mode
 xbuf     VDD VSS COP CON OUTP OUTN VCMFBI VBN out_buffer
