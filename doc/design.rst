@@ -523,7 +523,7 @@ stage of the register, which the testbenches model as two kit inverters on the V
    latch      input      high at a rising edge of sclk: load the frame
    rst_n      input      asynchronous reset, active low
    trim[3:0]  output     TRIM3..TRIM0
-   gain_step  output     reserved for the gain-step mode, not connected yet
+   gain_step  output     GSTEP, high for the low-gain mode (section 9)
    =========  =========  ====================================================
 
 A frame is five bits, sent MSB first while latch is low: the gain-step bit, then TRIM3 down to
@@ -548,3 +548,85 @@ asserts reset while the host's pins are unknown and fails on any unknown output 
 whole-circuit bench writes the trimmed code through nyala_ctrl in Icarus, coupled to ngspice by
 d_cosim, before its tone. The stock OpenROAD flow (flow/flow.tcl) places and routes the register
 at a 50 ns serial clock and times it at the slow and fast Liberty corners with a 5 % derate.
+
+9. Gain step
+============
+
+The low-gain mode relieves the output side of strong low-band signals. nyala_ctrl's gain_step
+bit drives the macro port GSTEP, and the gain_step cell (xschem/gain_step.sch) then closes a
+differential shunt across the core outputs COP and CON. Each output has an sg13_hv_nmos switch
+(10 um, 0.45 um) behind which sits one half of an R parallel C pair, 552 ohm and 0.39 pF a side.
+The time constant of each half, 0.21 ns, is near that of R1 on the core output, so the load's
+impedance scales by a constant and the step is flat to first order (design review R22). The
+bottom plates meet at the pair's midpoint, a virtual ground. The core output sits at 0.77 V
+(ss_hot) to 1.08 V (ff_cold), which leaves an lv switch too little overdrive, so a level shifter
+of two hv NMOS pull-downs and two weak hv PMOS pull-ups drives the switch gates to VDD33 in the
+low-gain mode and to VSS in the high-gain mode. The switches sit at the outputs rather than at the
+midpoint, so in the high-gain mode the plates, resistors and their wiring are hidden behind
+4 fF of switch capacitance. A 0.3 um NMOS then holds the midpoint at VSS, because a floating pair
+made the operating point fail.
+
+The lighter load raises the input conductance through M1's output conductance. With the shunt
+alone, S11 in the low-gain mode was -10.89 dB at ss_cold, and -9.58 dB with a first cut that had
+a 40 um lv PMOS switch at the midpoint. A 2 kohm resistor switched across TP and
+TN in the low-gain mode lowers the active boost B by the amount that holds Gin. It carries no DC
+current, so the core current, the trim and the input side's compression point do not move. The
+plan's alternative, switching part of RT to VSS, would have cut the core current and with it the
+compression point that the input side sets (design review R21).
+
+The levers below were measured one at a time on copies of the ac testbench's run folders at tt,
+each against the design of the margin work. The gain cost is the loss of high-gain gain at
+1.5 GHz.
+
+.. table:: Gain-step levers
+
+   ========================================  ===========  =================================
+   Case                                      Gain cost    Note
+   ========================================  ===========  =================================
+   R parallel C alone, no switch             0.03 dB      rppd body capacitance
+   lv PMOS at the midpoint, 40 um            0.62 dB      step 6.80 dB
+   lv PMOS at the midpoint, 10 um            0.21 dB
+   lv PMOS at the midpoint, 2 um             0.08 dB      step 3.2 dB
+   hv NMOS at the outputs, 8 um              0.13 dB      step 6.28 dB at ss_hot
+   hv NMOS at the outputs, 10 um (chosen)    0.15 dB      step 6.63 dB at ss_hot
+   ========================================  ===========  =================================
+
+An hv NMOS with a 3.3 V gate has about a third of the lv PMOS's on-resistance times off
+capacitance at ss_hot. At 10 um it costs 0.15 dB at 1.5 GHz against an aim of 0.1 dB. The 8 um
+switch would save 0.02 dB and leave 0.28 dB of the step's margin at ss_hot, so the margin was
+kept. At tt the 0.15 dB splits into 0.11 dB from the switches, 0.03 dB from the estimated wiring
+and 0.01 dB from the re-centring devices.
+
+The table below compares the high-gain mode with and without the cell, and gives the low-gain
+mode, from ``signoff sim signoff/nyala_front.toml ac noise --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0`` (extracted, 2026-12-24). The rows without the cell are copies of the same decks
+with an empty gain_step. Low-gain NF was measured on copies of the noise decks.
+
+.. table:: High-gain mode with and without the gain-step cell
+
+   =========  ===============  ===========  ========  ==============  ==============  =========
+   Corner     Gain, 1.5 GHz    Tilt         Least to  S11 to 1.7 GHz  NF at 1 GHz     Unit
+                                            1.7 GHz
+   =========  ===============  ===========  ========  ==============  ==============  =========
+   tt         15.52 (15.67)    5.94 (5.78)  14.47     -14.21          4.622 (4.606)   dB
+   ss_hot     15.80 (15.96)    6.55 (6.39)  14.70     -14.16          4.868 (4.851)   dB
+   ss_cold    16.18 (16.35)    6.71 (6.54)  15.07     -11.99          3.651           dB
+   ff_cold    14.80 (14.95)    5.32 (5.18)  13.82     -15.56          4.307           dB
+   =========  ===============  ===========  ========  ==============  ==============  =========
+
+Figures in parentheses are without the cell.
+
+.. table:: Low-gain mode
+
+   =========  ============  ===========  =========  ===============  ==============  ====
+   Corner     Step, 1 GHz   Flatness     Least to   S11 to 1.7 GHz   NF at 1 GHz     Unit
+                                         1.7 GHz
+   =========  ============  ===========  =========  ===============  ==============  ====
+   tt         7.53          0.38         7.27       -14.13           6.67            dB
+   ss_hot     6.63          0.64         8.71       -12.55           6.56            dB
+   ss_cold    8.04          0.72         7.34       -11.91           not run         dB
+   ff_cold    8.22          0.24         5.72       -17.00           not run         dB
+   =========  ============  ===========  =========  ===============  ==============  ====
+
+The step is smallest at ss_hot, where the switches' on-resistance is highest.
+
