@@ -5,7 +5,7 @@
 
 module nyala_ctrl_cosim (
     input  wire  [3:0] host,
-    output wire  [3:0] trim
+    output wire  [4:0] pins
 );
 
     nyala_ctrl ctrl (
@@ -13,8 +13,8 @@ module nyala_ctrl_cosim (
         .sdata     (host[1]),
         .latch     (host[2]),
         .rst_n     (host[3]),
-        .trim      (trim),
-        .gain_step ()
+        .trim      (pins[3:0]),
+        .gain_step (pins[4])
     );
 
 endmodule

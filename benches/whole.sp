@@ -5,13 +5,14 @@
 .param trim_ctrl = 1
 
 * ---------------------------------------------------------------- sequence --
-* Reset until 50 ns, then a 10 MHz frame of five bits (gain-step bit 0, code
-* MSB first) latched at 600 ns. The tone starts at ttone and is read over the
-* last 30 ns. The bias needs long after a code change: at tt, from code 8 to
-* 15, ITEST came within 2 % of its final value 0.1 us after the latch, but
-* within 0.5 % only after 3.4 us and 0.2 % after 4.5 us, so the tone waits
-* 5 us. Before the tone the steps are large, which costs little.
+* Reset until 50 ns, then a 10 MHz frame of five bits (gain-step bit, then
+* code MSB first) latched at 600 ns. The tone starts at ttone and is read
+* over the last 30 ns. The bias needs long after a code change: at tt, from
+* code 8 to 15, ITEST came within 2 % of its final value 0.1 us after the
+* latch, but within 0.5 % only after 3.4 us and 0.2 % after 4.5 us, so the
+* tone waits 5 us. Before the tone the steps are large, which costs little.
 .param code   = 8
+.param step   = 0
 .param tbit   = 100e-9
 .param tedge  = 1e-9
 .param ttone  = 5.6e-6
@@ -24,8 +25,10 @@
 .csparam tstop  = {tstop}
 .csparam window = {window}
 .csparam code   = {code}
+.csparam step   = {step}
 .csparam rail   = {vdd}
 
+.param bg = {vdd*step}
 .param b3 = {vdd*floor(code/8)}
 .param b2 = {vdd*(floor(code/4) - 2*floor(code/8))}
 .param b1 = {vdd*(floor(code/2) - 2*floor(code/4))}
@@ -43,8 +46,8 @@ Vsclk    sclk   0      pwl(0 0 {1*tbit} 0 {1*tbit+tedge} {vdd} {1.5*tbit} {vdd} 
 +                          {4*tbit} 0 {4*tbit+tedge} {vdd} {4.5*tbit} {vdd} {4.5*tbit+tedge} 0
 +                          {5*tbit} 0 {5*tbit+tedge} {vdd} {5.5*tbit} {vdd} {5.5*tbit+tedge} 0
 +                          {6*tbit} 0 {6*tbit+tedge} {vdd} {6.5*tbit} {vdd} {6.5*tbit+tedge} 0)
-Vsdata   sdata  0      pwl(0 0 {tbit/2} 0 {tbit/2+tedge} 0
-+                          {1.5*tbit} 0 {1.5*tbit+tedge} {b3}
+Vsdata   sdata  0      pwl(0 0 {tbit/2} 0 {tbit/2+tedge} {bg}
++                          {1.5*tbit} {bg} {1.5*tbit+tedge} {b3}
 +                          {2.5*tbit} {b3} {2.5*tbit+tedge} {b2}
 +                          {3.5*tbit} {b2} {3.5*tbit+tedge} {b1}
 +                          {4.5*tbit} {b1} {4.5*tbit+tedge} {b0}
@@ -56,8 +59,8 @@ Vlatch   latch  0      pwl(0 0 {5.5*tbit} 0 {5.5*tbit+tedge} {vdd}
 * Icarus runs nyala_ctrl through one input and one output vector. Its image
 * is compiled into the run folder by whole_run.tcl.
 ahost    [rstn latch sdata sclk] [host3 host2 host1 host0] host_in
-actrl    [host3 host2 host1 host0] [ctrl3 ctrl2 ctrl1 ctrl0] nyala_ctrl
-aout     [ctrl3 ctrl2 ctrl1 ctrl0] [code3 code2 code1 code0] ctrl_out
+actrl    [host3 host2 host1 host0] [ctrlg ctrl3 ctrl2 ctrl1 ctrl0] nyala_ctrl
+aout     [ctrlg ctrl3 ctrl2 ctrl1 ctrl0] [codeg code3 code2 code1 code0] ctrl_out
 * The host bridge switches at half the rail with no band between, because
 * an unknown state on its way up would clock the register twice.
 .model host_in    adc_bridge in_low={vdd/2} in_high={vdd/2}
@@ -81,12 +84,13 @@ xdut vdd33 vdd 0 inp inn outp outn iref trim3 trim2 trim1 trim0 gstep itest nyal
 
 .control
 * The tran is the only analysis, because Icarus runs once in a process.
-save outp outn sp sn i(vitest) trim3 trim2 trim1 trim0
+save outp outn sp sn i(vitest) gstep trim3 trim2 trim1 trim0
 tran 10n $&tstop
 
 let vod = v(outp)-v(outn)
 let vs = v(sp)-v(sn)
 let itest = i(vitest)
+let pinstep = v(gstep)
 let pin3 = v(trim3)
 let pin2 = v(trim2)
 let pin1 = v(trim1)
@@ -94,13 +98,14 @@ let pin0 = v(trim0)
 set wr_singlescale
 set wr_vecnames
 wrdata whole.dat vod vs
-wrdata whole_pins.dat itest pin3 pin2 pin1 pin0
+wrdata whole_pins.dat itest pinstep pin3 pin2 pin1 pin0
 
 let start = tstop-window
 echo "frequency $&fin" > whole_plan.txt
 echo "start $&start" >> whole_plan.txt
 echo "stop $&tstop" >> whole_plan.txt
 echo "code $&code" >> whole_plan.txt
+echo "step $&step" >> whole_plan.txt
 echo "vdd $&rail" >> whole_plan.txt
 .endc
 .end

@@ -35,5 +35,6 @@ measure::report {
     set tones [exec [info nameofexecutable] [file join $root benches whole.tcl] 2>@1]
     list tone_gain_db [measure::printed $tones tone_gain_db] \
          trim_code [measure::printed $tones trim_code] \
+         gstep_pin_v [measure::printed $tones gstep_pin_v] \
          tone_gain_code8_db [measure::printed $tones tone_gain_code8_db]
 }

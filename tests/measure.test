@@ -253,16 +253,20 @@ proc write_tone {path gain} {
     write_table $path {time vod vs} $rows
 }
 
-# Both plans, and TRIM pins that end on code 5 of a 1.2 V rail.
+# Both plans, TRIM pins that end on code 5 and GSTEP that ends high, on a
+# 1.2 V rail.
 proc write_tone_plan {folder} {
     set channel [open [file join $folder whole_plan.txt] w]
-    puts $channel "frequency 1E+09\nstart 2E-08\nstop 5E-08\ncode 5\nvdd 1.2"
+    puts $channel "frequency 1E+09\nstart 2E-08\nstop 5E-08\ncode 5\nstep 1\nvdd 1.2"
     close $channel
     set channel [open [file join $folder whole_code8_plan.txt] w]
     puts $channel "frequency 1E+09\nstart 2E-08\nstop 5E-08"
     close $channel
-    write_table [file join $folder whole_pins.dat] {time itest pin3 pin2 pin1 pin0} \
-        {{0 7e-5 1.2 0 0 0} {1e-6 7e-5 0.01 1.19 0.02 1.2}}
+    write_pins $folder {{0 7e-5 0 1.2 0 0 0} {1e-6 7e-5 1.17 0.01 1.19 0.02 1.2}}
+}
+
+proc write_pins {folder rows} {
+    write_table [file join $folder whole_pins.dat] {time itest pinstep pin3 pin2 pin1 pin0} $rows
 }
 
 test whole-1 {gain of 5 trimmed and 3 at code 8} -body {
@@ -274,19 +278,43 @@ test whole-1 {gain of 5 trimmed and 3 at code 8} -body {
     list $status \
         [near [figure $output tone_gain_db] [expr {20 * log10(5)}] 1e-3] \
         [near [figure $output tone_gain_code8_db] [expr {20 * log10(3)}] 1e-3] \
-        [figure $output trim_code]
-} -result {0 1 1 5}
+        [figure $output trim_code] \
+        [near [figure $output gstep_pin_v] 1.17 1e-6]
+} -result {0 1 1 5 1}
 
 test whole-5 {TRIM pins off the written code} -body {
     set folder [fresh_folder whole_wrong_code]
     write_tone [file join $folder whole.dat] 5.0
     write_tone [file join $folder whole_code8.dat] 3.0
     write_tone_plan $folder
-    write_table [file join $folder whole_pins.dat] {time itest pin3 pin2 pin1 pin0} \
-        {{0 7e-5 0 0 0 0} {1e-6 7e-5 1.2 0 1.2 0}}
+    write_pins $folder {{0 7e-5 1.2 0 0 0 0} {1e-6 7e-5 1.2 1.2 0 1.2 0}}
     lassign [run_script whole.tcl $folder] status output
-    list [expr {$status != 0}] [figures $output]
-} -result {1 0}
+    list [expr {$status != 0}] [figures $output] [string match {*code 10, not the written 5*} $output]
+} -result {1 0 1}
+
+test whole-6 {GSTEP low after a written gain-step bit of 1} -body {
+    set folder [fresh_folder whole_wrong_step]
+    write_tone [file join $folder whole.dat] 5.0
+    write_tone [file join $folder whole_code8.dat] 3.0
+    write_tone_plan $folder
+    write_pins $folder {{0 7e-5 1.2 1.2 0 0 0} {1e-6 7e-5 0.03 0 1.2 0 1.2}}
+    lassign [run_script whole.tcl $folder] status output
+    list [expr {$status != 0}] [figures $output] [string match {*GSTEP holds 0, not*} $output]
+} -result {1 0 1}
+
+test whole-7 {GSTEP left between the rails, and a record without it} -body {
+    set folder [fresh_folder whole_floating_step]
+    write_tone [file join $folder whole.dat] 5.0
+    write_tone [file join $folder whole_code8.dat] 3.0
+    write_tone_plan $folder
+    write_pins $folder {{0 7e-5 0.6 1.2 0 0 0} {1e-6 7e-5 0.67 0 1.2 0 1.2}}
+    lassign [run_script whole.tcl $folder] status floating
+    write_table [file join $folder whole_pins.dat] {time itest pin3 pin2 pin1 pin0} \
+        {{0 7e-5 1.2 0 0 0} {1e-6 7e-5 0 1.2 0 1.2}}
+    lassign [run_script whole.tcl $folder] status_missing missing
+    list [expr {$status != 0}] [figures $floating] [string match {*neither low nor high*} $floating] \
+         [expr {$status_missing != 0}] [figures $missing] [string match {*no column pinstep*} $missing]
+} -result {1 0 1 1 0 1}
 
 test whole-2 {no plan file} -body {
     set folder [fresh_folder whole_missing]
