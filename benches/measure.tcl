@@ -146,6 +146,74 @@ proc measure::fundamental {times values frequency start stop} {
     return [expr {2.0 / $length * hypot($cosine, $sine)}]
 }
 
+# Mean and peak amplitude at frequency of every whole period from start on,
+# as a list of {end mean amplitude}, one for each period, taken in one pass.
+# Each period is integrated by the trapezoid rule, with its ends interpolated,
+# and must hold four samples or more, because a simulator step that skips
+# over the tone would otherwise give a plausible number.
+proc measure::period_series {times values frequency start stop} {
+    set period [expr {1.0 / $frequency}]
+    set count [expr {int(floor(($stop - $start) * $frequency + 1e-6))}]
+    if {$count < 1} {
+        error "window from $start to $stop holds no whole period"
+    }
+    if {$start < [lindex $times 0] || $start + $count * $period > [lindex $times end] * (1 + 1e-9)} {
+        error "window from $start to $stop lies outside the record"
+    }
+
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set series {}
+    set index 0
+    set boundary [expr {$start + $period}]
+    set tp $start
+    set vp [measure::sample_at $times $values $start]
+    set mean 0.0
+    set cosine 0.0
+    set sine 0.0
+    set samples 0
+    foreach t $times v $values {
+        if {$t <= $tp} {
+            continue
+        }
+        # Periods that end at or before this sample, or a rounding error
+        # short of it, are closed.
+        while {$index < $count && $t >= $boundary - 1e-6 * $period} {
+            set vb [expr {$vp + ($v - $vp) * ($boundary - $tp) / ($t - $tp)}]
+            set h [expr {$boundary - $tp}]
+            set mean [expr {$mean + 0.5 * $h * ($vp + $vb)}]
+            set cosine [expr {$cosine + 0.5 * $h * ($vp * cos($omega * $tp) + $vb * cos($omega * $boundary))}]
+            set sine [expr {$sine + 0.5 * $h * ($vp * sin($omega * $tp) + $vb * sin($omega * $boundary))}]
+            if {$samples < 4} {
+                error "period [expr {$index + 1}] from $start has $samples samples inside, fewer than 4"
+            }
+            lappend series [list $boundary [expr {$mean / $period}] \
+                                [expr {2.0 / $period * hypot($cosine, $sine)}]]
+            set mean 0.0
+            set cosine 0.0
+            set sine 0.0
+            set samples 0
+            set tp $boundary
+            set vp $vb
+            incr index
+            set boundary [expr {$start + ($index + 1) * $period}]
+        }
+        if {$index >= $count} {
+            break
+        }
+        incr samples
+        set h [expr {$t - $tp}]
+        set mean [expr {$mean + 0.5 * $h * ($vp + $v)}]
+        set cosine [expr {$cosine + 0.5 * $h * ($vp * cos($omega * $tp) + $v * cos($omega * $t))}]
+        set sine [expr {$sine + 0.5 * $h * ($vp * sin($omega * $tp) + $v * sin($omega * $t))}]
+        set tp $t
+        set vp $v
+    }
+    if {$index < $count} {
+        error "the record ends inside period [expr {$index + 1}] of $count"
+    }
+    return $series
+}
+
 # ------------------------------------------------------------ compression --
 
 # Input power where the gain has fallen 1 dB below the first step's gain,
@@ -273,6 +341,34 @@ proc measure::settle_time {times values tolerance} {
     set e0 [expr {abs([lindex $values $i] - $final)}]
     set e1 [expr {abs([lindex $values [expr {$i + 1}]] - $final)}]
     return [expr {$t0 + ($t1 - $t0) * ($e0 - $tolerance) / ($e0 - $e1)}]
+}
+
+# Time after which the core rail and the output common mode stay within
+# 10 mV of their final values, and ITEST, the copy of the core rail current,
+# within 2 % of its own. The data holds the columns time, vddc, vcm and itest.
+proc measure::supply_settle {data label} {
+    set times [dict get $data time]
+
+    set settle [lindex $times 0]
+    foreach name {vddc vcm} {
+        set settle [expr {max($settle, [measure::settle_time $times [dict get $data $name] 0.01])}]
+    }
+
+    # core current
+    set current [dict get $data itest]
+    set final [lindex $current end]
+    if {$final <= 0} {
+        error "$label ends with no core current (ITEST [format %.3g $final] A)"
+    }
+    set settle [expr {max($settle, [measure::settle_time $times $current [expr {0.02 * $final}]])}]
+
+    # The final value is the last sample, which means little if the record
+    # ends while a signal is still moving.
+    set end [lindex $times end]
+    if {$settle > 0.8 * $end} {
+        error "$label still moving after [format %.3g [expr {$settle * 1e6}]] us of a [format %.3g [expr {$end * 1e6}]] us record"
+    }
+    return $settle
 }
 
 # ------------------------------------------------------------------- decks --

@@ -137,6 +137,72 @@ test fundamental-3 {a window past the record is refused} -body {
     measure::fundamental {0 1e-9 2e-9} {0 1 0} 1e9 1e-9 5e-9
 } -returnCodes error -match glob -result {*outside the record*}
 
+# ------------------------------------------------------------ period series --
+
+test periods-1 {mean and amplitude of each period, uneven samples} -body {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    set t 0.0
+    for {set i 0} {$t < 12e-9} {incr i} {
+        lappend times $t
+        lappend values [expr {0.7 + 0.05 * cos(2 * $pi * 1e9 * $t + 1.1) + 0.01 * sin(4 * $pi * 1e9 * $t)}]
+        set t [expr {$t + (($i % 3) + 1) * 7e-12}]
+    }
+    set series [measure::period_series $times $values 1e9 0.3e-9 10.9e-9]
+    set good 1
+    foreach period $series k {0 1 2 3 4 5 6 7 8 9} {
+        lassign $period end mean amplitude
+        if {![near $end [expr {0.3e-9 + ($k + 1) * 1e-9}] 1e-15]
+            || ![near $mean 0.7 2e-4] || ![near $amplitude 0.05 5e-4]} {
+            set good 0
+        }
+    }
+    set single [measure::period_series $times $values 1e9 2.3e-9 3.3e-9]
+    list [llength $series] $good \
+        [near [lindex $single 0 2] [measure::fundamental $times $values 1e9 2.3e-9 3.3e-9] 1e-9]
+} -result {10 1 1}
+
+test periods-2 {amplitude halved and mean lifted after the fourth period} -body {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 800} {incr i} {
+        set t [expr {$i * 10e-12}]
+        lappend times $t
+        if {$t < 4e-9} {
+            lappend values [expr {0.01 + 0.1 * sin(2 * $pi * 1e9 * $t)}]
+        } else {
+            lappend values [expr {0.03 + 0.05 * sin(2 * $pi * 1e9 * $t)}]
+        }
+    }
+    set levels {}
+    foreach period [measure::period_series $times $values 1e9 0 8e-9] {
+        lappend levels [format %.3f [lindex $period 1]] [format %.3f [lindex $period 2]]
+    }
+    set levels
+} -result {0.010 0.100 0.010 0.100 0.010 0.100 0.010 0.100 0.030 0.050 0.030 0.050 0.030 0.050 0.030 0.050}
+
+test periods-3 {a window past the record and one shorter than a period} -body {
+    set times {0 1e-9 2e-9 3e-9}
+    set values {0 1 0 1}
+    list [catch {measure::period_series $times $values 1e9 1e-9 5e-9} message] \
+         [string match {*outside the record*} $message] \
+         [catch {measure::period_series $times $values 1e9 1e-9 1.5e-9} message] \
+         [string match {*no whole period*} $message]
+} -result {1 1 1 1}
+
+test periods-4 {a record that steps over the tone is refused} -body {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    foreach t {0 0.3e-9 1e-9 1.4e-9 2e-9 2.6e-9 3e-9 10e-9 30e-9} {
+        lappend times $t
+        lappend values [expr {sin(2 * $pi * 1e9 * $t)}]
+    }
+    measure::period_series $times $values 1e9 0 20e-9
+} -returnCodes error -match glob -result {period 1 from 0 has 1 samples inside, fewer than 4}
+
 # --------------------------------------------------------------- compression --
 
 test compression-1 {falling gain, interpolated between steps} -body {
@@ -707,6 +773,138 @@ test printed-1 {a printed figure, a missing one and a garbled one} -body {
         [catch {measure::printed $output p1db_in_dbm}] \
         [catch {measure::printed $output gain}]
 } -result {15 1 1}
+
+# -------------------------------------------------------------------- mode --
+
+# One record of mode.sp on a 1.2 V rail: a power-up in 0.5 us steps to the
+# tone at 60 us, then steps of 50 ps. At the switch time, 25 ns after the edge,
+# the pins go from the word before to the word after, the gain in dB moves
+# exponentially from before to after, and the common mode jumps by bump and
+# decays. A settings dict overrides the defaults below.
+proc write_mode {folder sequence settings} {
+    set pi [expr {acos(-1)}]
+    set s [dict merge {tone 60e-6 latch 60.2e-6 stop 60.7e-6 reset 1 first 0 second 1 code 5
+                       before_word 5 after_word 21 edge 60.2e-6
+                       gain_before 20 gain_after 14 gain_tau 10e-9 bump 0 cm_tau 10e-9
+                       cm 0.75 itest 52e-6 step 50e-12} $settings]
+    dict with s {}
+    set switch [expr {$edge + 25e-9}]
+
+    set channel [open [file join $folder mode_${sequence}_plan.txt] w]
+    foreach key {tone latch reset stop code first second} {
+        puts $channel "$key [dict get $s $key]"
+    }
+    puts $channel "frequency 1E+09\nramp 1E-05\nwritten 1E-05\nvdd 1.2"
+    close $channel
+
+    set times {}
+    for {set i 0} {$i * 0.5e-6 < $tone} {incr i} {
+        lappend times [expr {$i * 0.5e-6}]
+    }
+    for {set i 0} {$tone + $i * $step <= $stop * (1 + 1e-12)} {incr i} {
+        lappend times [expr {$tone + $i * $step}]
+    }
+    set rows {}
+    foreach t $times {
+        set vs [expr {$t < $tone ? 0.0 : 0.01 * sin(2 * $pi * 1e9 * ($t - $tone))}]
+        set gain [expr {$t < $switch ? $gain_before
+                        : $gain_after + ($gain_before - $gain_after) * exp(-($t - $switch) / $gain_tau)}]
+        set vod [expr {pow(10, $gain / 20.0) * $vs / 2}]
+        set vcm [expr {$cm * (1 - exp(-$t / 4e-6)) + ($t < $switch ? 0.0 : $bump * exp(-($t - $switch) / $cm_tau))}]
+        set vddc [expr {1.3 * (1 - exp(-$t / 5e-6))}]
+        set current [expr {$itest * (1 - exp(-$t / 6e-6))}]
+        set word [expr {$t < $switch ? $before_word : $after_word}]
+        set pins {}
+        foreach weight {16 8 4 2 1} {
+            lappend pins [expr {($word / $weight) % 2 ? 1.19 : 0.01}]
+        }
+        lappend rows [list $t $vod $vcm $vs $vddc $current {*}$pins]
+    }
+    write_table [file join $folder mode_${sequence}.dat] \
+        {time vod vcm vs vddc itest pinstep pin3 pin2 pin1 pin0} $rows
+}
+
+# Both changes, the reset sequence and the plain power-up. The change to low
+# gain settles in its common mode, the change to high gain in its tone, and
+# the low-gain power-up reads 0.1 dB above the change.
+proc write_mode_run {folder {down {}} {up {}} {reset {}} {plain {}}} {
+    write_mode $folder 1 [dict merge {bump 0.05 cm_tau 40e-9} $down]
+    write_mode $folder 2 [dict merge {first 1 second 0 before_word 21 after_word 5
+                                      gain_before 14.1 gain_after 20 gain_tau 40e-9
+                                      bump -0.03} $up]
+    write_mode $folder 3 [dict merge {tone 60e-6 latch 1.00000275 stop 60.06e-6 reset 30e-6
+                                      first 1 second 1 before_word 21 after_word 8 edge 30e-6
+                                      gain_before 14 gain_after 20 itest 52e-6} $reset]
+    write_mode $folder 4 [dict merge {tone 60e-6 latch 1.00000275 stop 60.06e-6 first 0 second 0
+                                      code 8 before_word 8 after_word 8 gain_before 20.1
+                                      gain_after 20.1 cm 0.752 itest 52.52e-6} $plain]
+}
+
+test mode-1 {common mode last to low gain, tone last to high gain} -body {
+    set folder [fresh_folder mode]
+    write_mode_run $folder
+    lassign [run_script mode.tcl $folder] status output
+    list $status \
+        [near [figure $output settle_to_low_us] [expr {0.025 + 0.040 * log(5)}] 0.002] \
+        [near [figure $output settle_to_high_us] [expr {0.025 + 0.040 * log(5.9 / 0.5)}] 0.002] \
+        [near [figure $output mode_settle_us] [expr {0.025 + 0.040 * log(5.9 / 0.5)}] 0.002] \
+        [near [figure $output step_to_low_db] 6.0 0.01] \
+        [near [figure $output step_to_high_db] 5.9 0.01] \
+        [near [figure $output powerup_low_settle_us] [expr {5 * log(130)}] 0.05] \
+        [near [figure $output powerup_low_gain_diff_db] 0.1 0.01] \
+        [near [figure $output reset_cm_diff_mv] 2.0 0.05] \
+        [near [figure $output reset_itest_diff_pct] [expr {0.52 / 0.5252}] 0.001] \
+        [near [figure $output reset_gain_diff_db] 0.1 0.01]
+} -result {0 1 1 1 1 1 1 1 1 1 1}
+
+test mode-2 {tone last to low gain, common mode last to high gain} -body {
+    set folder [fresh_folder mode_swapped]
+    write_mode_run $folder {bump 0.005 gain_tau 40e-9} {gain_tau 10e-9 bump -0.05 cm_tau 40e-9}
+    lassign [run_script mode.tcl $folder] status output
+    list $status \
+        [near [figure $output settle_to_low_us] [expr {0.025 + 0.040 * log(12)}] 0.002] \
+        [near [figure $output settle_to_high_us] [expr {0.025 + 0.040 * log(5)}] 0.002] \
+        [near [figure $output mode_settle_us] [expr {0.025 + 0.040 * log(12)}] 0.002]
+} -result {0 1 1 1}
+
+test mode-3 {GSTEP that never follows the written bit} -body {
+    set folder [fresh_folder mode_stuck]
+    write_mode_run $folder {after_word 5}
+    lassign [run_script mode.tcl $folder] status output
+    list [expr {$status != 0}] [figures $output] [string match {*GSTEP and TRIM hold 0 and code 5, not 1*} $output]
+} -result {1 0 1}
+
+test mode-4 {a common mode still moving at the end of the record} -body {
+    set folder [fresh_folder mode_moving]
+    write_mode_run $folder {bump 1.0 cm_tau 100e-9}
+    lassign [run_script mode.tcl $folder] status output
+    list [expr {$status != 0}] [figures $output] [string match {*still moving*} $output]
+} -result {1 0 1}
+
+test mode-5 {a reset that leaves the written code} -body {
+    set folder [fresh_folder mode_no_reset]
+    write_mode_run $folder {} {} {after_word 5}
+    lassign [run_script mode.tcl $folder] status output
+    list [expr {$status != 0}] [figures $output] [string match {*reset sequence at the end*} $output]
+} -result {1 0 1}
+
+test mode-7 {a plain power-up stepped over its tone} -body {
+    set folder [fresh_folder mode_stepped_over]
+    write_mode_run $folder {} {} {} {step 30e-9}
+    lassign [run_script mode.tcl $folder] status output
+    list [expr {$status != 0}] [figures $output] [string match {*fewer than 4*} $output]
+} -result {1 0 1}
+
+test mode-6 {no plain power-up, and a garbled change record} -body {
+    set folder [fresh_folder mode_missing]
+    write_mode_run $folder
+    file delete [file join $folder mode_4.dat]
+    lassign [run_script mode.tcl $folder] status missing
+    write_mode_run $folder
+    file copy -force [file join $cases garbled.dat] [file join $folder mode_2.dat]
+    lassign [run_script mode.tcl $folder] status_garbled garbled
+    list [expr {$status != 0}] [figures $missing] [expr {$status_garbled != 0}] [figures $garbled]
+} -result {1 0 1 0}
 
 # ---------------------------------------------------------------- results --
 
