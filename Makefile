@@ -83,6 +83,14 @@ pending:
 
 test: netlists layout unit signoff
 
+# ----------------------------------------------------------------- records --
+
+# The low-gain compression and the mode change at the corners that CI leaves
+# out, side by side, as records.
+.PHONY: records
+records: netlists layout
+	signoff sim $(CONFIG) p1db_lg mode --corner tt,ff_cold -j 4 --samples 0 --out build/signoff/records
+
 # ---------------------------------------------------------------- frontier --
 
 # A sweep of some minutes, kept out of CI.
