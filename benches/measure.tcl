@@ -371,6 +371,17 @@ proc measure::supply_settle {data label} {
     return $settle
 }
 
+# ---------------------------------------------------------------- register --
+
+# nyala_ctrl compiled by Icarus into the run folder, for d_cosim.
+proc measure::register_image {folder root} {
+    set image [file join $folder nyala_ctrl_cosim.vvp]
+    if {[catch {exec iverilog -g2012 -o $image [file join $root rtl nyala_ctrl.sv] \
+                    [file join $root benches nyala_ctrl_cosim.sv] 2>@1} result]} {
+        error "iverilog stopped: $result"
+    }
+}
+
 # ------------------------------------------------------------------- decks --
 
 # Text of a bench deck with every $ROOT include spliced in and $ROOT replaced

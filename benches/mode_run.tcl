@@ -16,12 +16,7 @@ measure::report {
     set files [measure::corner_files]
     set deck [file join $root benches mode.sp]
 
-    # register image for the co-simulation
-    set image [file join $folder nyala_ctrl_cosim.vvp]
-    if {[catch {exec iverilog -g2012 -o $image [file join $root rtl nyala_ctrl.sv] \
-                    [file join $root benches nyala_ctrl_cosim.sv] 2>@1} result]} {
-        error "iverilog stopped: $result"
-    }
+    measure::register_image $folder $root
 
     # trim search at 27 C
     measure::compose_deck [file join $root benches mode_code.sp] $root \

@@ -14,12 +14,7 @@ measure::report {
     set folder [measure::run_folder]
     set files [measure::corner_files]
 
-    # register image for the co-simulation
-    set image [file join $folder nyala_ctrl_cosim.vvp]
-    if {[catch {exec iverilog -g2012 -o $image [file join $root rtl nyala_ctrl.sv] \
-                    [file join $root benches nyala_ctrl_cosim.sv] 2>@1} result]} {
-        error "iverilog stopped: $result"
-    }
+    measure::register_image $folder $root
 
     # trim search and code 8 through the code sources
     measure::compose_deck [file join $root benches whole_code8.sp] $root \

@@ -316,3 +316,12 @@ the points below. None of them has been through a review of its own yet.
   line once on TopMetal1, in place of wire cross-overs.
 - VREF stays a divider of VDD. Feeding it from VDDC gained 0.2 dB of rejection, because the
   common-mode ripple came from the buffer current sources and not from the reference.
+- The gain step's shunt sits behind two sg13_hv_nmos switches at the core outputs, driven to
+  VDD33 by a level shifter, instead of one switch at the midpoint, because an lv switch there
+  costs about four times the high-gain gain for the same step (R22, doc/design.rst section 9).
+- The low-gain mode re-centres the input conductance with a 2 kohm resistor switched across TP
+  and TN, in place of switching part of RT to VSS, so the core current and with it the input
+  side's compression point do not move (R21).
+- The low-gain compression rows and the mode-change rows run at ss_hot and ss_cold only, because
+  their transient records take 11 to 18 minutes a corner. ``make records`` runs tt and ff_cold
+  (R25). The 100 MHz tones are held as the 1 GHz ones are, with a ten times longer step.

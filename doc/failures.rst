@@ -567,3 +567,61 @@ the fourth level as before but moves up a level while a level compresses by less
 agreement bound are unchanged. The model testbench then reads IIP3 -0.64 dBm and a spread of
 0.19 dB at ff_cold, and -10.29 dBm and 0.12 dB at ss_hot, where the window stays at -37 to -31
 dBm (``signoff sim signoff/nyala_front.toml model --corner C``).
+
+5. Gain step
+============
+
+5.1 Off-state load of the first switch
+--------------------------------------
+
+The first cut of gain_step had a 40 um lv PMOS at the shunt's midpoint. In the high-gain mode
+it cost 0.58 dB of gain at 1.5 GHz at tt and raised the tilt from 5.82 to 6.40 dB (copy of the ac
+run folder with the switch removed). Cause: the switch's junction and overlap capacitance sat
+on COP and CON in series with the shunt caps, and an lv PMOS at 0.77 V needs that width for a
+low on-resistance. Fix: an sg13_hv_nmos of 10 um at each output with its gate driven to VDD33,
+which hides the caps and resistors in the high-gain mode and costs 0.15 dB (doc/design.rst
+section 9).
+
+5.2 Low-gain S11 at ss_cold
+---------------------------
+
+With the shunt alone S11 in the low-gain mode was -9.58 dB at ss_cold with the first cut and
+-10.89 dB with the output switches. Cause: the lighter load raises the input conductance through
+M1's output conductance. Fix: a 2 kohm resistor switched across TP and TN lowers the active
+boost in the low-gain mode. S11 then reads -11.91 dB at ss_cold.
+
+5.3 Floating shunt in the high-gain mode
+----------------------------------------
+
+With the output switches open, the shunt's midpoint and plates had no DC path. The operating
+point failed and ngspice fell back to a transient one, in which VDDC collapsed to 1.14 V and the
+trim picked code 10. Fix: a 0.3 um NMOS holds the midpoint at VSS in the high-gain mode.
+
+5.4 GSTEP floating in the whole-circuit testbench
+-------------------------------------------------
+
+With the register driving the TRIM pins, the harness no longer drove GSTEP, which floated at
+0.665 V and left the shunt half on. The tone gain read 10.96 dB at tt. Fix: nyala_ctrl's
+gain_step bit drives GSTEP through the co-simulation, and the testbench fails unless GSTEP holds
+the written bit at the end of the record.
+
+5.5 Tone stepped over in the mode-change testbench
+--------------------------------------------------
+
+A sine source's delay sets no breakpoint, so one 100 ns time step passed over a 60 ns tone
+window and the fit of the fundamental returned a plausible number from two samples (a false
+reset difference of 4.65 dB). Fix: a PWL marker source at the tone's start forces the steps,
+and ``measure::period_series`` refuses a period with fewer than four samples.
+``measure::fundamental``, which the other testbenches use with forced fine steps, has no such
+check yet.
+
+5.6 Low-gain pole fit at ss_hot (open)
+--------------------------------------
+
+With the output switches, the model testbench stops at ss_hot: the two-pole fit of the low-gain
+ac record (100 MHz, 1 GHz, 2 GHz) finds a negative quadratic term, so no pair of real poles.
+Cause: the switches' on-resistance, about 290 ohm at ss_hot, is not bypassed by the shunt caps,
+so the low-gain response falls more slowly than two poles above 1 GHz. On copies of the ac run
+folders, CSP and CSN of 14 um give a real pair at tt and ss_hot but leave the step at 6.09 dB at
+ss_hot, and 18 or 20 um make the fit worse. Not fixed. The rows of the model testbench at ss_hot
+stand in signoff/pending.
