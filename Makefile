@@ -85,11 +85,14 @@ test: netlists layout unit signoff
 
 # ----------------------------------------------------------------- records --
 
-# The low-gain compression and the mode change at the corners that CI leaves
-# out, side by side, as records.
+# Records that CI leaves out, side by side: the low-gain compression and the
+# high-gain 100 MHz staircase at the four corners, and the mode change at tt
+# and ff_cold. About 25 minutes on 8 cores.
 .PHONY: records
 records: netlists layout
-	signoff sim $(CONFIG) p1db_lg mode --corner tt,ff_cold -j 4 --samples 0 --out build/signoff/records
+	signoff sim $(CONFIG) p1db_records --corner tt,ss_hot,ss_cold,ff_cold -j 4 --samples 0 \
+	  --out build/signoff/records
+	signoff sim $(CONFIG) mode --corner tt,ff_cold -j 2 --samples 0 --out build/signoff/records_mode
 
 # ---------------------------------------------------------------- frontier --
 

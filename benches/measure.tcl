@@ -447,8 +447,10 @@ proc measure::simulate {folder deck {extra {}}} {
 }
 
 # Runs several decks of one folder as parallel ngspice processes and returns
-# their logs in the same order. Every process is waited for before a failed
-# one is reported.
+# their logs in the same order. A deck named with a subfolder runs in that
+# subfolder and leaves its log and records there, so two runs of one deck
+# keep their files apart. Every process is waited for before a failed one is
+# reported.
 proc measure::simulate_parallel {folder decks {extra {}}} {
     if {[llength $decks] == 0} {
         error "no deck to simulate"
@@ -456,7 +458,10 @@ proc measure::simulate_parallel {folder decks {extra {}}} {
     set script "cd '$folder' || exit 1\nstatus=0\n"
     set index 0
     foreach deck $decks {
-        append script "ngspice -b '$deck' > '[file rootname $deck].log' 2>&1 &\npid$index=\$!\n"
+        set where [file dirname $deck]
+        set name [file tail $deck]
+        append script "(cd '$where' && exec ngspice -b '$name' > '[file rootname $name].log' 2>&1) &\n"
+        append script "pid$index=\$!\n"
         incr index
     }
     for {set k 0} {$k < $index} {incr k} {

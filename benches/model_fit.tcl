@@ -17,6 +17,13 @@ namespace eval model {
     # 4e-4, where that disturbance stays under 8 % of a level's figure.
     variable least_compression 4e-4
 
+    # A one-pole fit is taken where it meets the pole fit's top point within
+    # this many dB; its second pole sits where its section's coefficient is
+    # zero in double precision (exp(-2 pi 1e15 Hz 5 ps)) and its loss at
+    # 2 GHz is under 1e-10 dB.
+    variable one_pole_miss_db 0.5
+    variable no_pole_hz       1e15
+
     # Differential resistance of the mixer load (1 kohm a side), for output
     # power, and of the source, for available input power.
     variable load_ohm       2000.0
@@ -86,8 +93,18 @@ proc model::determinant {m} {
 # Low-frequency gain and two real poles through three points of an ac
 # record. With u = f*f, 1/|H|^2 = (1 + u/p1^2)(1 + u/p2^2)/G0^2 is a
 # quadratic in u, solved exactly at the three frequencies. Returns a dict of
-# gain_db, pole1_hz and pole2_hz (pole1 the lower).
+# gain_db, pole1_hz and pole2_hz (pole1 the lower), and poles, 2 here.
+#
+# A response that falls slower than one pole at the top (a negative
+# quadratic term) has a zero above the band: the low-gain shunt's switch
+# resistance is not bypassed by its capacitor. Such a record takes one pole
+# through the two lower points, if that pole meets the third point within
+# one_pole_miss_db; the second pole then goes to no_pole_hz, where its
+# section passes the signal unchanged, and poles is 1. A record that a
+# single pole misses by more is refused.
 proc model::fit_poles {ac frequencies} {
+    variable one_pole_miss_db
+    variable no_pole_hz
     if {[llength $frequencies] != 3} {
         error "the pole fit takes three frequencies"
     }
@@ -116,6 +133,9 @@ proc model::fit_poles {ac frequencies} {
     }
     lassign $coefficients c0 c1 c2
 
+    if {$c0 > 0 && $c1 > 0 && $c2 <= 0} {
+        return [fit_one_pole $ac $frequencies]
+    }
     set sum [expr {$c1 / $c0}]
     set product [expr {$c2 / $c0}]
     set discriminant [expr {$sum * $sum - 4 * $product}]
@@ -125,7 +145,32 @@ proc model::fit_poles {ac frequencies} {
     set root [expr {sqrt($discriminant)}]
     dict create gain_db [expr {-10 * log10($c0)}] \
         pole1_hz [expr {1 / sqrt(($sum + $root) / 2)}] \
-        pole2_hz [expr {1 / sqrt(($sum - $root) / 2)}]
+        pole2_hz [expr {1 / sqrt(($sum - $root) / 2)}] poles 2
+}
+
+# One pole through the two lower of three points, 1/|H|^2 = (1 + u/p1^2)/G0^2,
+# checked at the third (see fit_poles).
+proc model::fit_one_pole {ac frequencies} {
+    variable one_pole_miss_db
+    variable no_pole_hz
+    lassign $frequencies low middle top
+    set ul [expr {double($low) * $low}]
+    set um [expr {double($middle) * $middle}]
+    set yl [expr {1.0 / pow([gain_at $ac $low], 2)}]
+    set ym [expr {1.0 / pow([gain_at $ac $middle], 2)}]
+    set c1 [expr {($ym - $yl) / ($um - $ul)}]
+    set c0 [expr {$yl - $c1 * $ul}]
+    if {$c0 <= 0 || $c1 <= 0} {
+        error "the ac magnitude at $frequencies Hz has no two real poles, nor one"
+    }
+    set fit [dict create gain_db [expr {-10 * log10($c0)}] \
+                 pole1_hz [expr {sqrt($c0 / $c1)}] pole2_hz $no_pole_hz poles 1]
+    set miss [expr {[pole_gain_db $fit $top] - 20 * log10([gain_at $ac $top])}]
+    if {abs($miss) > $one_pole_miss_db} {
+        error [format "the ac magnitude at %s Hz has no two real poles, and one pole\
+                misses %g Hz by %.2f dB" $frequencies $top $miss]
+    }
+    dict set fit miss_db $miss
 }
 
 # Gain in dB of the two-pole fit at one frequency.

@@ -69,6 +69,20 @@ proc ac_fit {folder mode code} {
     dict set fit step_db [expr {([dict get $other gain_db] - [dict get $code8 gain_db])
                                 / ($step_code - 8)}]
     dict set fit ac_1g_db [expr {20 * log10([model::gain_at $ac 1e9])}]
+    set records [list $code $fit]
+    if {$step_code != $code} {
+        lappend records $step_code $other
+    }
+    if {$code != 8} {
+        lappend records 8 $code8
+    }
+    foreach {record_code record} $records {
+        if {[dict get $record poles] == 1} {
+            puts [format "%-4s code %2d  one pole at %.4g Hz, as no two real poles fit;\
+                    it misses %g Hz by %.2f dB" $mode $record_code [dict get $record pole1_hz] \
+                      [lindex $pole_points end] [dict get $record miss_db]]
+        }
+    }
     return $fit
 }
 

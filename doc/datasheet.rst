@@ -21,6 +21,11 @@ the transconductance and with it the noise figure hold where the thermal noise i
 PMOS source followers with a common-mode loop drive the mixer input. The trim code is held by
 nyala_ctrl, a serial register synthesised with the kit's standard cells.
 
+A low-gain mode, set by the register's gain-step bit on GSTEP, lets strong signals through
+without compressing the macro: two hv NMOS switches connect a shunt of R parallel C halves
+across the core outputs, which takes about 7.5 dB off the gain, flat within 1 dB from 54 MHz to
+1.7 GHz, and a switched resistor across the booster sources holds the input match (section 5).
+
 The blocks and their connections are shown below.
 
 ::
@@ -31,6 +36,8 @@ The blocks and their connections are shown below.
                | IBR (IREF share plus temperature term, hv PMOS mirror on VDD33)
                +--> cg_replica --VB1--> lna_core <--> lna_xcap (CC, CAC)
    INP/INN ----------------------------> lna_core --COP/CON--> out_buffer --> OUTP/OUTN
+                                           | COP/CON, TP/TN
+   nyala_ctrl --GSTEP---------------> gain_step (switched shunt, resistor across TP/TN)
                                            VCMFB from cm_ota <-- cm_sense <-- OUTP/OUTN
 
 .. figure:: img/lna_core.png
@@ -56,6 +63,7 @@ TRIM0 through the chip's routing.
    OUTP, OUTN    output     0.85 V common mode (tt)   mixer input, 1 kohm and 200 fF per side
    IREF          input      10 uA pushed in           reference current, pin at 0.32 V (tt)
    TRIM3..TRIM0  input      0 or VDD                  trim code from nyala_ctrl, 8 after reset
+   GSTEP         input      0 or VDD                  gain-step mode from nyala_ctrl, high for low gain
    ITEST         output     held at VDD33             sense copy of the core rail current
    ============  =========  ========================  ==========================================
 
@@ -254,8 +262,8 @@ step is about 3.7 % of the target reading and half a step alone is 1.85 %.
 6. Trim register
 ================
 
-nyala_ctrl (rtl/nyala_ctrl.sv) is a serial register that holds the trim code and one reserved
-bit for a later gain-step mode. It is synthesised, placed and routed by the kit's stock OpenROAD
+nyala_ctrl (rtl/nyala_ctrl.sv) is a serial register that holds the trim code and the gain-step
+bit. It is synthesised, placed and routed by the kit's stock OpenROAD
 flow (flow/flow.tcl). Its pins are listed below.
 
 .. table:: nyala_ctrl pins
@@ -268,11 +276,11 @@ flow (flow/flow.tcl). Its pins are listed below.
    latch      input      high at a rising edge of sclk: load the frame
    rst_n      input      asynchronous reset, active low
    trim[3:0]  output     TRIM3..TRIM0
-   gain_step  output     reserved, not connected
+   gain_step  output     GSTEP, high for the low-gain mode
    =========  =========  ====================================================
 
-A frame is five bits sent MSB first while latch is low: the gain-step bit (0), then TRIM3 down
-to TRIM0. The first rising edge of sclk with latch high copies the frame to the outputs, so the
+A frame is five bits sent MSB first while latch is low: the gain-step bit (1 for the low-gain
+mode), then TRIM3 down to TRIM0. The first rising edge of sclk with latch high copies the frame to the outputs, so the
 outputs change only then. The host changes sdata and latch after the falling edge of sclk. After
 reset the outputs hold code 8 with the gain-step bit low.
 

@@ -301,6 +301,14 @@ from a copy of the same run folder with the earlier out_buffer and the code held
 The gain at tt, ss_hot and ss_cold reads 14.51, 14.64 and 15.09 dB, and the loop's phase margin
 63.7, 68.5 and 60.3 deg at tt, ss_hot and ff_cold.
 
+The followers M1 and M2 were single instances of 84 fingers until the gain-step cell, placed
+ahead of out_buffer in the netlist, gave the buffer new mismatch draws, on which the band figure
+fell to 39.26 dB at ss_hot (failure notes, section 5.7). They are now four instances of 21
+fingers each, for the reason M3 and M4 are five: the kit's mismatch model draws one length error
+for an instance whatever its width. Over the 64 samples the band figure then reads 45.01 dB
+worst (ss_hot) and the 1 to 500 MHz figure 48.91 dB worst (ss_cold) (``signoff sim
+signoff/nyala_front.toml psrr``, extracted).
+
 5. Output side
 ==============
 

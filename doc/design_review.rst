@@ -312,6 +312,9 @@ the points below. None of them has been through a review of its own yet.
   see the same mismatch draw.
 - The model applies its cubic term to the input, ahead of two real poles fitted to the ac
   magnitude, in place of a pole pair (doc/model_compare.rst).
+- Where the ac magnitude has no two real poles, as the low-gain mode's at ss_hot, the model takes
+  one pole through 100 MHz and 1 GHz and moves the second out of the band, provided the one
+  pole meets the 2 GHz point within 0.5 dB (doc/failures.rst 5.6).
 - lna_xcap is drawn point-symmetric about its centre, each cross-coupled net crossing the centre
   line once on TopMetal1, in place of wire cross-overs.
 - VREF stays a divider of VDD. Feeding it from VDDC gained 0.2 dB of rejection, because the

@@ -615,13 +615,40 @@ and ``measure::period_series`` refuses a period with fewer than four samples.
 ``measure::fundamental``, which the other testbenches use with forced fine steps, has no such
 check yet.
 
-5.6 Low-gain pole fit at ss_hot (open)
---------------------------------------
+5.6 Low-gain pole fit at ss_hot
+-------------------------------
 
-With the output switches, the model testbench stops at ss_hot: the two-pole fit of the low-gain
-ac record (100 MHz, 1 GHz, 2 GHz) finds a negative quadratic term, so no pair of real poles.
-Cause: the switches' on-resistance, about 290 ohm at ss_hot, is not bypassed by the shunt caps,
-so the low-gain response falls more slowly than two poles above 1 GHz. On copies of the ac run
-folders, CSP and CSN of 14 um give a real pair at tt and ss_hot but leave the step at 6.09 dB at
-ss_hot, and 18 or 20 um make the fit worse. Not fixed. The rows of the model testbench at ss_hot
-stand in signoff/pending.
+With the output switches, the model testbench stopped at ss_hot: the two-pole fit of the
+low-gain ac record (100 MHz, 1 GHz, 2 GHz) found a negative quadratic term, so no pair of real
+poles. Cause: the switches' on-resistance, about 290 ohm at ss_hot, is not bypassed by the shunt
+caps, so the low-gain response has a zero above the band and falls more slowly than one pole
+above 1 GHz. On copies of the ac run folders, CSP and CSN of 14 um gave a real pair at tt and
+ss_hot but left the step at 6.09 dB at ss_hot, and 18 or 20 um made the fit worse, so the cell
+was left as it is. Fix: where the quadratic term is not positive, ``model::fit_poles`` takes one
+pole through the 100 MHz and 1 GHz points, refuses it if it misses the 2 GHz point by more than
+0.5 dB, and puts the second pole at 1e15 Hz, where its section passes the signal unchanged. On
+the ss_hot ac record of the low-gain mode that one pole (780 MHz) stays within 0.12 dB of the
+transistors from 50 MHz to 2 GHz (copy of the ac run folder, read at 50 MHz, 500 MHz, 1.5 GHz,
+1.7 GHz and 2 GHz). The model testbench at ss_hot then reads a low-gain gain error of 4e-5 dB at
+1 GHz, IIP3 -10.18 dBm and a fit spread of 0.12 dB (``signoff sim signoff/nyala_front.toml model
+--corner ss_hot``). tests/model.test plants a pole with a zero far above it, which takes the
+one-pole fit, and one with the zero near the pole, which is refused.
+
+5.7 Band rejection from VDD missed after the cell was added
+------------------------------------------------------------
+
+The CI run of the first gain-step commit missed the rejection from VDD from 0.5 to 1.5 GHz:
+39.26 dB at ss_hot sample 11, three of 64 samples under 40 dB, against 44.7 dB worst before. The
+same figure came back from ``signoff sim signoff/nyala_front.toml psrr --corner ss_hot``. On
+copies of that sample's run folder, feeding the cell's VDD pin from a clean source left 39.28 dB,
+removing the cell gave 52.82 dB, moving it after cm_ota in the netlist gave 53.05 dB, and
+putting only out_buffer ahead of it gave 52.85 dB. Cause: ngspice draws the mismatch of each
+instance in netlist order, so the cell's devices gave out_buffer a new draw, and on that draw
+the buffer converted the VDD ripple that its current sources feed into the outputs. The cell's
+own share is about 0.2 dB. The buffer's followers M1 and M2 were single instances of 84 fingers,
+each with one draw of the kit's length error (2 nm at 0.13 um), where the interdigitated layout
+averages it over the fingers. Fix: M1 and M2 as four instances of 21 fingers each, as M3 and M4
+already were. Over 64 samples the band figure then reads 45.01 dB worst (ss_hot) and the 1 to
+500 MHz figure 48.91 dB worst (ss_cold); at ss_hot the lower quartile of the band figure rose
+from 45.5 to 49.3 dB and its median from 50.3 to 52.9 dB (``signoff sim
+signoff/nyala_front.toml psrr``, extracted, 16 samples a corner).

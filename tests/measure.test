@@ -968,6 +968,18 @@ test parallel-3 {a process that stops with a clean log} -body {
     string match {ngspice stopped*} $message
 } -result 1
 
+test parallel-5 {a deck in a subfolder runs there and keeps its log there} -body {
+    set folder [fake_ngspice_folder parallel_subfolder]
+    file mkdir [file join $folder low_gain]
+    write_deck $folder a.sp 0 "value = 1"
+    write_deck [file join $folder low_gain] a.sp 0 "value = 2"
+    with_fake_ngspice $folder {
+        set outputs [measure::simulate_parallel $folder {a.sp low_gain/a.sp}]
+    }
+    list [measure::printed [lindex $outputs 0] value] [measure::printed [lindex $outputs 1] value] \
+         [file exists [file join $folder low_gain a.log]]
+} -result {1 2 1}
+
 test parallel-4 {no deck} -body {
     catch {measure::simulate_parallel [temporaryDirectory] {}} message
 } -result 1

@@ -213,6 +213,31 @@ test poles-2 {a peaking response has no two real poles} -body {
     model::fit_poles [dict replace $ac gain $peaked] {1e8 1e9 2e9}
 } -returnCodes error -match glob -result {*no two real poles*}
 
+# A pole and a zero above it, as the low-gain shunt's switch resistance
+# leaves: the response falls slower than one pole at the top.
+proc pole_zero_ac {gain_db pole zero} {
+    set ac [dict create frequency {} gain {}]
+    foreach f [dict get [two_pole_ac 0 1e9 1e9] frequency] {
+        dict lappend ac frequency $f
+        dict lappend ac gain [expr {pow(10, $gain_db / 20.0)
+                                    * sqrt((1 + pow($f / $zero, 2)) / (1 + pow($f / $pole, 2)))}]
+    }
+    return $ac
+}
+
+test poles-4 {a zero far above the pole gives one pole, the second out of the way} -body {
+    set fit [model::fit_poles [pole_zero_ac 16.0 0.78e9 20e9] {1e8 1e9 2e9}]
+    list [dict get $fit poles] [near [dict get $fit gain_db] 16.0 0.01] \
+         [near [expr {[dict get $fit pole1_hz] / 0.78e9}] 1.0 0.02] \
+         [expr {[dict get $fit pole2_hz] == $model::no_pole_hz}] \
+         [near [model::pole_gain_db $fit 1e9] [expr {20 * log10([model::gain_at \
+              [pole_zero_ac 16.0 0.78e9 20e9] 1e9])}] 1e-6]
+} -result {1 1 1 1 1}
+
+test poles-5 {a zero near the pole is refused: one pole misses the top point} -body {
+    model::fit_poles [pole_zero_ac 16.0 0.78e9 2.5e9] {1e8 1e9 2e9}
+} -returnCodes error -match glob -result {*one pole misses 2e+09 Hz by*}
+
 test poles-3 {a garbled ac record is refused} -body {
     measure::read_table [file join $cases model_ac_garbled.dat] {frequency gain}
 } -returnCodes error -match glob -result {*not a number*}

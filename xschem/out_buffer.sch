@@ -50,18 +50,18 @@ C {lab_pin.sym} 780 700 0 1 {name=l18 lab=VBN}
 C {lab_pin.sym} 820 730 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 820 700 0 0 {name=l20 lab=VSS}
 T {M9: VBN unit, 10 uA} 840 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M1 l=0.13u w=168u ng=84 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M1A l=0.13u w=42u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l21 lab=OUTP}
 C {lab_pin.sym} 20 730 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} -20 700 0 1 {name=l23 lab=GP}
 C {lab_pin.sym} 20 700 0 0 {name=l24 lab=OUTP}
-T {M1: bulk at source; 168 um for matching, so supply ripple stays common mode} 40 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=M2 l=0.13u w=168u ng=84 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M1A: one of four instances of 21 fingers; bulk at source; 168 um in all for matching, so supply ripple stays common mode} 40 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=M2A l=0.13u w=42u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 670 0 0 {name=l25 lab=OUTN}
 C {lab_pin.sym} 420 730 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 380 700 0 1 {name=l27 lab=GN}
 C {lab_pin.sym} 420 700 0 0 {name=l28 lab=OUTN}
-T {M2: matches M1} 440 630 0 0 0.2 0.2 {}
+T {M2A to M2D: match M1A to M1D} 440 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M3A l=0.25u w=57.5u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 20 1030 0 0 {name=l30 lab=OUTP}
@@ -191,3 +191,34 @@ C {lab_pin.sym} 1220 2630 0 0 {name=l115 lab=OUTN}
 C {lab_pin.sym} 1180 2600 0 1 {name=l116 lab=PB}
 C {lab_pin.sym} 1220 2600 0 0 {name=l117 lab=VDD}
 T {Each of M3 and M4 is five instances, so the length mismatch of its fingers averages as it will in the interdigitated layout; one instance draws one length error for all its fingers.} 0 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2900 0 0 {name=M1B l=0.13u w=42u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2870 0 0 {name=l118 lab=OUTP}
+C {lab_pin.sym} 20 2930 0 0 {name=l119 lab=VSS}
+C {lab_pin.sym} -20 2900 0 1 {name=l120 lab=GP}
+C {lab_pin.sym} 20 2900 0 0 {name=l121 lab=OUTP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2900 0 0 {name=M1C l=0.13u w=42u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2870 0 0 {name=l122 lab=OUTP}
+C {lab_pin.sym} 420 2930 0 0 {name=l123 lab=VSS}
+C {lab_pin.sym} 380 2900 0 1 {name=l124 lab=GP}
+C {lab_pin.sym} 420 2900 0 0 {name=l125 lab=OUTP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2900 0 0 {name=M1D l=0.13u w=42u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2870 0 0 {name=l126 lab=OUTP}
+C {lab_pin.sym} 820 2930 0 0 {name=l127 lab=VSS}
+C {lab_pin.sym} 780 2900 0 1 {name=l128 lab=GP}
+C {lab_pin.sym} 820 2900 0 0 {name=l129 lab=OUTP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=M2B l=0.13u w=42u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 0 {name=l130 lab=OUTN}
+C {lab_pin.sym} 20 3230 0 0 {name=l131 lab=VSS}
+C {lab_pin.sym} -20 3200 0 1 {name=l132 lab=GN}
+C {lab_pin.sym} 20 3200 0 0 {name=l133 lab=OUTN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3200 0 0 {name=M2C l=0.13u w=42u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 3170 0 0 {name=l134 lab=OUTN}
+C {lab_pin.sym} 420 3230 0 0 {name=l135 lab=VSS}
+C {lab_pin.sym} 380 3200 0 1 {name=l136 lab=GN}
+C {lab_pin.sym} 420 3200 0 0 {name=l137 lab=OUTN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3200 0 0 {name=M2D l=0.13u w=42u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 3170 0 0 {name=l138 lab=OUTN}
+C {lab_pin.sym} 820 3230 0 0 {name=l139 lab=VSS}
+C {lab_pin.sym} 780 3200 0 1 {name=l140 lab=GN}
+C {lab_pin.sym} 820 3200 0 0 {name=l141 lab=OUTN}
+T {Each of M1 and M2 is four instances, for the same reason as M3 and M4: the followers' fingers are 0.13 um long, and one instance of 84 fingers draws one length error for all of them.} 0 3450 0 0 0.2 0.2 {}

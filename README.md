@@ -17,8 +17,10 @@ temperature term in the DAC makes the current rise about 15 % from 27 to 85 C, s
 figure holds at the hot corners. AC-coupled PMOS source followers with a common-mode loop drive
 the mixer input. The trim code is held by nyala_ctrl, a
 serial register taken through the kit's stock OpenROAD flow, and chosen at wafer sort by a Tcl
-script. A real-number SystemVerilog model stands for the macro in chip simulations. The datasheet
-is doc/datasheet.rst.
+script. The register's gain-step bit drives GSTEP: in the low-gain mode a switched R parallel C
+shunt loads the core outputs and takes about 7.5 dB off the gain, flat over the band, for strong
+signals low in the band. A real-number SystemVerilog model of both modes stands for the macro in
+chip simulations. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -31,6 +33,8 @@ The blocks and their connections are shown below.
              | IBR (IREF share plus temperature term, hv PMOS mirror on VDD33)
              +--> cg_replica --VB1--> lna_core <--> lna_xcap (CC, CAC)
  INP/INN ----------------------------> lna_core --COP/CON--> out_buffer --> OUTP/OUTN
+                                         | COP/CON, TP/TN
+ nyala_ctrl --GSTEP---------------> gain_step (switched shunt, resistor across TP/TN)
                                          VCMFB from cm_ota <-- cm_sense <-- OUTP/OUTN
 ```
 
@@ -42,11 +46,12 @@ The blocks and their connections are shown below.
 | trim_dac | IREF input and beta-multiplier temperature term, 22 base units plus binary legs, hv output mirrors, VBN and IFR | xschem/trim_dac.sch |
 | supply_filter | hv NMOS capacitance multiplier from VDD33, replica-set gate, ITEST sense copy | xschem/supply_filter.sch |
 | out_buffer | AC-coupled PMOS followers with their current sources and bias shifter | xschem/out_buffer.sch |
+| gain_step | low-gain mode: hv NMOS switches from COP and CON into an R parallel C shunt, level shifter to VDD33, switched resistor across TP and TN | xschem/gain_step.sch |
 | cm_sense | rppd averaging divider on OUTP/OUTN and reference divider on VDD | xschem/cm_sense.sch, layout/cm_sense.tcl |
 | cm_ota | five-transistor OTA driving VCMFB | xschem/cm_ota.sch |
 | nyala_front | hand-written assembly | spice/nyala_front.spice |
-| nyala_ctrl | serial trim register, reset to code 8 | rtl/nyala_ctrl.sv, flow/ |
-| model | real-number model of the macro | model/nyala_front_model.sv |
+| nyala_ctrl | serial trim and gain-step register, reset to code 8 and high gain | rtl/nyala_ctrl.sv, flow/ |
+| model | real-number model of the macro in both modes | model/nyala_front_model.sv |
 | trim script | wafer-sort code selection | trim/trim_select.tcl, trim/README.md |
 
 ## 2. Ports
@@ -62,6 +67,7 @@ The macro has the ports below.
 | OUTP, OUTN | output | 0.85 V common mode (tt) | mixer input, 1 kohm and 200 fF per side |
 | IREF | input | 10 uA +-15 % pushed in, pin at 0.32 V (tt) | reference current, 30 % of the core current at 27 C |
 | TRIM3..TRIM0 | input | 0 / VDD | trim code, 8 untrimmed, a step of 3.3 % of the code 8 current |
+| GSTEP | input | 0 / VDD | gain-step mode from nyala_ctrl: low for high gain, high for the low-gain mode |
 | ITEST | output | held at VDD33 | sense copy of the core rail current |
 
 ## 3. Results
