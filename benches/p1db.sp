@@ -1,5 +1,5 @@
 * p1db.sp  nyala_front input 1 dB compression at 1 GHz
-* CPU time at tt: 150 s for the trimmed and code 8 staircases with the trim search, lna_core, lna_xcap and cm_sense extracted (one ngspice thread); the held tones and the 100 MHz staircase after it take 14 min of wall time as two parallel processes
+* CPU time at tt: 150 s for the trimmed and code 8 staircases with the trim search, lna_core, lna_xcap and cm_sense extracted (one ngspice thread); benches/p1db_run.tcl then runs the held tones, about 11 min, and gives the times of the low-gain decks
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 

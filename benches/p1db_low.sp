@@ -1,7 +1,7 @@
 * p1db_low.sp  nyala_front input 1 dB compression of a 100 MHz tone
-* CPU time at tt: 3.6 min for one staircase at the trimmed code, lna_core, lna_xcap and cm_sense extracted (one ngspice thread, beside the held 1 GHz tones)
-* Run by benches/p1db_run.tcl beside the held 1 GHz tones, with the code that the 1 GHz staircase found,
-* or in the low-gain run beside the 1 GHz staircase with its own trim search (code -1).
+* CPU time at tt: 3.6 min for one staircase with its trim search, lna_core, lna_xcap and cm_sense extracted (one ngspice thread)
+* Run by benches/p1db_run.tcl beside the 1 GHz staircase with its own trim search (code -1): in the
+* low-gain mode to place the held 100 MHz tones, and in the high-gain mode as a record (records).
 .include $ROOT/spice/nyala_front.spice
 .include $ROOT/benches/harness.sp
 
