@@ -22,6 +22,7 @@
 .param level5 = -31
 .param level6 = -28
 .param level7 = -25
+.param level8 = -22
 .csparam fin         = {fin}
 .csparam tstep       = {tstep}
 .csparam window      = {window}
@@ -40,7 +41,8 @@ Vlevel   level  0      pwl(0 {level0} {1*tstep} {level0} {1*tstep+1p} {level1}
 +                          {4*tstep} {level3} {4*tstep+1p} {level4}
 +                          {5*tstep} {level4} {5*tstep+1p} {level5}
 +                          {6*tstep} {level5} {6*tstep+1p} {level6}
-+                          {7*tstep} {level6} {7*tstep+1p} {level7})
++                          {7*tstep} {level6} {7*tstep+1p} {level7}
++                          {8*tstep} {level7} {8*tstep+1p} {level8})
 Bs       sp     sm     v = {sqrt(0.8)}*pow(10, v(level)/20)*sin(2*pi*{fin}*time)
 Vac      sm     sn     dc 0 ac 1
 
@@ -63,7 +65,13 @@ let model_pin = v(gstep)
 echo "gain_step = $&model_gstep"
 echo "gstep_pin = $&model_pin"
 echo "gstep_rail = $trim_rail"
-let tstop = 8*tstep
+* The low-gain mode is more linear and runs a ninth level, -22 dBm, so that
+* at ff_cold three levels still compress by the fit's least amount.
+set model_levels = 8
+if model_gstep > 0.5
+  set model_levels = 9
+end
+let tstop = $model_levels*tstep
 set tstop = "$&tstop"
 set tmax = "$&tmax"
 set wr_singlescale
@@ -84,7 +92,7 @@ set model_stairs = ( $model_code 8 )
 if $model_code = 8
   set model_stairs = ( 8 )
 end
-if $model_mode = low
+if model_gstep > 0.5
   set model_stairs = ( $model_code )
 end
 foreach model_try $model_stairs
@@ -99,6 +107,6 @@ end
 echo "frequency $&fin" > model_{$model_mode}_plan.txt
 echo "step $&tstep" >> model_{$model_mode}_plan.txt
 echo "window $&window" >> model_{$model_mode}_plan.txt
-echo "levels 8" >> model_{$model_mode}_plan.txt
+echo "levels $model_levels" >> model_{$model_mode}_plan.txt
 .endc
 .end

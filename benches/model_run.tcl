@@ -14,7 +14,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # -40 dBm level is left out because the step up from the reference adds
 # about 1e-5 of gain change of its own there, which the reference's repeat
 # does not see (0.3 dB of IIP3 at ff_cold). The levels above the window are
-# printed to show where the compression bends.
+# printed to show where the compression bends. The low-gain mode is more
+# linear and has a ninth level, -22 dBm, which its window reaches at ff_cold.
 set fit_first     3
 set fit_count     3
 set pole_points   {1e8 1e9 2e9}
@@ -86,6 +87,36 @@ proc ac_fit {folder mode code} {
     return $fit
 }
 
+# Cubic term of the low-gain mode from its top level alone, where no three
+# levels compress by model::least_compression. At ff_cold that mode's gain
+# rises by up to 2e-4 from -37 to -28 dBm before it compresses, so its cubic
+# term is small and of either sign below -25 dBm. The top level's
+# compression gives the term that matters for strong signals, and the fit
+# spread is then not measured. A top level that does not compress fails.
+proc top_level_cubic {mode stair_code levels reason} {
+    variable ::model::least_compression
+    set reference [expr {([lindex $levels 0 2] + [lindex $levels 1 2]) / 2}]
+    set xref [expr {([lindex $levels 0 1] + [lindex $levels 1 1]) / 2}]
+    set index 0
+    foreach level $levels {
+        lassign $level power x gain
+        puts [format "%-4s code %2d  level %d  %7.2f dBm  gain %8.4f dB  compression %10.3e" \
+                  $mode $stair_code $index $power [expr {20 * log10($gain)}] \
+                  [expr {$gain / $reference - 1}]]
+        incr index
+    }
+    lassign [lindex $levels end] power x gain
+    set compression [expr {$gain / $reference - 1}]
+    if {$compression > -$least_compression} {
+        error "$reason, and the top level compresses by [format %.1e [expr {-$compression}]] only"
+    }
+    set a3 [expr {$compression / (0.75 * ($x * $x - $xref * $xref))}]
+    puts [format "%-4s code %2d  %s: a3 %.3f /V^2 from the %.2f dBm level alone,\
+            fit spread not measured" $mode $stair_code $reason $a3 $power]
+    dict create a3 $a3 spread_db {} agreed 1 pair {} floor [expr {abs([lindex $levels 1 2]
+                                                                   / [lindex $levels 0 2] - 1)}]
+}
+
 # Cubic term of one staircase, with its levels printed. A window or a fit
 # that cannot be had is an error, which the caller judges.
 proc cubic_fit {folder mode stair_code} {
@@ -96,7 +127,12 @@ proc cubic_fit {folder mode stair_code} {
                   {time vod vs}]
     set levels [model::staircase_levels $data [dict get $plan frequency] \
                     [dict get $plan step] [dict get $plan window] [dict get $plan levels]]
-    set fit_window [model::fit_window $levels $fit_first $fit_count]
+    if {[catch {model::fit_window $levels $fit_first $fit_count} fit_window]} {
+        if {$mode ne "low"} {
+            error $fit_window
+        }
+        return [top_level_cubic $mode $stair_code $levels $fit_window]
+    }
 
     set reference [expr {([lindex $levels 0 2] + [lindex $levels 1 2]) / 2}]
     set xref [expr {([lindex $levels 0 1] + [lindex $levels 1 1]) / 2}]
@@ -204,6 +240,11 @@ measure::report {
     set model_1g_db [model_gain_1g_db $folder small_tone $parameters $code 0]
     set model_1g_low_db [model_gain_1g_db $folder small_tone_lg $parameters $code 1]
 
+    set low_spread {}
+    if {[dict get $cubic_low spread_db] ne ""} {
+        set low_spread [list fit_spread_lg_db [dict get $cubic_low spread_db]]
+    }
+
     set untrimmed_figures {}
     if {$cubic_code8 ne ""} {
         lappend untrimmed_figures fit_spread_code8_db [dict get $cubic_code8 spread_db]
@@ -226,7 +267,7 @@ measure::report {
          pole2_hz [dict get $high pole2_hz] a3_per_v2 [dict get $cubic_high a3] \
          step_db [dict get $high step_db] \
          iip3_lg_dbm [dict get $two_tone_low iip3_dbm] \
-         fit_spread_lg_db [dict get $cubic_low spread_db] \
+         {*}$low_spread \
          gain_1g_model_lg_db $model_1g_low_db gain_1g_ac_lg_db [dict get $low ac_1g_db] \
          gain_lg_db [dict get $low gain_db] pole1_lg_hz [dict get $low pole1_hz] \
          pole2_lg_hz [dict get $low pole2_hz] a3_lg_per_v2 [dict get $cubic_low a3] \

@@ -12,23 +12,49 @@ let trim_vdd = v(vdd)
 set tcorner = "$&tcorner"
 set trim_rail = "$&trim_vdd"
 
-* ITEST at every code, 27 C
-* Results live in shell variables, because each op opens a new plot. A later
-* code must be nearer by a millionth, so a tie keeps the lower code.
+* nearest code at 27 C
+* ITEST rises with the code, because trim_dac adds binary legs to its base
+* (every step of the trim testbench's 64 sampled dice rises, by 2.5 % of the
+* code 8 reading at least). A bisection therefore finds in four operating
+* points the lowest code whose reading reaches the target, and of that code
+* and the one below, the nearer is taken, as a sweep of all 16 codes would
+* take it. Results live in shell variables, because each op opens a new
+* plot. A later code must be nearer by a millionth, so a tie keeps the lower
+* code.
 set trim_code = -1
 if $?trim_force
   set trim_code = $trim_force
 else
   option temp=27
-  set trim_gap = 1
-  foreach trim_try 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    set trim_set = $trim_try
+  set trim_lo = 0
+  set trim_hi = 16
+  while $trim_lo < $trim_hi
+    let trim_mid = floor(($trim_lo + $trim_hi)/2)
+    set trim_set = "$&trim_mid"
     .include $ROOT/benches/trim_set.ctl
     op
-    let trim_now = abs(i(vitest) - itest_target)
-    if trim_now < $trim_gap*0.999999
-      set trim_gap = "$&trim_now"
-      set trim_code = $trim_try
+    if i(vitest) < itest_target
+      let trim_next = $trim_set + 1
+      set trim_lo = "$&trim_next"
+    else
+      set trim_hi = $trim_set
+    end
+  end
+  let trim_below = $trim_lo - 1
+  set trim_below = "$&trim_below"
+  set trim_gap = 1
+  foreach trim_try $trim_below $trim_lo
+    if $trim_try >= 0
+      if $trim_try <= 15
+        set trim_set = $trim_try
+        .include $ROOT/benches/trim_set.ctl
+        op
+        let trim_now = abs(i(vitest) - itest_target)
+        if trim_now < $trim_gap*0.999999
+          set trim_gap = "$&trim_now"
+          set trim_code = $trim_try
+        end
+      end
     end
   end
 end

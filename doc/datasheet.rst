@@ -194,7 +194,21 @@ with the extracted core cells. Each picture names its run in its caption.
 
    Rejection from VDD33 to the differential output, 16 mismatch samples at tt.
 
-5. Trim
+5. Gain-step mode
+=================
+
+The gain-step bit of nyala_ctrl (section 7) drives GSTEP. With GSTEP high, two sg13_hv_nmos
+switches, their gates driven to VDD33 by a level shifter, connect the core outputs to a shunt
+of two R parallel C halves, 552 ohm and 0.39 pF each, whose common midpoint is a virtual ground,
+and a 2 kohm resistor switched across the booster sources TP and TN holds the input match. The
+time constant of each half is near that of R1 on the core output, so the gain falls by a nearly
+constant step over the band. The core current is the same in both modes, so the trim holds in
+both. In the high-gain mode the open switches cost 0.15 dB of gain at 1.5 GHz at tt
+(doc/design.rst, section 9).
+
+@LGTABLES@
+
+6. Trim
 =======
 
 The core current is set by a 4-bit DAC whose unit takes 30 % of its current from IREF and 70 %
@@ -259,7 +273,7 @@ samples each). The table gives the figures.
 Every case meets the 2.5 % row. On the ff die at 11.5 uA little is left, because there a code
 step is about 3.7 % of the target reading and half a step alone is 1.85 %.
 
-6. Trim register
+7. Trim register
 ================
 
 nyala_ctrl (rtl/nyala_ctrl.sv) is a serial register that holds the trim code and the gain-step
@@ -305,7 +319,7 @@ was made before the servo replica and the temperature term were added and was no
 whole-circuit testbench writes the trimmed code through nyala_ctrl, coupled to ngspice by
 d_cosim, and starts its tone 5 us after the latch.
 
-7. Real-number model
+8. Real-number model
 ====================
 
 model/nyala_front_model.sv is a discrete-time real-number model for the chip's simulations and
@@ -319,6 +333,11 @@ then two real poles, then the gain of the trim code::
    H(f)  = 1 / ((1 + j f/POLE1_HZ) * (1 + j f/POLE2_HZ))
    vout  = 10^((GAIN_DB + STEP_DB * (trim - CODE_FIT)) / 20) * H * y
 
+Its input gain_step selects the low-gain mode, which has parameters of its own: GAIN_LG_DB,
+POLE1_LG_HZ, POLE2_LG_HZ, A3_LG and STEP_LG_DB take the place of GAIN_DB, POLE1_HZ, POLE2_HZ, A3
+and STEP_DB. The pole states carry over a mode change, and an unknown code or mode gives no
+output.
+
 The model testbench fits the parameters at each corner: the gain and poles from an ac run of the
 transistors at the trimmed code and at code 8, and A3 from a staircase of 1 GHz tones from -37
 to -31 dBm, where the gain change is proportional to input power. Each level of that window
@@ -326,7 +345,11 @@ gives its own cubic-equivalent IIP3, and the largest difference between adjacent
 printed as the fit spread. The model_fit_spread row holds it to 0.25 dB at every corner, so
 fifth-order compression cannot pass for a cubic term. Above the bound the model still takes the
 least-squares cubic term of the window and its IIP3 is printed, and the row fails. A fit that
-cannot run ends the testbench with an error. The model's defaults are the tt fit. The table
+cannot run ends the testbench with an error. Both modes are fitted from the same testbench at
+the same corner and trim code. Where an ac record has no two real poles, as the low-gain one at
+ss_hot, whose switches leave a zero above the band, the fit takes one pole through 100 MHz and
+1 GHz, provided it meets the 2 GHz point within 0.5 dB, and puts the second pole at 1e15 Hz,
+where its section passes the signal unchanged. The model's defaults are the tt fit. The table
 gives the fitted model's figures (model testbench of the same run). At ff_cold the window sits a
 level higher, at -34 to -28 dBm, because the -37 dBm level compresses by less than 4e-4 there.
 
@@ -353,7 +376,7 @@ bias settling after a code change.
    Output spectrum of the model at tt for two tones of -35 dBm at 1.00 and 1.02 GHz, from
    ``make twotone`` (model fitted to the extracted core).
 
-8. Rows not met
+9. Rows not met
 ===============
 
 Every row of the specification is met at the four sign-off corners. The stretch noise figure of
@@ -362,8 +385,8 @@ figure reads 5.11 to 5.13 dB against 5 dB (noise testbench of the crossings conf
 2026-12-24, extracted), and the whole crossings run has not been repeated on this design.
 signoff/pending lists these.
 
-9. Layout
-=========
+10. Layout
+==========
 
 lna_core, lna_xcap and cm_sense are drawn by Magic scripts on the kit's device generators, and
 each passes DRC, LVS and extraction (``signoff run`` of each cell's configuration in the CI run

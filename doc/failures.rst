@@ -652,3 +652,33 @@ already were. Over 64 samples the band figure then reads 45.01 dB worst (ss_hot)
 500 MHz figure 48.91 dB worst (ss_cold); at ss_hot the lower quartile of the band figure rose
 from 45.5 to 49.3 dB and its median from 50.3 to 52.9 dB (``signoff sim
 signoff/nyala_front.toml psrr``, extracted, 16 samples a corner).
+
+5.8 Low-gain cubic fit at ff_cold
+---------------------------------
+
+The model testbench stopped at ff_cold in the CI run of the gain-step work: no three levels of
+the low-gain staircase from -37 dBm on compressed by 4e-4. Cause: at ff_cold the low-gain mode's
+gain rises by up to 2e-4 from -37 to -28 dBm and only compresses above -25 dBm (1.2e-3 at -22
+dBm), so its cubic term is small and changes sign within the staircase. The low-gain deck also
+ran a code 8 staircase that nothing read, because its ``if $model_mode = low`` compared a word,
+which ngspice's ``if`` does not do. Fix: the test reads the mode's number (``model_gstep``), the
+low-gain staircase has a ninth level at -22 dBm, and where no window of three levels compresses
+enough, the low-gain cubic term comes from the top level alone, with the fit spread not
+measured; a top level that does not compress still fails. The model testbench at ff_cold then
+reads a low-gain gain error of 7e-4 dB and a3 of -1.28 /V^2 (``signoff sim
+signoff/nyala_front.toml model --corner ff_cold``).
+
+5.9 CI time with the gain-step testbenches
+------------------------------------------
+
+With the low-gain compression as a testbench of its own and the mode-change testbench, CI took
+43 minutes. Causes: both testbenches' rows are the project's own, so signoff started them after
+every testbench of the specification's rows, and the low-gain held tones, about 11 minutes of
+one process each, then ran last; and every trimmed run swept all 16 codes at 27 C, about 20 s of
+a 32 s rejection sample. Fixes: the low-gain decks run beside the high-gain ones in the
+compression testbench at ss_hot and ss_cold, the high-gain 100 MHz staircase moved to ``make
+records``, and the trim search bisects, in six operating points in place of 16 (it chose the
+same code on all 64 samples of the psrr testbench, whose figures did not move). A longer step
+for the held tones (50 ps) and a looser relative tolerance (1e-3) were tried on a shortened
+held deck and saved 13 % and 8 % of its time, and the 50 ps step moved its gain by 0.18 dB, so
+neither was kept.

@@ -5,8 +5,10 @@
 // The default parameters are the tt fit (trim code 8) of `signoff sim
 // signoff/nyala_front.toml model --corner tt` in both modes, with lna_core,
 // lna_xcap and cm_sense extracted from their layouts, the other cells from
-// their schematics and the first cut of gain_step. Its two-tone IIP3 is
-// -4.52 dBm in high gain and -4.36 dBm in low gain.
+// their schematics and the first cut of gain_step, a PMOS switch at the
+// shunt's midpoint, which the output switches have since replaced. Its
+// two-tone IIP3 is -4.52 dBm in high gain and -4.36 dBm in low gain. The
+// datasheet's model section gives the fits of the released design.
 
 `timescale 1ps / 1fs
 
