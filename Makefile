@@ -87,12 +87,16 @@ test: netlists layout unit signoff
 
 # Records that CI leaves out, side by side: the low-gain compression and the
 # high-gain 100 MHz staircase at the four corners, and the mode change at tt
-# and ff_cold. About 25 minutes on 8 cores.
+# and ff_cold. About 35 minutes on 8 cores. Both runs go ahead when one of
+# them fails, and the target then fails.
 .PHONY: records
 records: netlists layout
+	@status=0; \
 	signoff sim $(CONFIG) p1db_records --corner tt,ss_hot,ss_cold,ff_cold -j 4 --samples 0 \
-	  --out build/signoff/records
-	signoff sim $(CONFIG) mode --corner tt,ff_cold -j 2 --samples 0 --out build/signoff/records_mode
+	  --out build/signoff/records || status=1; \
+	signoff sim $(CONFIG) mode --corner tt,ff_cold -j 2 --samples 0 \
+	  --out build/signoff/records_mode || status=1; \
+	exit $$status
 
 # ---------------------------------------------------------------- frontier --
 

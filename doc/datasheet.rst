@@ -111,7 +111,8 @@ kit's worst-case corner at ss_hot and ss_cold and its best-case corner at ff_col
 =============================
 
 The figures of this section come from the sign-off run ``signoff run signoff/nyala_front.toml``
-of 2026-12-24, after the nearest-code trim at 27 C unless a column says code 8. lna_core, lna_xcap and
+of 2026-12-24 (run by ``.ci/run`` in a clean clone), after the nearest-code trim at 27 C unless a
+column says code 8. lna_core, lna_xcap and
 cm_sense are simulated from their extracted layouts (capacitance only) and the other cells from
 their schematics. The IIP3 and model-agreement rows come from the real-number model, fitted to
 the transistors at the same corner by the model testbench. Each figure is the worst over the
@@ -122,48 +123,52 @@ four corners of section 3, and over 16 mismatch samples for the rejection rows.
    ================================  ============  =======  ==================  ==================  ====
    Parameter                         Limit         tt       Worst, trimmed      Worst, code 8       Unit
    ================================  ============  =======  ==================  ==================  ====
-   Gain, least, 54 MHz to 1.5 GHz    at least 11   15.67    14.95 (ff_cold)     15.53 (ff_cold)     dB
+   Gain, least, 54 MHz to 1.5 GHz    at least 11   15.50    14.78 (ff_cold)     15.37 (ff_cold)     dB
    S11, greatest, same band          at most -10   -14.21   -11.99 (ss_cold)    -13.45 (ff_cold)    dB
-   Noise figure at 1 GHz             at most 5     4.61     4.85 (ss_hot)       5.09 (ss_hot)       dB
-   Input P1dB at 1 GHz               at least -22  -17.16   -21.27 (ss_hot)     -19.11 (ss_hot)     dBm
-   IIP3, 1.00 and 1.02 GHz (model)   at least -12  -4.57    -10.29 (ss_hot)     -7.48 (ss_hot)      dBm
+   Noise figure at 1 GHz             at most 5     4.62     4.87 (ss_hot)       5.11 (ss_hot)       dB
+   Input P1dB at 1 GHz               at least -22  -17.10   -21.18 (ss_hot)     -19.01 (ss_hot)     dBm
+   IIP3, 1.00 and 1.02 GHz (model)   at least -12  -4.53    -10.17 (ss_hot)     -7.39 (ss_hot)      dBm
    Model gain less transistors'      at most 0.5   0.0005   0.0006 (ff_cold)                        dB
-   Rejection from VDD33, 1-500 MHz   at least 40   79.1     76.7 (ss_hot)       77.7 (ss_hot)       dB
-   Rejection from VDD, 1-500 MHz     at least 40   52.6     51.0 (ss_cold)      51.2 (ss_cold)      dB
-   Rejection from VDD, 0.5-1.5 GHz   at least 40   45.0     44.7 (ss_hot)                           dB
+   Rejection from VDD33, 1-500 MHz   at least 40   75.7     71.9 (ss_hot)       73.4 (ss_hot)       dB
+   Rejection from VDD, 1-500 MHz     at least 40   52.5     48.9 (ss_cold)      49.3 (ss_cold)      dB
+   Rejection from VDD, 0.5-1.5 GHz   at least 40   46.2     45.0 (ss_hot)                           dB
+   Gain, least, 54 MHz to 1.7 GHz    at least 11   14.45    13.80 (ff_cold)                         dB
+   S11, greatest, 54 MHz to 1.7 GHz  at most -10   -14.21   -11.99 (ss_cold)                        dB
    Power, both rails                 at most 20    9.38                                             mW
-   Whole circuit, 1 GHz tone gain    at least 11   18.18    17.29 (ff_cold)     17.84 (ff_cold)     dB
+   Whole circuit, 1 GHz tone gain    at least 11   18.06    17.18 (ff_cold)     17.73 (ff_cold)     dB
    Common-mode loop phase margin     at least 45   63.7     54.9 (ss_cold)      54.9 (ss_cold)      deg
    Replica servo phase margin        at least 45   67.2     63.3 (ff_cold)      61.4 (ff_cold)      deg
    Start-up settling                 at most 100   40.5     58.9 (ss_cold)      59.3 (ss_cold)      us
    ================================  ============  =======  ==================  ==================  ====
 
-Every row of the specification is met at the four corners. The replica servo row and the
-rejection from VDD from 0.5 to 1.5 GHz are the project's own, and the project also holds the
-rejection from VDD from 1 to 500 MHz to 46 dB. The stretch noise figure of 3.5 dB at tt is not
+Every row of the specification is met at the four corners. The replica servo row, the
+rejection from VDD from 0.5 to 1.5 GHz and the band to 1.7 GHz are the project's own, and the
+project also holds the rejection from VDD from 1 to 500 MHz to 46 dB. The stretch noise figure of 3.5 dB at tt is not
 met, and the stretch S11 of -12 dB at tt is met.
 
 The testbenches also print records over the band, without a limit. The table gives them from
-the same run, trimmed.
+the same run, trimmed, except the 100 MHz staircase, which ``make records`` runs (``make records`` of 2026-12-24).
 
 .. table:: Records over the band
 
    ======================================  =======  =======  =======  =======  ====
    Record                                  tt       ss_hot   ss_cold  ff_cold  Unit
    ======================================  =======  =======  =======  =======  ====
-   Gain at 54 MHz                          21.46    22.34    22.89    20.12    dB
-   Gain at 1.5 GHz                         15.67    15.96    16.35    14.95    dB
-   Gain, least, 54 MHz to 1.7 GHz          14.64    14.87    15.25    13.98    dB
-   Tilt, 54 MHz less 1.5 GHz               5.78     6.39     6.54     5.18     dB
-   S11, greatest, 54 MHz to 1.7 GHz        -14.21   -14.16   -11.99   -15.56   dB
-   Noise figure at 54 MHz                  5.00     5.11     3.69     4.91     dB
-   Noise figure at 1.5 GHz                 5.34     5.59     4.30     5.01     dB
-   Noise figure at 1.7 GHz                 5.69     5.95     4.62     5.36     dB
+   Gain at 54 MHz                          21.45    22.34    22.88    20.12    dB
+   Gain at 1.5 GHz                         15.50    15.77    16.16    14.78    dB
+   Tilt, 54 MHz less 1.5 GHz               5.95     6.57     6.73     5.34     dB
+   Noise figure at 54 MHz                  5.01     5.11     3.69     4.91     dB
+   Noise figure at 1.5 GHz                 5.37     5.63     4.33     5.04     dB
+   Noise figure at 1.7 GHz                 5.74     6.00     4.67     5.40     dB
    Input P1dB, 100 MHz tone, staircase     -19.08   -23.80   -22.34   -17.56   dBm
    ======================================  =======  =======  =======  =======  ====
 
-A strong tone low in the band compresses the macro 2.3 to 2.5 dB earlier than one at 1 GHz,
-because the gain is 4 to 6 dB higher there.
+A strong tone low in the band compresses the macro in high gain 2 to 4 dB earlier than one at
+1 GHz, because the gain is 4 to 6 dB higher there (the 100 MHz figure is a staircase, which reads
+up to 1 dB later than held tones). At ff_cold that run stopped before it printed its figures,
+because its low-gain 1 GHz staircase did not compress by 1 dB (below), so the ff_cold figure was
+read from the run's staircase record with the testbench's own procedure,
+``measure::stepped_compression``.
 
 The curves below are drawn by ``make plots`` (tools/plots.tcl) from the records of the same run,
 with the extracted core cells. Each picture names its run in its caption.
@@ -194,6 +199,14 @@ with the extracted core cells. Each picture names its run in its caption.
 
    Rejection from VDD33 to the differential output, 16 mismatch samples at tt.
 
+.. figure:: img/ac_gain_lg.png
+
+   Gain in the low-gain mode, every corner (section 5).
+
+.. figure:: img/ac_s11_lg.png
+
+   Input reflection in the low-gain mode, every corner (section 5).
+
 5. Gain-step mode
 =================
 
@@ -206,14 +219,64 @@ constant step over the band. The core current is the same in both modes, so the 
 both. In the high-gain mode the open switches cost 0.15 dB of gain at 1.5 GHz at tt
 (doc/design.rst, section 9).
 
-@LGTABLES@
+The figures below come from the sign-off run of section 4, except where a row says ``make
+records``. The held tones and the mode change take 11 to 15 minutes a corner, so their rows
+stand at ss_hot and ss_cold, where the input side limits compression (design review R25);
+``make records`` (``make records`` of 2026-12-24) runs them at tt and ff_cold.
+
+.. table:: Low-gain mode
+
+   =====================================  ============  ==========  ==========  ==========  ==========  ====
+   Parameter                              Limit         tt          ss_hot      ss_cold     ff_cold     Unit
+   =====================================  ============  ==========  ==========  ==========  ==========  ====
+   Gain at 1 GHz                          none          10.59       11.96       10.97       8.99        dB
+   Step at 1 GHz, high less low gain      6 to 10       7.53        6.62        8.04        8.21        dB
+   Step flatness, 54 MHz to 1.7 GHz       within 1.5    0.38        0.64        0.71        0.23        dB
+   S11, greatest, 54 MHz to 1.7 GHz       at most -10   -14.13      -12.54      -11.91      -17.00      dB
+   Noise figure at 1 GHz                  none          6.68        6.56        5.54        6.66        dB
+   Input P1dB at 1 GHz, held tones        at least -20  -14.57      -17.82      -17.13      above -12   dBm
+   Input P1dB at 100 MHz, held tones      at least -20  -15.94      -19.38      -18.64      -14.47 (s)  dBm
+   Mode change, settling after latch      at most 1     0.030       0.032       0.030       0.029       us
+   Power-up into low gain, settling       at most 100   40.5        46.3        59.0        33.8        us
+   Model gain less transistors', 1 GHz    at most 0.5   0.0006      0.00004     0.0004      0.0007      dB
+   =====================================  ============  ==========  ==========  ==========  ==========  ====
+
+The tt and ff_cold figures of the held tones, the mode change and the power-up are records of
+``make records``. At ff_cold the low-gain 1 GHz staircase from -35 to -12 dBm compressed by
+0.59 dB only, so that run held no tones there: the 1 GHz point lies above -12 dBm, and the 100
+MHz figure marked (s) is its staircase, read as the high-gain one above. The compression table below sets the two modes side by side. The high-gain 1
+GHz figures are the p1db row's held tones, and the high-gain 100 MHz figures the staircase of
+``make records``.
+
+.. table:: Input 1 dB compression in both modes
+
+   ===========================  ==========  ==========  ==========  ==========  ====
+   Case                         tt          ss_hot      ss_cold     ff_cold     Unit
+   ===========================  ==========  ==========  ==========  ==========  ====
+   High gain, 1 GHz, held       -17.10      -21.18      -19.89      -15.00      dBm
+   High gain, 100 MHz, stairs   -19.08      -23.80      -22.34      -17.56      dBm
+   Low gain, 1 GHz, held        -14.57      -17.82      -17.13      above -12   dBm
+   Low gain, 100 MHz, held      -15.94      -19.38      -18.64      -14.47 (s)  dBm
+   ===========================  ==========  ==========  ==========  ==========  ====
+
+The low-gain mode lifts the 100 MHz compression point by 3.1 to 4.4 dB against the high-gain staircase and the 1 GHz one by 3.4 to 4.1
+dB at ss_hot and ss_cold. It stays short of the 7.5 dB step, because the input side then
+limits compression, as design review R21 found by hand calculation.
+
+Writing the gain-step bit through nyala_ctrl during a -40 dBm 1 GHz tone, the output common
+mode comes within 10 mV and the tone within 0.5 dB of their final values 0.03 us after the latch
+edge, in either direction. A power-up with the bit written right after the rails' ramp settles
+as a power-up in high gain does, and reaches the gain that a mode change reaches within 0.004
+dB. A reset of nyala_ctrl in the low-gain mode returns the macro to the state of a plain
+power-up in high gain: output common mode within 2e-5 mV, ITEST within 0.006 % and tone gain
+within 0.0003 dB (mode testbench of the sign-off run, ss_hot and ss_cold).
 
 6. Trim
 =======
 
 The core current is set by a 4-bit DAC whose unit takes 30 % of its current from IREF and 70 %
-from a beta multiplier on rppd in trim_dac. With the code held, the core current rises 14.7 to
-16.9 % from 27 to 85 C on an ss die and falls 16.8 to 18.9 % at -40 C. One code step moves the
+from a beta multiplier on rppd in trim_dac. With the code held, the core current rises 14.9 to
+17.8 % from 27 to 85 C on an ss die and falls 16.9 to 19.3 % at -40 C. One code step moves the
 core current by 3.3 % of its code 8 value, and codes 0 to 15 span -27 % to +23 % around code 8.
 At wafer sort the tester holds ITEST at VDD33 at 27 C, reads the ITEST current at each of the 16
 codes and passes the readings to trim/trim_select.tcl, which prints the code whose reading lies
@@ -245,10 +308,10 @@ testbench of the same run, 16 samples a corner, extracted).
    ========  ===========  ===============  ==================  ================  ===============
    Corner    Codes        Error at 27 C    Error at corner     Drift             Error at code 8
    ========  ===========  ===============  ==================  ================  ===============
-   tt        6 to 9       0.00 to 1.61 %   0.00 to 1.61 %      0 %               0.0 to 6.3 %
-   ss_hot    10 to 13     0.07 to 1.38 %   13.8 to 18.3 %      +14.7 to +16.9 %  6.2 to 14.0 %
-   ss_cold   10 to 13     0.07 to 1.38 %   16.6 to 19.4 %      -18.9 to -16.8 %  6.2 to 14.0 %
-   ff_cold   2 to 6       0.12 to 1.57 %   19.1 to 21.7 %      -21.4 to -19.3 %  8.4 to 21.8 %
+   tt        7 to 9       0.01 to 1.69 %   0.01 to 1.69 %      0 %               0.0 to 4.8 %
+   ss_hot    10 to 13     0.03 to 2.18 %   14.0 to 17.6 %      +14.9 to +17.8 %  6.7 to 15.2 %
+   ss_cold   10 to 13     0.03 to 2.18 %   15.4 to 20.4 %      -19.3 to -16.9 %  6.7 to 15.2 %
+   ff_cold   3 to 6       0.00 to 2.13 %   18.1 to 23.7 %      -22.3 to -19.5 %  7.8 to 18.5 %
    ========  ===========  ===============  ==================  ================  ===============
 
 The error at 27 C is held to 2.5 % by the project's own row, which allows half a code step and
@@ -358,11 +421,26 @@ level higher, at -34 to -28 dBm, because the -37 dBm level compresses by less th
    ========  ====  ========  =========  =========  ===========  =============  ==============  ===========
    Corner    Code  GAIN_DB   POLE1_HZ   POLE2_HZ   A3 (1/V^2)   IIP3 (dBm)     IIP3, code 8    Spread (dB)
    ========  ====  ========  =========  =========  ===========  =============  ==============  ===========
-   tt        8     21.48     1.084 G    2.67 G     -18.8        -4.57          -4.57           0.10
-   ss_hot    12    22.37     0.989 G    2.59 G     -69.6        -10.29         -7.48           0.12
-   ss_cold   12    22.91     0.971 G    2.55 G     -36.3        -7.44          -6.49           0.08
-   ff_cold   4     20.15     1.197 G    2.76 G     -7.6         -0.64          -2.45           0.19
+   tt        8     21.48     1.058 G    2.64 G     -18.6        -4.53          -4.53           0.11
+   ss_hot    12    22.36     0.965 G    2.56 G     -67.8        -10.17         -7.39           0.12
+   ss_cold   12    22.90     0.947 G    2.51 G     -36.0        -7.40          -6.47           0.08
+   ff_cold   4     20.15     1.168 G    2.72 G     -7.7         -0.66          -2.45           0.19
    ========  ====  ========  =========  =========  ===========  =============  ==============  ===========
+
+The low-gain mode's fit, from the same runs, is given below. At ss_hot the ac record has no two
+real poles and the model takes one pole; at ff_cold no three staircase levels compress by 4e-4,
+so A3_LG comes from the -22 dBm level alone and the fit spread is not measured.
+
+.. table:: Model figures, low-gain mode
+
+   ========  ====  ==========  ===========  ===========  ===========  ==========  ===========
+   Corner    Code  GAIN_LG_DB  POLE1_LG_HZ  POLE2_LG_HZ  A3_LG        IIP3 (dBm)  Spread (dB)
+   ========  ====  ==========  ===========  ===========  ===========  ==========  ===========
+   tt        8     14.33       0.873 G      6.61 G       -8.2         -0.96       0.08
+   ss_hot    12    16.19       0.779 G      1e15 (none)  -24.5        -5.73       0.04
+   ss_cold   12    15.59       0.740 G      6.32 G       -22.5        -5.36       0.19
+   ff_cold   4     12.17       1.020 G      4.09 G       -1.3         7.12        not measured
+   ========  ====  ==========  ===========  ===========  ===========  ==========  ===========
 
 The model is a memoryless cubic ahead of linear poles, so it shows the two third-order products
 alike. A two-tone run of the transistors at -35 dBm a tone (``make twotone`` of 2026-12-24,
@@ -379,11 +457,11 @@ bias settling after a code change.
 9. Rows not met
 ===============
 
-Every row of the specification is met at the four sign-off corners. The stretch noise figure of
-3.5 dB at tt is not met (4.61 dB). At the hot crossings of the specification's ranges the noise
-figure reads 5.11 to 5.13 dB against 5 dB (noise testbench of the crossings configuration,
-2026-12-24, extracted), and the whole crossings run has not been repeated on this design.
-signoff/pending lists these.
+Every row of the specification and of the project's own configuration is met at its sign-off
+corners. The stretch noise figure of 3.5 dB at tt is not met (4.62 dB). At the hot crossings of
+the specification's ranges the noise figure read 5.11 to 5.13 dB against 5 dB (noise testbench
+of the crossings configuration, 2026-12-24, extracted, before the gain-step mode), and the
+crossings have not been run on the design with the gain-step mode. signoff/pending lists these.
 
 10. Layout
 ==========

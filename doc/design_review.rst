@@ -198,17 +198,22 @@ The table below lists every finding with its coverage at the state of this relea
      - A gain step behind the core cannot lift the compression point past the input side
        (near -17 dBm at tt, -16 dBm at ss_hot and -19 dBm at ss_cold by hand calculation)
      - blocks the low-gain aim
-     - the low-gain compression aim is at least -20 dBm at 100 MHz and 1 GHz; a step acting on
-       M1's current stays the alternative
-     - belongs to the gain-step mode, which is not built in this release. The high-gain figure
-       at 100 MHz is printed beside the 1 GHz row by the p1db testbench at every corner
-       (p1db_100m_staircase_dbm, -23.80 dBm at ss_hot)
+     - the low-gain rows hold compression to at least -20 dBm at 100 MHz and 1 GHz. The step
+       acts on the output side, and the input conductance is re-centred by a 2 kohm resistor
+       switched across TP and TN, which carries no DC current, so the core current and the
+       input side's compression point stay as in high gain (doc/design.rst section 9)
+     - p1db testbench, held tones in the low-gain mode at ss_hot and ss_cold: -17.82 and
+       -17.13 dBm at 1 GHz, -19.38 and -18.64 dBm at 100 MHz; ``make records`` at tt and
+       ff_cold (datasheet section 5)
    * - R22
      - A shunt between the followers' gates gives a step that is not flat (17.8 dB at 54 MHz,
        7.1 dB at 1.7 GHz)
      - blocks the low-gain rows
-     - the shunt sits across the core outputs as R parallel C with R1's time constant
-     - belongs to the gain-step mode, which is not built in this release
+     - the shunt sits across the core outputs as R parallel C halves (552 ohm and 0.39 pF a
+       side, 0.21 ns against R1's time constant) behind sg13_hv_nmos switches driven to VDD33
+     - ac testbench at every corner: step at 1 GHz 6.62 dB (ss_hot) to 8.21 dB (ff_cold),
+       flatness 0.71 dB worst from 54 MHz to 1.7 GHz, low-gain S11 -11.91 dB worst (ss_cold);
+       the planted fault gain_step_inverted is caught by the step row
    * - R23
      - A flatter core by lower R1 alone cannot meet the tilt and 1.7 GHz aims together
      - costs nf and p1db margin
@@ -236,7 +241,10 @@ The table below lists every finding with its coverage at the state of this relea
        process beside the held 1 GHz tones. The two held 1 GHz levels stay in one record,
        because the upper level starts from the lower's settled bias and needs 0.5 us in place
        of 2 us, which costs less than two parallel records
-     - ``.ci/run`` in a clean clone with an empty HOME: 20.4 minutes on 8 cores
+     - ``.ci/run`` in a clean clone with an empty HOME: 39.2 minutes on 8 cores with the
+       gain-step testbenches, over the 30-minute aim (signoff/pending ci-time). The low-gain
+       held tones and the mode change run at ss_hot and ss_cold only, and ``make records``
+       runs the other corners (doc/failures.rst 5.9)
 
 2. Changes to the plan awaiting review
 ======================================
@@ -326,5 +334,12 @@ the points below. None of them has been through a review of its own yet.
   and TN, in place of switching part of RT to VSS, so the core current and with it the input
   side's compression point do not move (R21).
 - The low-gain compression rows and the mode-change rows run at ss_hot and ss_cold only, because
-  their transient records take 11 to 18 minutes a corner. ``make records`` runs tt and ff_cold
-  (R25). The 100 MHz tones are held as the 1 GHz ones are, with a ten times longer step.
+  their transient records take 11 to 15 minutes a corner (R25). The low-gain compression decks
+  run in the compression testbench beside the high-gain ones at those corners, so they start
+  with the first testbenches of a sign-off run. ``make records`` runs the low-gain compression
+  at all four corners with the high-gain 100 MHz staircase, which left CI for it, and the mode
+  change at tt and ff_cold. The 100 MHz tones are held as the 1 GHz ones are, with a ten times
+  longer step.
+- The testbenches' trim search reads code 0 and then bisects the other codes, because ITEST moves
+  one way with the code; it takes seven operating points in place of 16 and the same code as the
+  sweep (failure notes, section 5.9).

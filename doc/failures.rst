@@ -24,7 +24,7 @@ moved the thresholds. Fix: the replica uses 3 and 6 of the core's 2 um fingers a
 in series.
 
 1.3 Noise figure at ss_hot
--------------------------
+--------------------------
 
 The nf row missed at ss_hot until the core current was made to rise with temperature. The
 attempts are listed below, each measured with the noise testbench, trimmed unless the row says
@@ -281,7 +281,7 @@ window at the time.
    PB held to VDD by an ideal 1 nF (diagnostic)    48.0 dB     40.9 dB
    0.3 um, sinks M10 and M11, VBF                  52.8 dB     42.4 dB
    0.2 um, sinks M10 and M11, VBF                  47.6 dB     45.0 dB
-   0.25 um, 112 fingers, sinks M10 and M11, VBF   50.9 dB     43.6 dB
+   0.25 um, 112 fingers, sinks M10, M11, VBF       50.9 dB     43.6 dB
    ==============================================  ==========  ============
 
 At the crossing the last three read 47.5 and 40.3 dB, 44.9 and 42.4 dB, and 46.5 and 41.3 dB.
@@ -672,13 +672,34 @@ signoff/nyala_front.toml model --corner ff_cold``).
 ------------------------------------------
 
 With the low-gain compression as a testbench of its own and the mode-change testbench, CI took
-43 minutes. Causes: both testbenches' rows are the project's own, so signoff started them after
+43 minutes (41 minutes in a clean clone here). Causes: both testbenches' rows are the project's own, so signoff started them after
 every testbench of the specification's rows, and the low-gain held tones, about 11 minutes of
 one process each, then ran last; and every trimmed run swept all 16 codes at 27 C, about 20 s of
 a 32 s rejection sample. Fixes: the low-gain decks run beside the high-gain ones in the
 compression testbench at ss_hot and ss_cold, the high-gain 100 MHz staircase moved to ``make
-records``, and the trim search bisects, in six operating points in place of 16 (it chose the
-same code on all 64 samples of the psrr testbench, whose figures did not move). A longer step
-for the held tones (50 ps) and a looser relative tolerance (1e-3) were tried on a shortened
-held deck and saved 13 % and 8 % of its time, and the 50 ps step moved its gain by 0.18 dB, so
-neither was kept.
+records``, and the trim search reads code 0 and then bisects the other codes, in seven
+operating points in place of 16. It chose the same code as the sweep on all 64 samples of the
+psrr testbench, whose figures did not move (``signoff sim signoff/nyala_front.toml psrr`` before,
+sign-off run after). A longer step
+for the held tones (50 ps), a looser relative tolerance (1e-3) and the KLU solver were tried on
+a held deck shortened to 0.4 us, one at a time: they saved 13 %, 8 % and 4 % of its time, the
+50 ps step moved its gain by 0.18 dB, and KLU gave the same record to six digits. None was
+kept. With the fixes CI took 39.2 minutes in a clean clone (spec 29.7 minutes, faults 8.5
+minutes), so the 30-minute aim is not met and stands in signoff/pending. Under full load each
+held deck used 15 to 18 minutes of CPU against 11 alone, so the machine gives less than eight
+cores' worth; the faults judged by the model testbench run its four corners one after another.
+Left to try: the model testbench's code 8 staircase as a third parallel deck, and a shorter low
+level in the held deck, whose compression still drifts by 0.01 to 0.03 dB between 1.5 and 2 us
+(held records of the sign-off run), which needs its own study.
+
+5.10 Low-gain staircase at ff_cold too short (open)
+---------------------------------------------------
+
+``make records`` of 2026-12-24 stopped at ff_cold: the low-gain 1 GHz staircase, -35 to -12
+dBm, compressed by 0.59 dB at its top step, so the run held no tones and printed no figures
+there. Cause: the low-gain mode at ff_cold compresses above -12 dBm at 1 GHz, beyond the
+staircase that places the held tones. The 100 MHz staircases of that run were read from their
+records with ``measure::stepped_compression`` (-17.56 dBm in high gain, -14.47 dBm in low gain).
+Not fixed: a low-gain staircase that starts a few dB higher in the records testbench would hold
+the tones there. The rows are not affected, because CI runs the low-gain compression at ss_hot
+and ss_cold only.

@@ -82,16 +82,16 @@ trimmed one on held tones (doc/design.rst, section 4).
 
 | Row | Limit | tt | Worst, trimmed | Worst, code 8 | Unit |
 |---|---|---|---|---|---|
-| gain, least from 54 MHz to 1.5 GHz | at least 11 | 15.67 | 14.95 (ff_cold) | 15.53 (ff_cold) | dB |
+| gain, least from 54 MHz to 1.5 GHz | at least 11 | 15.50 | 14.78 (ff_cold) | 15.37 (ff_cold) | dB |
 | S11, greatest from 54 MHz to 1.5 GHz | at most -10 | -14.21 | -11.99 (ss_cold) | -13.45 (ff_cold) | dB |
-| noise figure at 1 GHz | at most 5 | 4.61 | 4.85 (ss_hot) | 5.09 (ss_hot) | dB |
-| input 1 dB compression at 1 GHz | at least -22 | -17.16 | -21.27 (ss_hot) | -19.11 (ss_hot) | dBm |
-| IIP3, 1.00 and 1.02 GHz (model) | at least -12 | -4.57 | -10.29 (ss_hot) | -7.48 (ss_hot) | dBm |
+| noise figure at 1 GHz | at most 5 | 4.62 | 4.87 (ss_hot) | 5.11 (ss_hot) | dB |
+| input 1 dB compression at 1 GHz | at least -22 | -17.10 | -21.18 (ss_hot) | -19.01 (ss_hot) | dBm |
+| IIP3, 1.00 and 1.02 GHz (model) | at least -12 | -4.53 | -10.17 (ss_hot) | -7.39 (ss_hot) | dBm |
 | model's gain at 1 GHz less the transistors' | at most 0.5 | 0.0005 | 0.0006 (ff_cold) | | dB |
-| rejection from VDD33, worst of 16 samples | at least 40 | 79.1 | 76.7 (ss_hot) | 77.7 (ss_hot) | dB |
-| rejection from VDD, worst of 16 samples | at least 40 | 52.6 | 51.0 (ss_cold) | 51.2 (ss_cold) | dB |
+| rejection from VDD33, worst of 16 samples | at least 40 | 75.7 | 71.9 (ss_hot) | 73.4 (ss_hot) | dB |
+| rejection from VDD, worst of 16 samples | at least 40 | 52.5 | 48.9 (ss_cold) | 49.3 (ss_cold) | dB |
 | power from both rails | at most 20 | 9.38 | | | mW |
-| whole circuit, gain of a 1 GHz tone, code written through nyala_ctrl | at least 11 | 18.18 | 17.29 (ff_cold) | 17.84 (ff_cold) | dB |
+| whole circuit, gain of a 1 GHz tone, code written through nyala_ctrl | at least 11 | 18.06 | 17.18 (ff_cold) | 17.73 (ff_cold) | dB |
 | common-mode loop phase margin | at least 45 | 63.7 | 54.9 (ss_cold) | 54.9 (ss_cold) | deg |
 | start-up settling, core current within 2 % | at most 100 | 40.5 | 58.9 (ss_cold) | 59.3 (ss_cold) | us |
 | nyala_ctrl testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
@@ -99,36 +99,60 @@ trimmed one on held tones (doc/design.rst, section 4).
 | nyala_ctrl setup and hold slack, slow corner, 5 % derate | at least 0 | 23.13, 1.026 | | | ns |
 | nyala_ctrl setup and hold slack, fast corner, 5 % derate | at least 0 | 23.96, 0.146 | | | ns |
 | replica servo loop phase margin (own row) | at least 45 | 67.2 | 63.3 (ff_cold) | 61.4 (ff_cold) | deg |
-| core current from target after trim, 16 samples (own row) | at most 2.5 | 1.61 | 1.61 (tt) | 21.8 (ff_cold) | % |
-| spread of the model's cubic fit (own row) | at most 0.25 | 0.10 | 0.19 (ff_cold) | 0.15 (ss_cold) | dB |
-| rejection from VDD, 1 to 500 MHz, 16 samples (own row) | at least 46 | 52.6 | 51.0 (ss_cold) | | dB |
-| rejection from VDD, 0.5 to 1.5 GHz, 16 samples (own row) | at least 40 | 45.0 | 44.7 (ss_hot) | | dB |
-| stretch: noise figure at tt | at most 3.5 | 4.61 (missed) | | | dB |
+| core current from target after trim, 16 samples (own row) | at most 2.5 | 1.69 | 2.18 (ss_hot, ss_cold) | 18.5 (ff_cold) | % |
+| spread of the model's cubic fit (own row) | at most 0.25 | 0.11 | 0.19 (ff_cold) | 0.15 (ss_cold) | dB |
+| rejection from VDD, 1 to 500 MHz, 16 samples (own row) | at least 46 | 52.5 | 48.9 (ss_cold) | | dB |
+| rejection from VDD, 0.5 to 1.5 GHz, 16 samples (own row) | at least 40 | 46.2 | 45.0 (ss_hot) | | dB |
+| gain, least from 54 MHz to 1.7 GHz (own row) | at least 11 | 14.45 | 13.80 (ff_cold) | | dB |
+| S11, greatest from 54 MHz to 1.7 GHz (own row) | at most -10 | -14.21 | -11.99 (ss_cold) | | dB |
+| low-gain mode: step at 1 GHz, high-gain gain less low-gain gain (own row) | 6 to 10 | 7.53 | 6.62 (ss_hot), 8.21 (ff_cold) | | dB |
+| low-gain mode: step flatness, 54 MHz to 1.7 GHz against 1 GHz (own row) | within 1.5 | 0.38 | 0.71 (ss_cold) | | dB |
+| low-gain mode: S11, greatest from 54 MHz to 1.7 GHz (own row) | at most -10 | -14.13 | -11.91 (ss_cold) | | dB |
+| low-gain mode: input 1 dB compression at 1 GHz, held tones (own row, ss_hot and ss_cold) | at least -20 | | -17.82 (ss_hot) | | dBm |
+| low-gain mode: input 1 dB compression at 100 MHz, held tones (own row, ss_hot and ss_cold) | at least -20 | | -19.38 (ss_hot) | | dBm |
+| low-gain mode: model's gain at 1 GHz less the transistors' (own row) | at most 0.5 | 0.0006 | 0.0007 (ff_cold) | | dB |
+| mode change through nyala_ctrl during a 1 GHz tone, settling (own row, ss_hot and ss_cold) | at most 1 | | 0.032 (ss_hot) | | us |
+| power-up with the low-gain bit written after the ramp, settling (own row, ss_hot and ss_cold) | at most 100 | | 59.0 (ss_cold) | | us |
+| power-up into the low-gain mode against a mode change, tone gain (own row, ss_hot and ss_cold) | at most 0.1 | | 0.004 (ss_cold) | | dB |
+| reset of nyala_ctrl in the low-gain mode against a plain power-up: output common mode, ITEST, tone gain (own rows, ss_hot and ss_cold) | at most 1, 0.2, 0.05 | | 0.00002 (ss_hot), 0.006 (ss_cold), 0.0003 (ss_cold) | | mV, %, dB |
+| stretch: noise figure at tt | at most 3.5 | 4.62 (missed) | | | dB |
 | stretch: S11 at tt | at most -12 | -14.21 | | | dB |
 
-The run ends in SIGNOFF PASS: every row is met at the four locked corners and the four planted
-faults are caught. signoff/pending still lists items under the project's own keys: the noise
-figure at the hot crossings of the specification's ranges (5.11 to 5.13 dB against 5 dB), the
+The run ends in SIGNOFF PASS: every row is met at its corners and the five planted faults are
+caught. It took 39.2 minutes, over the 30-minute aim (doc/failures.rst, section 5.9). The rows of
+the held tones and the mode change in the low-gain mode stand at ss_hot and ss_cold, where the
+input side limits compression; `make records` gives tt and ff_cold (table below).
+signoff/pending still lists items under the project's own keys: the CI time, the noise figure
+at the hot crossings of the specification's ranges (5.11 to 5.13 dB against 5 dB), the
 crossings run that was not repeated, a tool finding, the stretch noise figure and the cells not
 drawn yet. The drawn cells each have a configuration of their own (signoff/lna_core.toml,
 lna_xcap.toml, cm_sense.toml), which checks DRC, LVS and extraction and holds one row on the cell
-alone. The block testbenches (op, dac, filter, buffer, cmblock) and the two-tone testbench carry
-no row, so `signoff run` leaves them out and they are run with `signoff sim`.
+alone. The block testbenches (op, dac, filter, buffer, cmblock), the two-tone testbench and the
+records testbench carry no row, so `signoff run` leaves them out and they are run with `signoff
+sim`.
 
 The testbenches also print records over the band, which carry no limit. The table gives them
-from the same run, trimmed.
+from the same run, trimmed, except the rows marked (records), which come from `make records` of
+2026-12-24 at every corner or at tt and ff_cold.
 
 | Record | tt | ss_hot | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|---|
-| gain at 54 MHz | 21.46 | 22.34 | 22.89 | 20.12 | dB |
-| gain at 1.5 GHz | 15.67 | 15.96 | 16.35 | 14.95 | dB |
-| gain, least from 54 MHz to 1.7 GHz | 14.64 | 14.87 | 15.25 | 13.98 | dB |
-| tilt, gain at 54 MHz less gain at 1.5 GHz | 5.78 | 6.39 | 6.54 | 5.18 | dB |
-| S11, greatest from 54 MHz to 1.7 GHz | -14.21 | -14.16 | -11.99 | -15.56 | dB |
-| noise figure at 54 MHz | 5.00 | 5.11 | 3.69 | 4.91 | dB |
-| noise figure at 1.5 GHz | 5.34 | 5.59 | 4.30 | 5.01 | dB |
-| noise figure at 1.7 GHz | 5.69 | 5.95 | 4.62 | 5.36 | dB |
-| input 1 dB compression of a 100 MHz tone, staircase | -19.08 | -23.80 | -22.34 | -17.56 | dBm |
+| gain at 54 MHz | 21.45 | 22.34 | 22.88 | 20.12 | dB |
+| gain at 1.5 GHz | 15.50 | 15.77 | 16.16 | 14.78 | dB |
+| tilt, gain at 54 MHz less gain at 1.5 GHz | 5.95 | 6.57 | 6.73 | 5.34 | dB |
+| noise figure at 54 MHz | 5.01 | 5.11 | 3.69 | 4.91 | dB |
+| noise figure at 1.5 GHz | 5.37 | 5.63 | 4.33 | 5.04 | dB |
+| noise figure at 1.7 GHz | 5.74 | 6.00 | 4.67 | 5.40 | dB |
+| input 1 dB compression of a 100 MHz tone, staircase (records) | -19.08 | -23.80 | -22.34 | -17.56 | dBm |
+| low-gain mode: gain at 1 GHz | 10.59 | 11.96 | 10.97 | 8.99 | dB |
+| low-gain mode: noise figure at 1 GHz | 6.68 | 6.56 | 5.54 | 6.66 | dB |
+| low-gain mode: input 1 dB compression at 1 GHz, held tones (tt and ff_cold records) | -14.57 | -17.82 | -17.13 | above -12 | dBm |
+| low-gain mode: input 1 dB compression at 100 MHz, held tones (tt and ff_cold records) | -15.94 | -19.38 | -18.64 | -14.47 (staircase) | dBm |
+| mode change, settling (tt and ff_cold records) | 0.030 | 0.032 | 0.030 | 0.029 | us |
+
+At ff_cold the low-gain 1 GHz staircase of `make records` compressed by 0.59 dB at its top step
+(-12 dBm), so that run held no tones and printed no figures there; its 100 MHz staircases were
+read from the run's records with the testbench's own procedure (datasheet section 5).
 
 The datasheet, doc/datasheet.rst, gives these figures with the pins, the trim procedure, the
 register and the model.
@@ -145,9 +169,12 @@ make sim        # the main job: netlists and layouts from source, then the rows 
 
 `make test` builds every netlist and layout from source, runs the Tcl unit tests, runs `signoff
 run` on every configuration in signoff/ and prints signoff/pending. Through `.ci/run` in a clean
-clone with an empty HOME it took 20.4 minutes on 8 cores on 2026-12-24. The held tones of the
-p1db testbench, 14 to 17 minutes a corner in one ngspice thread, set that time. Six more targets
-stay outside CI. `make pair-caps` prints the extracted wiring capacitance of each pair of
+clone with an empty HOME it took 39.2 minutes on 8 cores on 2026-12-24, over the 30-minute aim
+(signoff/pending ci-time). The held tones of the p1db testbench, 11 to 18 minutes a corner in one
+ngspice thread, and the two planted faults judged by the model testbench set that time. Seven
+more targets stay outside CI. `make records` runs the low-gain compression and the high-gain
+100 MHz staircase at every corner, and the mode change at tt and ff_cold (about 35 minutes on 8
+cores). `make pair-caps` prints the extracted wiring capacitance of each pair of
 lna_core's nets. `make crossings` runs each block's testbenches at the crossings of the
 specification's ranges, writes doc/crossings.rst and exits non-zero when a row misses there.
 `make pictures` writes the layout pictures in doc/img from the GDS. `make twotone` runs two
