@@ -128,7 +128,7 @@ proc cubic_fit {folder mode stair_code} {
     set levels [model::staircase_levels $data [dict get $plan frequency] \
                     [dict get $plan step] [dict get $plan window] [dict get $plan levels]]
     if {[catch {model::fit_window $levels $fit_first $fit_count} fit_window]} {
-        if {$mode ne "low"} {
+        if {$mode ne "low" || ![string match "no * levels from level * on compress by *" $fit_window]} {
             error $fit_window
         }
         return [top_level_cubic $mode $stair_code $levels $fit_window]
