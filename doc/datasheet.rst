@@ -68,12 +68,14 @@ TRIM0 through the chip's routing.
    ============  =========  ========================  ==========================================
 
 The input pins bias themselves, so the source must float or be AC coupled. ITEST is tied to
-VDD33 in use and is read by the tester at wafer sort.
+VDD33 in use and is read by the tester at wafer sort. IREF must be pushed in from a source on
+VDD, so that it stops whenever VDD is off.
 
 3. Operating conditions
 =======================
 
-Every figure of section 4 holds over the conditions below.
+Every figure of section 4 holds over the conditions below, except the noise figure at the hot
+crossings of these ranges (section 9).
 
 .. table:: Operating conditions
 

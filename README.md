@@ -65,7 +65,7 @@ The macro has the ports below.
 | VSS | ground | 0 V | ground and substrate |
 | INP, INN | input | self-biased near 0.47 V | 100-ohm differential RF input, DC coupled |
 | OUTP, OUTN | output | 0.85 V common mode (tt) | mixer input, 1 kohm and 200 fF per side |
-| IREF | input | 10 uA +-15 % pushed in, pin at 0.32 V (tt) | reference current, 30 % of the core current at 27 C |
+| IREF | input | 10 uA +-15 % pushed in from a source on VDD | reference current, 30 % of the core current at 27 C, pin at 0.32 V (tt) |
 | TRIM3..TRIM0 | input | 0 / VDD | trim code, 8 untrimmed, a step of 3.3 % of the code 8 current |
 | GSTEP | input | 0 / VDD | gain-step mode from nyala_ctrl: low for high gain, high for the low-gain mode |
 | ITEST | output | held at VDD33 | sense copy of the core rail current |
